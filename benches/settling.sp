@@ -1,0 +1,79 @@
+* Integrator settling and reset recovery
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8 vcm=0.9
+.include ../spice/core.spice
+.include ../spice/integrator.spice
+.include ../build/opamp.spice
+.include ../build/trim.spice
+.include ../build/sampler.spice
+.include ../build/dac.spice
+.include ../build/clockgen.spice
+.include ../build/comparator.spice
+
+* Supplies and references
+vdd vdd 0 {vdd}
+vref vref_src 0 0.9
+rref vref_src vref 10
+ib vdd ibias 10u
+vin vin_src 0 {vcm}
+rinp vin_src vin_p 100
+rinn vin_src vin_n 100
+
+* Clock
+* Cycle 4 has a 2 us low phase, so that phase 2 runs to its final value.
+vclk clk_src 0 pwl(0 0 10n 0 11n {vdd} 260n {vdd} 261n 0 510n 0 511n {vdd} 760n {vdd} 761n 0
++ 1010n 0 1011n {vdd} 1260n {vdd} 1261n 0 1510n 0 1511n {vdd} 1760n {vdd} 1761n 0
++ 2010n 0 2011n {vdd} 2260n {vdd} 2261n 0 4510n 0 4511n {vdd} 4760n {vdd} 4761n 0
++ 5010n 0 5011n {vdd} 5260n {vdd} 5261n 0 5510n 0 5511n {vdd} 5760n {vdd} 5761n 0
++ 6010n 0 6011n {vdd} 6260n {vdd} 6261n 0 6510n 0)
+rclk clk_src clk 1k
+
+* Reset in cycles 0 to 3 and 5 to 6
+vrst rst_src 0 pwl(0 {vdd} 2030n {vdd} 2031n 0 4530n 0 4531n {vdd} 5530n {vdd} 5531n 0)
+rrst rst_src rst 1k
+
+* DAC bit 0 in cycles 4 and 7, a full-scale step up from a cleared integrator
+vbit bit_src 0 pwl(0 {vdd} 2030n {vdd} 2031n 0 4530n 0 4531n {vdd} 5530n {vdd} 5531n 0)
+rbit bit_src bit 1k
+
+* Trim code 32, input not shorted
+vhi hi 0 {vdd}
+rt5 hi trim5 1k
+rt4 0 trim4 1k
+rt3 0 trim3 1k
+rt2 0 trim2 1k
+rt1 0 trim1 1k
+rt0 0 trim0 1k
+rshort 0 short 1k
+
+* Integrator, DAC, clock generator and the comparator as load
+xclock vdd 0 clk rst ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe rst_i rstb clockgen
+xint vdd 0 ibias vref vin_p vin_n out_p out_n cd_bot_p cd_bot_n
++ trim5 trim4 trim3 trim2 trim1 trim0 short rst_i rstb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db integrator
+xdac vdd 0 vref bit cd_bot_p cd_bot_n ph1d ph1db ph2d ph2db dac
+xcomp vdd 0 out_p out_n strobe bs comparator
+cbs bs 0 20f
+
+.tran 1n 6600n 0 2n
+.save v(out_p) v(out_n) v(ph2d) v(clk) v(vdd)
+
+.control
+run
+let half = v(vdd)[0]/2
+let out = v(out_p) - v(out_n)
+meas tran start_a when v(ph2d)=$&half rise=5
+meas tran start_b when v(ph2d)=$&half rise=8
+let before_a = start_a - 10e-9
+let at_a = start_a + 200e-9
+let final_a = start_a + 1900e-9
+let at_b = start_b + 200e-9
+meas tran out_before find out at=$&before_a
+meas tran out_200ns find out at=$&at_a
+meas tran out_final find out at=$&final_a
+meas tran out_after_reset find out at=$&at_b
+let step = out_final - out_before
+let error_pct = 100*abs(out_200ns - out_final)/abs(step)
+let reset_error_pct = 100*abs(out_after_reset - out_200ns)/abs(step)
+print step error_pct reset_error_pct
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Self-calibrating delta-sigma modulator tools."""

@@ -1,0 +1,174 @@
+"""Integrator offset and trim bench."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dsm import deck
+from dsm.deck import BenchError, edge, log
+from dsm.measure import (MeasureError, drift_offset_mv, read_wrdata, rising_edges, sample_at,
+                         sample_bits)
+
+BENCH = "calibration"
+
+# Reset is held this many cycles before the first segment, because the summing nodes' common
+# mode takes several cycles to settle from the operating point at slow_cold.
+LEAD_IN = 8
+RESET_CYCLES = 2
+SETTLE_CYCLES = 2
+DRIFT_CYCLES = 8
+SEGMENT_CYCLES = RESET_CYCLES + SETTLE_CYCLES + DRIFT_CYCLES
+# short and trim code of each segment
+SEGMENTS = [(0, 32), (1, 32), (1, 0), (1, 63), (1, 31)]
+CYCLES = LEAD_IN + len(SEGMENTS) * SEGMENT_CYCLES
+SAMPLE_BEFORE_EDGE = 5e-9
+COMPARATOR_LOAD_SIDE_UM = 2
+CIRCUITS = ["spice/integrator.spice"]
+DECK_NAME = "calibration.sp"
+DATA_NAME = "calibration.dat"
+LOG_NAME = "ngspice.log"
+VECTORS = ["v(clk)", "v(bit)", "v(out_p)", "v(out_n)", "v(vdd)"]
+OFFSET_FIGURES = ["offset_mv", "offset_short_mv", "trim_low_mv", "trim_high_mv", "mid_step_mv"]
+
+
+def read_settings(environ):
+    return deck.read_settings(environ)
+
+
+def first_free_cycle(segment):
+    """First cycle after the reset of a segment."""
+    return LEAD_IN + segment * SEGMENT_CYCLES + RESET_CYCLES
+
+
+def measured_cycles(segment):
+    start = first_free_cycle(segment) + SETTLE_CYCLES
+    return list(range(start, start + DRIFT_CYCLES))
+
+
+def schedule():
+    """Per-cycle levels of rst, short, trim code and DAC bit, each applied after the edge."""
+    reset, short, code, bit = [], [], [], []
+    for cycle in range(CYCLES):
+        segment = max(0, (cycle - LEAD_IN) // SEGMENT_CYCLES)
+        offset = cycle - LEAD_IN - segment * SEGMENT_CYCLES
+        reset.append(int(offset < RESET_CYCLES))
+
+        # change mode and code in the second reset cycle, so a full cycle of reset follows
+        active = segment if offset >= 1 or segment == 0 else segment - 1
+        short.append(SEGMENTS[active][0])
+        code.append(SEGMENTS[active][1])
+
+        # bit 0 first after every reset, which drives out_p - out_n up
+        bit.append((cycle - first_free_cycle(segment)) % 2)
+    return reset, short, code, bit
+
+
+def cycle_levels(values):
+    levels = [(0, values[0])]
+    for cycle in range(1, len(values)):
+        if values[cycle] != values[cycle - 1]:
+            levels.append((edge(cycle) + deck.LOGIC_DELAY, values[cycle]))
+    return levels
+
+
+def deck_text(settings, circuits):
+    reset, short, code, bit = schedule()
+    stop = edge(CYCLES) + 2 * deck.LOGIC_DELAY
+
+    lines = ["* Integrator offset and trim, transistor level"]
+    lines += deck.include_lines([settings.header, settings.netlist, *circuits])
+
+    lines += ["", "* Supplies, reference and bias"] + deck.supply_lines()
+    lines += ["", "* Input at the common mode"] + deck.input_lines(settings.vcm, settings.vcm)
+    lines += ["", "* Clock"] + deck.clock_lines()
+
+    lines += ["", "* Reset, mode, trim code and DAC bit"]
+    lines += deck.logic_lines("rst", cycle_levels(reset))
+    lines += deck.logic_lines("short", cycle_levels(short))
+    for index, bit_number in enumerate(range(5, -1, -1)):
+        levels = [deck.trim_bits(value)[index] for value in code]
+        lines += deck.logic_lines(f"trim{bit_number}", cycle_levels(levels))
+    lines += deck.logic_lines("bit", cycle_levels(bit))
+
+    lines += ["", "* Clock generator, integrator and DAC"]
+    lines.append("xclockgen vdd 0 clk rst ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe "
+                 "rst_i rstb clockgen")
+    lines.append("xintegrator vdd 0 ibias vref vin_p vin_n out_p out_n cd_bot_p cd_bot_n "
+                 "trim5 trim4 trim3 trim2 trim1 trim0 short rst_i rstb "
+                 "ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db integrator")
+    lines.append("xdac vdd 0 vref bit cd_bot_p cd_bot_n ph1d ph1db ph2d ph2db dac")
+
+    # stand in for the comparator, which is left out
+    lines += ["", "* Comparator load estimate"]
+    for net in ("strobe", "out_p", "out_n"):
+        lines.append(deck.load_line(f"C{net}", net, COMPARATOR_LOAD_SIDE_UM))
+
+    lines += [""] + deck.control_lines(DATA_NAME, VECTORS, stop)
+    return "\n".join(lines) + "\n"
+
+
+def write_deck(settings, circuits):
+    path = settings.run_dir / DECK_NAME
+    path.write_text(deck_text(settings, circuits))
+    return path
+
+
+def analyse(data_path, vdd):
+    vectors = read_wrdata(data_path, VECTORS)
+    deck.check_supply(vectors["v(vdd)"][1], vdd)
+    edges = rising_edges(*vectors["v(clk)"], vdd)
+    deck.check_clock(edges, CYCLES + 1)
+
+    # fit each segment at the end of its phases 2
+    _, _, _, planned = schedule()
+    offsets = []
+    for segment in range(len(SEGMENTS)):
+        cycles = measured_cycles(segment)
+        instants = edges[np.array(cycles) + 1] - SAMPLE_BEFORE_EDGE
+        bits = sample_bits(*vectors["v(bit)"], instants, vdd)
+        if list(bits) != [planned[cycle] for cycle in cycles]:
+            raise MeasureError(f"DAC bit {list(bits)} of segment {segment + 1} is off its plan")
+        out_p = sample_at(*vectors["v(out_p)"], instants)
+        out_n = sample_at(*vectors["v(out_n)"], instants)
+        offsets.append(drift_offset_mv(out_p - out_n))
+
+    return {
+        "offset_mv": offsets[0],
+        "offset_short_mv": offsets[1],
+        "trim_low_mv": offsets[2] - offsets[1],
+        "trim_high_mv": offsets[3] - offsets[1],
+        "mid_step_mv": offsets[1] - offsets[4],
+        "drift_cycles": DRIFT_CYCLES,
+        "segments": offsets,
+    }
+
+
+def main(environ=None, root=None):
+    environ = os.environ if environ is None else environ
+    root = Path.cwd() if root is None else Path(root)
+    try:
+        settings = read_settings(environ)
+        log(BENCH, f"corner {settings.corner}, vdd {settings.vdd} V, {settings.temp} C, "
+                   f"vcm {settings.vcm} V, seed {settings.seed or 'none'}")
+        circuits = deck.project_files(root, CIRCUITS)
+        path = write_deck(settings, circuits)
+        log(BENCH, f"deck written to {path}")
+        deck.run_ngspice(BENCH, settings.run_dir, DECK_NAME, DATA_NAME, LOG_NAME)
+        log(BENCH, f"reading {DATA_NAME}")
+        figures = analyse(settings.run_dir / DATA_NAME, settings.vdd)
+        lines = [deck.figure_line(name, figures[name], 4) for name in OFFSET_FIGURES]
+        lines.append(deck.figure_line("drift_cycles", figures["drift_cycles"]))
+    except (BenchError, MeasureError) as error:
+        log(BENCH, f"failed: {error}")
+        return 1
+
+    segments = ", ".join(f"{value:.4f}" for value in figures["segments"])
+    log(BENCH, f"segment offsets {segments} mV")
+    print("\n".join(lines), flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,152 @@
+"""Loop gain and phase margin from the loop bench's probe data."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasureError
+
+STATES = ("ph2", "ph1")
+GAIN_BAND_HZ = (100.0, 10e3)
+OPAMP_GAIN_HZ = 100.0
+FEEDBACK_HZ = 1e6
+MARGIN_DEVICES = ("m1", "m2", "m2p", "m2n", "mp2p", "mp2n", "mt")
+
+
+def read_complex(path, names):
+    """Read wrdata written with wr_singlescale and wr_vecnames: frequency, then re and im of each vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: loop data missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    header = lines[0].split()
+    expected = ["frequency"] + [name for name in names for _ in range(2)]
+    if [word.lower() for word in header] != expected:
+        raise MeasureError(f"{path}: header {header} is not {expected}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(expected):
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {len(expected)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: non-numeric entry") from None
+        if not all(map(math.isfinite, row)):
+            raise MeasureError(f"{path}:{number}: non-finite entry")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two frequencies")
+    data = np.array(rows)
+    frequency = data[:, 0]
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{path}: frequencies do not rise")
+    return frequency, {name: data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k, name in enumerate(names)}
+
+
+def loop_gain(voltage_ratio, current_ratio):
+    """Combine the voltage-injection and current-injection return ratios (Middlebrook's double injection)."""
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def crossing(frequency, gain):
+    """(crossover frequency, phase margin in degrees) where |gain| first falls through 1."""
+    magnitude = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+
+    # Take the phase at the low end as 0 degrees, not 360 away
+    phase -= 360 * round(phase[0] / 360)
+    falls = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
+    if not len(falls):
+        raise MeasureError("the loop gain never falls through 0 dB")
+    k = falls[0]
+    share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+    frequency_c = frequency[k] * (frequency[k + 1] / frequency[k]) ** share
+    return frequency_c, 180 + phase[k] + share * (phase[k + 1] - phase[k])
+
+
+def band_peak_db(frequency, gain, band):
+    """Largest |gain| in dB between two frequencies."""
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if not inside.any():
+        raise MeasureError(f"no frequency between {band[0]:g} and {band[1]:g} Hz")
+    return float(20 * np.log10(np.abs(gain[inside]).max()))
+
+
+def at(frequency, values, wanted):
+    return values[np.argmin(np.abs(np.log(frequency / wanted)))]
+
+
+def state_figures(folder, state):
+    """Figures of one switch state from its differential and common-mode files."""
+    frequency, dm = read_complex(Path(folder) / f"loop_{state}_dm.txt", ["tv", "ti", "opamp", "beta"])
+    gain = loop_gain(dm["tv"], dm["ti"])
+    crossover, margin = crossing(frequency, gain)
+    figures = {
+        f"gain_{state}_db": band_peak_db(frequency, gain, GAIN_BAND_HZ),
+        f"crossover_{state}_mhz": crossover / 1e6,
+        f"phase_margin_{state}_deg": margin,
+        f"opamp_gain_{state}_db": float(20 * np.log10(abs(at(frequency, dm["opamp"], OPAMP_GAIN_HZ)))),
+        f"feedback_factor_{state}": float(abs(at(frequency, dm["beta"], FEEDBACK_HZ))),
+    }
+    frequency, cm = read_complex(Path(folder) / f"loop_{state}_cm.txt", ["tv", "ti"])
+    crossover, margin = crossing(frequency, loop_gain(cm["tv"], cm["ti"]))
+    figures[f"cmfb_crossover_{state}_mhz"] = crossover / 1e6
+    figures[f"cmfb_phase_margin_{state}_deg"] = margin
+    return figures
+
+
+def saturation_margins(log_text):
+    """{name: volts} of the printed vds - vdsat of the pair, the output stage and the tail."""
+    margins = {}
+    for state in STATES:
+        for device in MARGIN_DEVICES:
+            name = f"{state}_margin_{device}"
+            found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log_text)
+            if len(found) != 1:
+                raise MeasureError(f"the log holds {len(found)} values of {name}, not one")
+            try:
+                margins[name] = float(found[0])
+            except ValueError:
+                raise MeasureError(f"{name} = {found[0]} is not a number") from None
+    return margins
+
+
+def figures(folder, log_text):
+    """Every figure of the bench; the rows take the worse switch state."""
+    found = {}
+    for state in STATES:
+        found |= state_figures(folder, state)
+    found["gain_db"] = min(found[f"gain_{state}_db"] for state in STATES)
+    found["phase_margin_deg"] = min(found[f"phase_margin_{state}_deg"] for state in STATES)
+    found["cmfb_phase_margin_deg"] = min(found[f"cmfb_phase_margin_{state}_deg"] for state in STATES)
+    margins = saturation_margins(log_text)
+    found["saturation_margin_mv"] = 1000 * min(margins.values())
+    return found, margins
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    print(f"loop: reading {folder}", file=sys.stderr)
+    try:
+        found, margins = figures(folder, (folder / "run.log").read_text() if (folder / "run.log").is_file() else "")
+    except MeasureError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    short = [name for name, value in margins.items() if value <= 0]
+    if short:
+        print(f"loop: out of saturation: {', '.join(short)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,128 @@
+"""Transistor-level modulator bench."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dsm import deck
+from dsm.deck import BenchError, edge, log
+from dsm.measure import (FULL_SCALE_V, WINDOW_CYCLES, MeasureError, average_power_mw,
+                         read_wrdata, rising_edges, sample_bits, window_counts, window_error)
+
+BENCH = "modulator"
+LEAD_IN = 32
+WINDOWS = 3
+CYCLES = LEAD_IN + WINDOWS * WINDOW_CYCLES
+RESET_CYCLES = 2
+TRIM_CODE = 32
+SAMPLE_BEFORE_EDGE = 10e-9
+BS_LOAD_SIDE_UM = 3
+CIRCUITS = ["spice/integrator.spice", "spice/modulator.spice"]
+DECK_NAME = "modulator.sp"
+DATA_NAME = "modulator.dat"
+LOG_NAME = "ngspice.log"
+SUPPLIES = [("v(vdd)", "i(vvdd)"), ("v(vref_drive)", "i(vvref)"),
+            ("v(bias_supply)", "i(vbias)")]
+VECTORS = ["v(clk)", "v(bs)"] + [name for pair in SUPPLIES for name in pair]
+
+
+def read_settings(environ):
+    return deck.read_settings(environ, with_xin=True)
+
+
+def deck_text(settings, circuits):
+    differential = settings.xin * FULL_SCALE_V
+    vin_p = settings.vcm + differential / 2
+    vin_n = settings.vcm - differential / 2
+    stop = edge(CYCLES) + 2 * deck.LOGIC_DELAY
+
+    lines = [f"* Modulator at xin {settings.xin:g}, transistor level"]
+    lines += deck.include_lines([settings.header, settings.netlist, *circuits])
+
+    lines += ["", "* Supplies, reference and bias"] + deck.supply_lines()
+    lines += ["", "* Input"] + deck.input_lines(vin_p, vin_n)
+    lines += ["", "* Clock"] + deck.clock_lines()
+
+    # hold reset for the first cycles, then run
+    lines += ["", "* Controls"]
+    lines += deck.logic_lines("rst", [(0, 1), (edge(RESET_CYCLES) + deck.LOGIC_DELAY, 0)])
+    lines += deck.logic_lines("short", [(0, 0)])
+    for bit, level in zip(range(5, -1, -1), deck.trim_bits(TRIM_CODE)):
+        lines += deck.logic_lines(f"trim{bit}", [(0, level)])
+
+    lines += ["", "* Macro"]
+    lines.append("xmodulator vdd 0 vin_p vin_n vref ibias clk trim5 trim4 trim3 trim2 trim1 "
+                 "trim0 short rst bs modulator")
+    lines.append(deck.load_line("Cbs", "bs", BS_LOAD_SIDE_UM))
+
+    lines += [""] + deck.control_lines(DATA_NAME, VECTORS, stop)
+    return "\n".join(lines) + "\n"
+
+
+def write_deck(settings, circuits):
+    path = settings.run_dir / DECK_NAME
+    path.write_text(deck_text(settings, circuits))
+    return path
+
+
+def analyse(data_path, vdd, xin):
+    vectors = read_wrdata(data_path, VECTORS)
+    deck.check_supply(vectors["v(vdd)"][1], vdd)
+
+    # read bs before the edge that ends each windowed cycle
+    edges = rising_edges(*vectors["v(clk)"], vdd)
+    deck.check_clock(edges, CYCLES + 1)
+    instants = edges[LEAD_IN + 1:CYCLES + 1] - SAMPLE_BEFORE_EDGE
+    bits = sample_bits(*vectors["v(bs)"], instants, vdd)
+
+    counts = window_counts(bits, 0)
+    ones = int(counts.sum())
+
+    # average the supplies over the windows
+    start, stop = edge(LEAD_IN), edge(CYCLES)
+    power = 0.0
+    for voltage, current in SUPPLIES:
+        time, volts = vectors[voltage]
+        power += average_power_mw(time, volts, vectors[current][1], start, stop)
+
+    return {
+        "window_error": window_error(counts, xin),
+        "ones": ones,
+        "density": ones / bits.size,
+        "power_mw": power,
+        "counts": [int(count) for count in counts],
+    }
+
+
+def main(environ=None, root=None):
+    environ = os.environ if environ is None else environ
+    root = Path.cwd() if root is None else Path(root)
+    try:
+        settings = read_settings(environ)
+        log(BENCH, f"corner {settings.corner}, vdd {settings.vdd} V, {settings.temp} C, "
+                   f"vcm {settings.vcm} V, xin {settings.xin}, seed {settings.seed or 'none'}")
+        circuits = deck.project_files(root, CIRCUITS)
+        path = write_deck(settings, circuits)
+        log(BENCH, f"deck written to {path}")
+        deck.run_ngspice(BENCH, settings.run_dir, DECK_NAME, DATA_NAME, LOG_NAME)
+        log(BENCH, f"reading {DATA_NAME}")
+        figures = analyse(settings.run_dir / DATA_NAME, settings.vdd, settings.xin)
+        lines = [
+            deck.figure_line("window_error", figures["window_error"], 2),
+            deck.figure_line("ones", figures["ones"]),
+            deck.figure_line("density", figures["density"], 5),
+            deck.figure_line("power_mw", figures["power_mw"], 4),
+        ]
+    except (BenchError, MeasureError) as error:
+        log(BENCH, f"failed: {error}")
+        return 1
+
+    log(BENCH, f"ones per window {figures['counts']}")
+    print("\n".join(lines), flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,75 @@
+"""Cycles from the end of the supply ramp until the integrator is at its operating point."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasureError, read_wrdata, sample_at
+
+PERIOD = 500e-9
+FIRST_EDGE = 10e-9
+RAMP_END = 1e-6
+SAMPLE_BEFORE_EDGE = 5e-9
+FINAL_CYCLES = 16
+
+# Tolerances around the band that the run's last cycles occupy, and the bounds that band must keep.
+# A running modulator moves its common mode a little with the integrator state, so the operating
+# point is a band, not one level.
+SUM_TOLERANCE = 5e-3
+OUT_TOLERANCE = 10e-3
+SUM_BOUND = 50e-3
+OUT_BOUND = 100e-3
+SWING_BOUND = 0.8
+
+
+def cycle_samples(time, values):
+    """One sample a cycle, just before each clock edge after the ramp; cycle 0 is the first edge after it."""
+    first = int(np.ceil((RAMP_END - FIRST_EDGE) / PERIOD))
+    last = int(np.floor((time[-1] - FIRST_EDGE + SAMPLE_BEFORE_EDGE) / PERIOD))
+    if last - first < FINAL_CYCLES + 2:
+        raise MeasureError(f"the run holds only {max(0, last - first)} cycles after the ramp")
+    instants = FIRST_EDGE + PERIOD * np.arange(first, last + 1) - SAMPLE_BEFORE_EDGE
+    return {name: sample_at(time, value, instants) for name, value in values.items()}
+
+
+def settled_cycle(sum_cm, out_cm, out_dm):
+    """First cycle from which every sample stays in the band of the final cycles; None if it never does."""
+    final_sum, final_out = sum_cm[-FINAL_CYCLES:], out_cm[-FINAL_CYCLES:]
+    if np.abs(final_sum).max() > SUM_BOUND or np.abs(final_out).max() > OUT_BOUND:
+        raise MeasureError(f"the run ends away from the operating point: summing nodes up to {1000 * np.abs(final_sum).max():.1f} mV "
+                           f"from vb, outputs up to {1000 * np.abs(final_out).max():.1f} mV from vref")
+
+    def inside(values, final, tolerance):
+        return (values >= final.min() - tolerance) & (values <= final.max() + tolerance)
+
+    good = inside(sum_cm, final_sum, SUM_TOLERANCE) & inside(out_cm, final_out, OUT_TOLERANCE) & (np.abs(out_dm) < SWING_BOUND)
+    bad = np.nonzero(~good)[0]
+    start = 0 if not bad.size else int(bad[-1]) + 1
+    return None if start > len(good) - FINAL_CYCLES else start
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    print(f"startup: reading {folder / 'startup.txt'}", file=sys.stderr)
+    try:
+        data = read_wrdata(folder / "startup.txt", ["sum_cm", "out_cm", "out_dm"])
+        time = data["sum_cm"][0]
+        samples = cycle_samples(time, {name: value for name, (_, value) in data.items()})
+        cycle = settled_cycle(samples["sum_cm"], samples["out_cm"], samples["out_dm"])
+    except MeasureError as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 1
+    if cycle is None:
+        # Report the whole run, which fails the row, and say why.
+        cycle = len(samples["sum_cm"])
+        print("startup: not settled within the run", file=sys.stderr)
+    print(f"cycles = {cycle}")
+    print(f"final_sum_offset_mv = {1000 * np.mean(samples['sum_cm'][-FINAL_CYCLES:]):.4g}")
+    print(f"final_out_offset_mv = {1000 * np.mean(samples['out_cm'][-FINAL_CYCLES:]):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,524 @@
+"""Command bench tests, without a circuit."""
+
+import os
+import re
+import stat
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dsm import calibration_bench, deck, modulator_bench
+from dsm.deck import BenchError, edge
+from dsm.measure import FULL_SCALE_V, MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+
+
+# Project and environment
+
+@pytest.fixture
+def project(tmp_path):
+    root = tmp_path / "project"
+    (root / "spice").mkdir(parents=True)
+    for name in ("integrator", "modulator"):
+        (root / "spice" / f"{name}.spice").write_text(f"* {name} stand-in\n")
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n.temp 27\n")
+    netlist = tmp_path / "leaves.spice"
+    netlist.write_text("* leaves\n")
+    environ = {
+        "SIGNOFF_DIR": str(run_dir), "SIGNOFF_HEADER": str(header),
+        "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8",
+        "SIGNOFF_TEMP": "27", "SIGNOFF_SEED": "", "SIGNOFF_VCM": "0.9", "SIGNOFF_XIN": "0.5",
+    }
+    return root, environ
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice stand-in on PATH that copies FAKE_NGSPICE_DATA to the deck's wrdata file."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"""#!{sys.executable}
+import os, shutil, sys
+deck = sys.argv[-1]
+if sys.argv[1:] != ["-b", deck]:
+    sys.exit(2)
+lines = open(deck).read().splitlines()
+print("Circuit: " + lines[0])
+print(os.environ.get("FAKE_NGSPICE_LOG", ""))
+source = os.environ.get("FAKE_NGSPICE_DATA")
+if source:
+    name = [line.split()[1] for line in lines if line.startswith("wrdata ")][0]
+    shutil.copy(source, name)
+sys.exit(int(os.environ.get("FAKE_NGSPICE_EXIT", "0")))
+""")
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    for name in ("FAKE_NGSPICE_DATA", "FAKE_NGSPICE_LOG", "FAKE_NGSPICE_EXIT"):
+        monkeypatch.delenv(name, raising=False)
+    return monkeypatch
+
+
+# Deck reading
+
+def statements(text):
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def element(text, name):
+    found = [line for line in statements(text) if line.split()[:1] == [name]]
+    assert len(found) == 1, f"{name} appears {len(found)} times"
+    return found[0]
+
+
+def source_wave(text, name):
+    """(time, volts) breakpoints of a DC or PWL voltage source."""
+    line = element(text, name).replace("{vdd}", str(VDD))
+    match = re.search(r"PWL\(([^)]*)\)", line)
+    if not match:
+        return np.array([0.0]), np.array([float(line.split()[3])])
+    values = [float(token) for token in match.group(1).split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def level_at(text, name, instant):
+    time, volts = source_wave(text, name)
+    return float(np.interp(instant, time, volts))
+
+
+def instance_ports(text, name, cell):
+    tokens = element(text, name).split()
+    assert tokens[-1] == cell
+    return tokens[1:-1]
+
+
+def middle(cycle):
+    return edge(cycle) + deck.CLOCK_PERIOD / 2
+
+
+def common_deck_checks(text, root, environ, circuits):
+    lines = text.splitlines()
+    assert lines[0].startswith("* ")
+    assert lines[-1] == ".end"
+    includes = [line.split(None, 1)[1] for line in lines if line.startswith(".include")]
+    assert includes == [environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"]] + [
+        str(root / "spice" / name) for name in circuits]
+    assert all(Path(path).is_absolute() for path in includes)
+    assert not [line for line in lines if line.lower().startswith(".option")]
+
+    # sources
+    assert element(text, "Vvdd") == "Vvdd vdd 0 {vdd}"
+    assert element(text, "Vvref") == "Vvref vref_drive 0 0.9"
+    assert element(text, "Rvref") == "Rvref vref_drive vref 10"
+    assert element(text, "Ibias") == "Ibias bias_supply ibias 10u"
+    assert element(text, "Vclk") == \
+        "Vclk clk_drive 0 PULSE(0 {vdd} 2.5e-07 1e-09 1e-09 2.49e-07 5e-07)"
+    for net in ["clk", "rst", "short"] + [f"trim{bit}" for bit in range(6)]:
+        assert element(text, f"R{net}") == f"R{net} {net}_drive {net} 1k"
+    for net in ("vin_p", "vin_n"):
+        assert element(text, f"Rin{net[-1]}") == f"Rin{net[-1]} {net}_drive {net} 100"
+
+
+def tran_stop(text):
+    tokens = element(text, ".tran").split()
+    assert float(tokens[4].rstrip("n")) <= 5
+    return float(tokens[2])
+
+
+# Modulator deck
+
+def modulator_deck(root, environ):
+    settings = modulator_bench.read_settings(environ)
+    circuits = deck.project_files(root, modulator_bench.CIRCUITS)
+    return modulator_bench.write_deck(settings, circuits).read_text()
+
+
+def test_modulator_deck(project):
+    root, environ = project
+    text = modulator_deck(root, environ)
+    common_deck_checks(text, root, environ, ["integrator.spice", "modulator.spice"])
+
+    ports = instance_ports(text, "xmodulator", "modulator")
+    assert ports == ["vdd", "0", "vin_p", "vin_n", "vref", "ibias", "clk", "trim5", "trim4",
+                     "trim3", "trim2", "trim1", "trim0", "short", "rst", "bs"]
+    assert element(text, "XCbs").split()[1:3] == ["bs", "0"]
+
+    # input at +0.5 of full scale about 0.9 V
+    assert level_at(text, "Vinp", 0) == pytest.approx(0.9 + 0.25 * FULL_SCALE_V)
+    assert level_at(text, "Vinn", 0) == pytest.approx(0.9 - 0.25 * FULL_SCALE_V)
+
+    # code 32, short low, reset for two cycles
+    levels = [level_at(text, f"Vtrim{bit}", middle(5)) for bit in range(5, -1, -1)]
+    assert levels == [VDD, 0, 0, 0, 0, 0]
+    assert level_at(text, "Vshort", middle(5)) == 0
+    assert [level_at(text, "Vrst", middle(cycle)) for cycle in range(4)] == [VDD, VDD, 0, 0]
+    assert level_at(text, "Vrst", 1.0) == 0
+
+    assert tran_stop(text) >= edge(416) + 10e-9
+    vectors = " ".join(modulator_bench.VECTORS)
+    assert element(text, "save") == "save " + vectors
+    assert element(text, "wrdata") == "wrdata modulator.dat " + vectors
+
+
+def test_modulator_deck_negative_input(project):
+    root, environ = project
+    environ["SIGNOFF_XIN"] = "-0.5"
+    environ["SIGNOFF_VCM"] = "1.2"
+    text = modulator_deck(root, environ)
+    assert level_at(text, "Vinp", 0) == pytest.approx(1.2 - 0.225)
+    assert level_at(text, "Vinn", 0) == pytest.approx(1.2 + 0.225)
+
+
+# Calibration deck
+
+def calibration_deck(root, environ):
+    settings = calibration_bench.read_settings(environ)
+    circuits = deck.project_files(root, calibration_bench.CIRCUITS)
+    return calibration_bench.write_deck(settings, circuits).read_text()
+
+
+def expected_plan():
+    """Levels per cycle: 8 lead-in cycles in reset, then 5 segments of 2 + 2 + 8 cycles."""
+    codes, shorts = [32, 32, 0, 63, 31], [0, 1, 1, 1, 1]
+    plan = {"rst": [], "measured": []}
+    for cycle in range(68):
+        segment, position = divmod(cycle - 8, 12)
+        plan["rst"].append(int(cycle < 10 or position < 2))
+        if cycle >= 8 and position >= 4:
+            plan["measured"].append((cycle, segment, codes[segment], shorts[segment],
+                                     (position - 2) % 2))
+    return plan
+
+
+def test_calibration_deck(project):
+    root, environ = project
+    text = calibration_deck(root, environ)
+    common_deck_checks(text, root, environ, ["integrator.spice"])
+
+    clock_ports = instance_ports(text, "xclockgen", "clockgen")
+    integrator_ports = instance_ports(text, "xintegrator", "integrator")
+    dac_ports = instance_ports(text, "xdac", "dac")
+    assert len(clock_ports) == 15 and len(integrator_ports) == 27 and len(dac_ports) == 10
+    assert integrator_ports[:10] == ["vdd", "0", "ibias", "vref", "vin_p", "vin_n", "out_p",
+                                     "out_n", "cd_bot_p", "cd_bot_n"]
+    assert dac_ports[3:6] == ["bit", "cd_bot_p", "cd_bot_n"]
+    assert not [line for line in statements(text) if line.split()[-1:] == ["comparator"]]
+    assert level_at(text, "Vinp", 0) == level_at(text, "Vinn", 0) == pytest.approx(0.9)
+
+    # reset, mode, code and bit per cycle
+    plan = expected_plan()
+    rst = [round(level_at(text, "Vrst", middle(cycle)) / VDD) for cycle in range(68)]
+    assert rst == plan["rst"]
+    assert len(plan["measured"]) == 40
+    for cycle, segment, code, short, bit in plan["measured"]:
+        bits = [round(level_at(text, f"Vtrim{index}", middle(cycle)) / VDD)
+                for index in range(5, -1, -1)]
+        assert int("".join(map(str, bits)), 2) == code, f"cycle {cycle}"
+        assert round(level_at(text, "Vshort", middle(cycle)) / VDD) == short
+        assert round(level_at(text, "Vbit", middle(cycle)) / VDD) == bit
+    assert tran_stop(text) >= edge(68) + 10e-9
+
+
+def test_calibration_changes_only_in_reset(project):
+    root, environ = project
+    text = calibration_deck(root, environ)
+    changes = set()
+    for name in ["Vshort"] + [f"Vtrim{bit}" for bit in range(6)]:
+        changes.update(source_wave(text, name)[0][1:])
+    assert len(changes) == 2 * 4
+    for instant in changes:
+        for later in (-10e-9, 0, 490e-9):
+            assert level_at(text, "Vrst", instant + later) == VDD
+
+    # the bit moves 20 ns after each rising edge
+    bit_times = source_wave(text, "Vbit")[0][1::2]
+    assert np.allclose((bit_times - deck.CLOCK_DELAY) % deck.CLOCK_PERIOD, 20e-9)
+
+
+# Environment
+
+COMMON_VARIABLES = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
+                    "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VCM"]
+
+
+@pytest.mark.parametrize("bench, name", [
+    *[(modulator_bench, name) for name in COMMON_VARIABLES + ["SIGNOFF_XIN"]],
+    *[(calibration_bench, name) for name in COMMON_VARIABLES],
+])
+def test_missing_variable(project, capsys, bench, name):
+    root, environ = project
+    del environ[name]
+    assert bench.main(environ, root) == 1
+    assert f"{name} is not set" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("SIGNOFF_XIN", "half", "not a number"),
+    ("SIGNOFF_XIN", "nan", "not finite"),
+    ("SIGNOFF_XIN", "1.5", "outside"),
+    ("SIGNOFF_VDD", "1,8", "not a number"),
+    ("SIGNOFF_VCM", "-0.1", "outside"),
+    ("SIGNOFF_HEADER", "/nonexistent/header.spice", "not a file"),
+    ("SIGNOFF_DIR", "/nonexistent/run", "not a folder"),
+])
+def test_garbled_variable(project, name, value, message):
+    root, environ = project
+    environ[name] = value
+    with pytest.raises(BenchError, match=message):
+        modulator_bench.read_settings(environ)
+
+
+@pytest.mark.parametrize("bench", [modulator_bench, calibration_bench])
+def test_missing_circuit(project, capsys, bench):
+    root, environ = project
+    (root / "spice" / "integrator.spice").unlink()
+    assert bench.main(environ, root) == 1
+    assert "missing circuit file" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("module", ["dsm.modulator_bench", "dsm.calibration_bench"])
+def test_module_without_environment(module):
+    environ = {key: value for key, value in os.environ.items()
+               if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=environ,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "SIGNOFF_" in result.stderr
+    assert " = " not in result.stdout
+
+
+# Synthetic waveforms
+
+def clock_points(cycles):
+    time, volts = [0.0], [0.0]
+    for cycle in range(cycles + 1):
+        start = edge(cycle)
+        high = start + deck.CLOCK_PERIOD / 2
+        time += [start, start + deck.EDGE_TIME, high, high + deck.EDGE_TIME]
+        volts += [0.0, VDD, VDD, 0.0]
+    return time, volts
+
+
+def cycle_points(values, delay, transition=1e-9):
+    """Breakpoints of a signal that moves to values[k] at edge(k) + delay."""
+    time, volts = [0.0], [values[0]]
+    for cycle in range(1, len(values)):
+        start = edge(cycle) + delay
+        time += [start, start + transition]
+        volts += [values[cycle - 1], values[cycle]]
+    return time, volts
+
+
+def step_points(levels):
+    """Breakpoints of [(time, value), ...] with 1 ps steps."""
+    time, volts = [0.0], [levels[0][1]]
+    for (_, before), (instant, after) in zip(levels, levels[1:]):
+        time += [instant, instant + 1e-12]
+        volts += [before, after]
+    return time, volts
+
+
+def write_wrdata(path, signals, stop):
+    """Write signals {name: (time, volts)} as ngspice wrdata pairs on one time grid."""
+    grid = sorted({0.0, stop, *[t for time, _ in signals.values() for t in time if t <= stop]})
+    grid = np.array(grid)
+    columns = []
+    for time, volts in signals.values():
+        columns += [grid, np.interp(grid, np.append(time, stop + 1), np.append(volts, volts[-1]))]
+    header = "".join(f" {name:<15} " for pair in signals for name in ("time", pair))
+    rows = np.column_stack(columns)
+    with open(path, "w") as output:
+        output.write(header + "\n")
+        np.savetxt(output, rows, fmt="% .8e")
+    return path
+
+
+def window_bits(ones):
+    """128 bits with the given number of ones, spread out.
+
+    For 84 to 120 ones the first bit is 0 and the last is 1, so a window read one cycle
+    early or late counts differently.
+    """
+    return [int((position * 37 + 120) % 128 < ones) for position in range(128)]
+
+
+def modulator_data(path, counts, vdd=VDD, break_cycle=None):
+    cycles = modulator_bench.CYCLES
+    stop = edge(cycles) + 2 * deck.LOGIC_DELAY
+    bits = [0] * modulator_bench.LEAD_IN
+    for count in counts:
+        bits += window_bits(count)
+    bs = [bit * vdd for bit in bits]
+    if break_cycle is not None:
+        bs[break_cycle] = vdd / 2
+    signals = {
+        "v(clk)": clock_points(cycles),
+        "v(bs)": cycle_points(bs, 5e-9),
+        "v(vdd)": step_points([(0, vdd)]),
+        "i(vvdd)": step_points([(0, -1e-3), (edge(31) + 100e-9, -100e-6),
+                                (edge(cycles) + 10e-9, -5e-3)]),
+        "v(vref_drive)": step_points([(0, 0.9)]),
+        "i(vvref)": step_points([(0, -12e-6)]),
+        "v(bias_supply)": step_points([(0, vdd)]),
+        "i(vbias)": step_points([(0, -10e-6)]),
+    }
+    assert list(signals) == modulator_bench.VECTORS
+    return write_wrdata(path, signals, stop)
+
+
+SEGMENT_OFFSETS_MV = [5.3, 4.1, 4.1 - 28.4, 4.1 + 27.5, 4.1 - 0.888]
+
+
+def calibration_data(path, offsets_mv=SEGMENT_OFFSETS_MV, invert_bit=False):
+    """Integrator outputs with a known drift a segment; settling cycles drift faster."""
+    cycles = calibration_bench.CYCLES
+    stop = edge(cycles) + 2 * deck.LOGIC_DELAY
+    plan = expected_plan()
+    bits = [(cycle - 10) % 2 for cycle in range(cycles)]
+    output, outputs = 0.0, []
+    for cycle in range(cycles):
+        segment, position = divmod(cycle - 8, 12)
+        if plan["rst"][cycle]:
+            output = 0.0
+        else:
+            offset = offsets_mv[segment] / 1e3 + (0.03 if position < 4 else 0.0)
+            output += 0.5 * (offset - FULL_SCALE_V * (2 * bits[cycle] - 1))
+        outputs.append(output)
+    if invert_bit:
+        bits = [1 - bit for bit in bits]
+    signals = {
+        "v(clk)": clock_points(cycles),
+        "v(bit)": cycle_points([bit * VDD for bit in bits], 20e-9),
+        "v(out_p)": cycle_points([0.9 + value / 2 for value in outputs], 300e-9, 40e-9),
+        "v(out_n)": cycle_points([0.9 - value / 2 for value in outputs], 300e-9, 40e-9),
+        "v(vdd)": step_points([(0, VDD)]),
+    }
+    assert list(signals) == calibration_bench.VECTORS
+    return write_wrdata(path, signals, stop)
+
+
+# Modulator analysis
+
+@pytest.mark.parametrize("counts", [[99, 92, 97], [92, 97, 99]])
+def test_modulator_analysis(tmp_path, counts):
+    path = modulator_data(tmp_path / "modulator.dat", counts)
+    figures = modulator_bench.analyse(path, VDD, 0.5)
+    assert figures["counts"] == counts
+    assert figures["window_error"] == 4
+    assert figures["ones"] == 288
+    assert figures["density"] == pytest.approx(288 / 384)
+    assert figures["power_mw"] == pytest.approx(1.8 * 0.1 + 0.9 * 0.012 + 1.8 * 0.01, rel=1e-6)
+
+
+def test_modulator_analysis_rejects(tmp_path):
+    path = modulator_data(tmp_path / "modulator.dat", [96, 96, 96], break_cycle=100)
+    with pytest.raises(MeasureError, match="ambiguous"):
+        modulator_bench.analyse(path, VDD, 0)
+    path = modulator_data(tmp_path / "low.dat", [96, 96, 96])
+    with pytest.raises(MeasureError, match="SIGNOFF_VDD"):
+        modulator_bench.analyse(path, 1.62, 0)
+
+
+def test_modulator_run(project, fake_ngspice, capsys):
+    root, environ = project
+    data = modulator_data(Path(environ["SIGNOFF_DIR"]).parent / "source.dat", [99, 92, 97])
+    fake_ngspice.setenv("FAKE_NGSPICE_DATA", str(data))
+    assert modulator_bench.main(environ, root) == 0
+    output = capsys.readouterr()
+    assert output.out.splitlines() == [
+        "window_error = 4.00", "ones = 288", "density = 0.75000", "power_mw = 0.2088"]
+    assert "ngspice done" in output.err
+    run_dir = Path(environ["SIGNOFF_DIR"])
+    assert (run_dir / "modulator.sp").is_file() and (run_dir / "ngspice.log").is_file()
+
+
+@pytest.mark.parametrize("setting, value, message", [
+    ("FAKE_NGSPICE_LOG", "Error: unknown subckt: xmodulator", "unknown subckt"),
+    ("FAKE_NGSPICE_LOG", "tran simulation(s) aborted", "aborted"),
+    ("FAKE_NGSPICE_EXIT", "1", "exited with 1"),
+    (None, None, "no data"),
+])
+def test_modulator_run_fails(project, fake_ngspice, capsys, setting, value, message):
+    root, environ = project
+    data = modulator_data(Path(environ["SIGNOFF_DIR"]).parent / "source.dat", [96, 96, 96])
+    if setting:
+        fake_ngspice.setenv("FAKE_NGSPICE_DATA", str(data))
+        fake_ngspice.setenv(setting, value)
+    assert modulator_bench.main(environ, root) == 1
+    output = capsys.readouterr()
+    assert message in output.err
+    assert output.out == ""
+
+
+# Calibration analysis
+
+def test_calibration_analysis(tmp_path):
+    figures = calibration_bench.analyse(calibration_data(tmp_path / "calibration.dat"), VDD)
+    assert figures["segments"] == pytest.approx(SEGMENT_OFFSETS_MV, abs=1e-6)
+    assert figures["offset_mv"] == pytest.approx(5.3, abs=1e-6)
+    assert figures["offset_short_mv"] == pytest.approx(4.1, abs=1e-6)
+    assert figures["trim_low_mv"] == pytest.approx(-28.4, abs=1e-6)
+    assert figures["trim_high_mv"] == pytest.approx(27.5, abs=1e-6)
+    assert figures["mid_step_mv"] == pytest.approx(0.888, abs=1e-6)
+
+
+def test_calibration_analysis_rejects_bit(tmp_path):
+    path = calibration_data(tmp_path / "calibration.dat", invert_bit=True)
+    with pytest.raises(MeasureError, match="off its plan"):
+        calibration_bench.analyse(path, VDD)
+
+
+def test_calibration_run(project, fake_ngspice, capsys):
+    root, environ = project
+    data = calibration_data(Path(environ["SIGNOFF_DIR"]).parent / "source.dat")
+    fake_ngspice.setenv("FAKE_NGSPICE_DATA", str(data))
+    assert calibration_bench.main(environ, root) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "offset_mv = 5.3000", "offset_short_mv = 4.1000", "trim_low_mv = -28.4000",
+        "trim_high_mv = 27.5000", "mid_step_mv = 0.8880", "drift_cycles = 8"]
+
+
+# Shared pieces
+
+@pytest.mark.parametrize("name, errors", [
+    ("ngspice_failed.log", 2), ("ngspice_missing_cell.log", 1), ("ngspice_clean.log", 0)])
+def test_simulation_errors(name, errors):
+    assert len(deck.simulation_errors((CASES / name).read_text())) == errors
+
+
+def test_trim_bits():
+    assert deck.trim_bits(32) == [1, 0, 0, 0, 0, 0]
+    assert deck.trim_bits(31) == [0, 1, 1, 1, 1, 1]
+    with pytest.raises(BenchError):
+        deck.trim_bits(64)
+
+
+def test_figure_lines():
+    assert deck.figure_line("ones", np.int64(290)) == "ones = 290"
+    assert deck.figure_line("density", 0.75, 5) == "density = 0.75000"
+    assert deck.figure_line("offset_mv", -28.4) == "offset_mv = -28.4000"
+    with pytest.raises(MeasureError):
+        deck.figure_line("power_mw", float("nan"))
+
+
+def test_logic_lines():
+    source, resistor = deck.logic_lines("rst", [(0, 1), (1e-6, 0)])
+    assert source == "Vrst rst_drive 0 PWL(0 {vdd} 1e-06 {vdd} 1.001e-06 0)"
+    assert resistor == "Rrst rst_drive rst 1k"
+    with pytest.raises(BenchError, match="time 0"):
+        deck.logic_lines("rst", [(1e-9, 1)])

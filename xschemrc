@@ -1,0 +1,4 @@
+# Project xschem set-up
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]/xschem
+set undo_type memory

@@ -1,0 +1,142 @@
+# Self-calibrating first-order delta-sigma modulator
+
+This IP is a fully differential first-order delta-sigma modulator for the telemetry channel of a
+SKY130 power-management chip. It samples a differential sense voltage of up to ±0.6 V at 2 MHz
+and emits a bitstream, which the chip's own digital block decimates. A start-up calibration will
+trim the input offset with a 6-bit charge array. The op-amp of the integrator has a
+quasi-floating-gate PMOS input pair: each gate is a summing node that takes the sampling, DAC,
+integrating and trim capacitors (all cap_mim_m3_1), and a MOS pseudo-resistor returns it to a bias
+node `vb` that a replica of the input device makes. The pair therefore keeps its operating point
+whatever the reference level and the input common mode.
+
+This first cut holds the analog macro in transistors with the clock logic it needs. The
+calibration controller, the real-number model, the layout and the planted faults are not built
+yet. They are listed in `signoff/pending`.
+
+## Block diagram
+
+```
+ vin_p,vin_n --> sampler --(Cs bottom plates)--+
+                                               |     +--------------- core ---------------+
+ vref ---------> dac ----(Cdac bottom plates)--+---> | Cs, Cdac, Cint, top-plate switches  |
+                  ^                                  | trim array and res_high_po divider  |
+                  | bs                               | QFG op-amp, pseudo-resistors to vb  |
+                  |                                  +--- out_p,out_n (joined to fb) ------+
+             comparator <----------------------------------------+
+                  |
+                  +--> bs
+ clk --> clockgen --> ph1, ph1d, ph2, ph2d, their complements, strobe, rst_i, rstb
+```
+
+The macro (`spice/modulator.spice`) has these ports.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V |
+| vin_p, vin_n | analog in | ±0.6 V differential, common mode 0.6 V to 1.2 V |
+| vref | analog in | 0.9 V reference, full scale is vref differential |
+| ibias | analog in | 10 uA into the macro |
+| clk | in | 2 MHz, 50% duty |
+| trim5 to trim0 | in | offset binary trim code, 32 is mid-scale, a higher code moves the offset positive |
+| short | in | high shorts the input (calibration) |
+| rst | in | high clears the integrator's differential charge and keeps its common mode |
+| bs | out | 1 while the integrator output is positive, changes 6 ns to 12 ns after clk rises |
+
+## Results
+
+Every figure below comes from the schematic (transistor level, with estimated wire loads), not
+from an extracted layout and not from the model. All of them were made by one run of `.ci/run`
+(the whole `signoff run signoff/modulator.toml`) on a clean clone of commit f47e591, on
+2026-12-24, and each is the worst over the corners, conditions and samples that the row lists.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| DC loop gain, worse switch state | at least 60 dB | 69.1 dB | fast_hot | schematic |
+| Loop phase margin, worse switch state | at least 55 deg | 81.6 deg | fast_hot | schematic |
+| CMFB phase margin, worse switch state | at least 45 deg | 64.3 deg | fast_hot | schematic |
+| Integrator error 200 ns after a full-scale DAC step | at most 0.1% | 0.0083% | slow_cold | schematic |
+| Cycles from the supply ramp to the operating point, from either rail | at most 64 | 15 | slow_cold, from vdd | schematic |
+| Ones in each 128-cycle window against ideal, xin = -0.5, 0, 0.5 | at most 3 | 0 | every corner | schematic |
+| Total power | at most 0.8 mW | 0.278 mW | tt, xin = 0 | schematic |
+| Offset at code 32, 30 samples | within ±20 mV | -10.9 mV | fast_hot | schematic |
+| Shift from code 32 to code 0, 30 samples | at most -25 mV | -26.6 mV | fast_hot | schematic |
+| Shift from code 32 to code 63, 30 samples | at least 25 mV | 25.8 mV | fast_hot | schematic |
+| Step from code 31 to code 32, 30 samples | 0.01 to 1 mV | 0.950 mV | slow_cold | schematic |
+| Switch on-resistance over 0.3 V to 1.5 V | at most 5 kOhm | 3.89 kOhm | slow_cold | schematic |
+| Error in the first phase 2 after a 2-cycle reset | at most 0.1% | 0.0009% | slow_cold | schematic |
+| Clock non-overlap gap | at least 2 ns | 3.21 ns | fast_hot | schematic |
+| Phase 2 length | at least 230 ns | 240.4 ns | slow_cold | schematic |
+| Comparator wrong decisions at ±1 mV and ±0.4 V | 0 | 0 | every corner | schematic |
+| bs after the rising clock edge | 1 ns to 200 ns | 6.1 ns to 11.3 ns | fast_hot, slow_cold | schematic |
+
+The loop bench also reports an op-amp gain of 78 dB and a phase-2 feedback factor of 0.37. The
+trim span at fast_hot (25.8 mV against 25 mV) and the step at slow_cold (0.950 mV against 1 mV) have
+the least margin. The rows for the residual offset after calibration, INL, the model's agreement,
+the logic bench and the flow are not met yet, because the model, the controller and the flow are
+not built. `signoff/pending` gives the reason for each.
+
+The offset and trim rows hold 30 fixed-seed mismatch samples at slow_cold and fast_hot. Noise has
+not been estimated yet. When it is, it will be an estimate from `.noise`, because ngspice has no
+periodic noise analysis and its devices are silent in a transient.
+
+## Design
+
+The integrator is a bottom-plate switched-capacitor integrator. Cs and Cdac are 16 units of
+4 x 4 um a side (0.55 pF) and Cint is 32 units, so the integrator gain is 0.5. In phase 1 the top
+plates of Cs, Cdac and the trim array are reset to `vb` while the input is sampled. In phase 2 they
+join the summing nodes, the Cs bottom plates are shorted, and the DAC drives vref or vss by the
+last decision. Full scale is 0.9 V differential, and the ideal ones density is (1 + vd/0.9 V)/2.
+
+The op-amp is a two-stage Miller design with a low-threshold PMOS pair (W = 48 um, L = 1.25 um)
+sized for offset, because every capacitor reset to `vb` multiplies the op-amp's own offset by
+(Cs + Cdac + Ctrim)/Cs = 3.06 at the input. `vb` is the gate level of a replica of one input device
+at its own current, taken 0.25 V below vdd by a res_high_po head resistor that stands for the
+tail's headroom. It is 0.65 V at slow_cold, 1.0 V at tt and 1.41 V at fast_hot. The output common
+mode is held at vref by two degenerated sense pairs that act on the whole first-stage load. In
+reset, the summing nodes, the outputs and the first-stage outputs are each shorted together.
+
+The trim array holds 63 units of 2 x 2 um a side, each its own instance, in binary groups. In
+phase 2 a selected group moves its bottom plates from vss to vt = vref/34, made by 34 equal
+res_high_po units. Side n follows the code and side p its complement, for a step of about 0.9 mV.
+
+Leaf cells are xschem schematics in `xschem/`. The trim, switch, clock and comparator schematics
+are typed out by the scripts in `scripts/` (`make schematics`), and the op-amp schematic is written
+by hand. The cells above them are hand-written SPICE in `spice/`. `doc/design_notes.rst` keeps the
+failures met during design, and `doc/design_review.rst` the review of the plan.
+
+## Tools
+
+The project needs ngspice 45, xschem, GNU make, Python 3 with numpy and pytest, the sky130A PDK
+under `$PDK_ROOT`, and the `signoff` command, which judges every row of the specification. Only a
+last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything
+that failed stands in `signoff/pending`.
+
+## Running
+
+Two commands do all the set-up and then the work:
+
+    make modulator    # netlists the leaves and runs the whole modulator at tt, all three inputs
+    make test         # netlists the leaves and runs the measurement tests
+
+`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it checks the tools,
+installs the Python packages, builds, runs the tests, runs `signoff run signoff/modulator.toml` and
+prints `signoff/pending`. While designing, run one bench at one corner, for example
+`signoff sim signoff/modulator.toml settling --corner slow_cold`.
+
+CPU time of one run of each bench, from the same run of `.ci/run` on 8 cores, one thread a run:
+
+| Bench | Runs in a sign-off | CPU a run |
+|---|---|---|
+| loop | 3 | about 5 s |
+| settling | 3 | about 20 s |
+| startup | 6 | about 70 s |
+| modulator | 9 | 359 s to 410 s |
+| calibration | 90 | 51 s to 70 s, median 61 s |
+| switch | 1 | about 10 s |
+| clockgen | 3 | 9 s to 10 s |
+| comparator | 3 | 25 s to 28 s |
+
+The loop, settling and startup times are from single runs with `signoff sim`, the others from the
+run's own logs. Each run also spends a few seconds loading the kit's models. The whole `.ci/run`
+took 21 minutes. The calibration runs are over the plan's 45 s a sample, and most modulator runs are
+over the plan's 6 minutes.
