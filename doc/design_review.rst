@@ -32,14 +32,16 @@ Plan review
      - The pair's gate and Miller capacitance lower the feedback factor to about 0.33, so 60 dB of
        loop gain needs about 70 dB of op-amp gain at every corner.
      - high
-     - Op-amp gain of 78 dB at every corner. The loop bench prints the op-amp gain and the feedback factor.
+     - Op-amp gain of 78 dB at every corner (loop bench in the ``.ci/run`` of commit 974d121). The
+       loop bench prints the op-amp gain and the feedback factor.
      - ``loop_gain`` at every corner.
      - covered
    * - 3
      - Standard-threshold switches do not pass mid-rail levels at slow_cold, so the DAC step and the
        input sampling do not settle.
      - high
-     - Input, vref and Cs short switches are low-threshold transmission gates, 3.9 kOhm worst case at slow_cold.
+     - Input, vref and Cs short switches are low-threshold transmission gates, 3.9 kOhm worst case at
+       slow_cold (switch bench in the ``.ci/run`` of commit 974d121).
      - ``switch_resistance`` at slow_cold; ``settling`` through the real DAC cell; ``density`` rows.
      - covered
    * - 4

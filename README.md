@@ -46,8 +46,9 @@ The macro (`spice/modulator.spice`) has these ports.
 
 Every figure below comes from the schematic (transistor level, with estimated wire loads), not
 from an extracted layout and not from the model. All of them were made by one run of `.ci/run`
-(the whole `signoff run signoff/modulator.toml`) on a clean clone of commit f47e591, on
-2026-12-24, and each is the worst over the corners, conditions and samples that the row lists.
+(the whole `signoff run signoff/modulator.toml`) on a clean clone of commit 974d121, on
+2026-12-24, with an empty HOME; its last line was `SIGNOFF OPEN` (18 of 27 specification rows
+met). Each is the worst over the corners, conditions and samples that the row lists.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -69,7 +70,7 @@ from an extracted layout and not from the model. All of them were made by one ru
 | Comparator wrong decisions at ±1 mV and ±0.4 V | 0 | 0 | every corner | schematic |
 | bs after the rising clock edge | 1 ns to 200 ns | 6.1 ns to 11.3 ns | fast_hot, slow_cold | schematic |
 
-The loop bench also reports an op-amp gain of 78 dB and a phase-2 feedback factor of 0.37. The
+The loop bench also reports an op-amp gain of 78 dB and a phase-2 feedback factor of 0.36 to 0.37. The
 trim span at fast_hot (25.8 mV against 25 mV) and the step at slow_cold (0.950 mV against 1 mV) have
 the least margin. The rows for the residual offset after calibration, INL, the model's agreement,
 the logic bench and the flow are not met yet, because the model, the controller and the flow are
@@ -118,25 +119,27 @@ Two commands do all the set-up and then the work:
     make modulator    # netlists the leaves and runs the whole modulator at tt, all three inputs
     make test         # netlists the leaves and runs the measurement tests
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it checks the tools,
-installs the Python packages, builds, runs the tests, runs `signoff run signoff/modulator.toml` and
-prints `signoff/pending`. While designing, run one bench at one corner, for example
+`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it installs make from
+Debian's packages when it is missing, checks the tools, installs the Python packages, builds, runs
+the tests, runs `signoff run signoff/modulator.toml` and prints `signoff/pending`. While designing, run one bench at one corner, for example
 `signoff sim signoff/modulator.toml settling --corner slow_cold`.
 
-CPU time of one run of each bench, from the same run of `.ci/run` on 8 cores, one thread a run:
+Time of each bench's runs, from the same run of `.ci/run` on 8 cores, one thread a run:
 
-| Bench | Runs in a sign-off | CPU a run |
-|---|---|---|
-| loop | 3 | about 5 s |
-| settling | 3 | about 20 s |
-| startup | 6 | about 70 s |
-| modulator | 9 | 359 s to 410 s |
-| calibration | 90 | 51 s to 70 s, median 61 s |
-| switch | 1 | about 10 s |
-| clockgen | 3 | 9 s to 10 s |
-| comparator | 3 | 25 s to 28 s |
+| Bench | Runs in a sign-off | Time a run | Plan | How it was read |
+|---|---|---|---|---|
+| loop | 3 | 5 s to 6 s | 30 s | deck and log file times |
+| settling | 3 | 17 s to 19 s | 60 s | deck and log file times |
+| startup | 6 | 70 s to 79 s | 150 s | deck and log file times |
+| modulator | 9 | 347 s to 369 s CPU | 6 min | the bench's own CPU line |
+| calibration | 90 | 46 s to 63 s CPU, median 53 s | 45 s | the bench's own CPU line |
+| switch | 1 | 7 s | | deck and log file times |
+| clockgen | 3 | 7.4 s to 7.7 s | | ngspice's elapsed time |
+| comparator | 3 | 22.0 s to 22.7 s | | ngspice's elapsed time |
 
-The loop, settling and startup times are from single runs with `signoff sim`, the others from the
-run's own logs. Each run also spends a few seconds loading the kit's models. The whole `.ci/run`
-took 21 minutes. The calibration runs are over the plan's 45 s a sample, and most modulator runs are
-over the plan's 6 minutes.
+The modulator and calibration benches print ngspice's CPU time. The other decks print none, so
+their figure is the time from the deck's file to the end of its log, which with one thread a run
+is close to the CPU time; it includes the few seconds that loading the kit's models takes. The
+sign-off's spec check took 1109 s and the whole `.ci/run` 19 minutes. Every calibration run is
+over the plan's 45 s a sample, and 5 of the 9 modulator runs are over the plan's 6 minutes;
+`signoff/pending` lists this as `cpu_budget`.
