@@ -70,9 +70,9 @@ met). Each is the worst over the corners, conditions and samples that the row li
 | Comparator wrong decisions at ±1 mV and ±0.4 V | 0 | 0 | every corner | schematic |
 | bs after the rising clock edge | 1 ns to 200 ns | 6.1 ns to 11.3 ns | fast_hot, slow_cold | schematic |
 
-The loop bench also reports an op-amp gain of 78 dB and a phase-2 feedback factor of 0.36 to 0.37. The
-trim span at fast_hot (25.8 mV against 25 mV) and the step at slow_cold (0.950 mV against 1 mV) have
-the least margin. The rows for the residual offset after calibration, INL, the model's agreement,
+The loop bench also reports an op-amp gain of 78 dB and a phase-2 feedback factor of 0.36 to
+0.37. The trim span at fast_hot (25.8 mV against 25 mV) and the step at slow_cold (0.950 mV
+against 1 mV) have the least margin. The rows for the residual offset after calibration, INL, the model's agreement,
 the logic bench and the flow are not met yet, because the model, the controller and the flow are
 not built. `signoff/pending` gives the reason for each.
 
@@ -121,7 +121,8 @@ Two commands do all the set-up and then the work:
 
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it installs make from
 Debian's packages when it is missing, checks the tools, installs the Python packages, builds, runs
-the tests, runs `signoff run signoff/modulator.toml` and prints `signoff/pending`. While designing, run one bench at one corner, for example
+the tests, runs `signoff run signoff/modulator.toml` and prints `signoff/pending`. While
+designing, run one bench at one corner, for example
 `signoff sim signoff/modulator.toml settling --corner slow_cold`.
 
 Time of each bench's runs, from the same run of `.ci/run` on 8 cores, one thread a run:
