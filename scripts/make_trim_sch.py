@@ -10,7 +10,7 @@ BITS = 6
 SIDES = ("p", "n")
 UNIT_SIZE = 2
 DIVIDER_UNITS = 34
-DIVIDER_WIDTH = 1.41
+DIVIDER_WIDTH = "1p41"
 DIVIDER_LENGTH = 11
 VT_DECOUPLING = 5
 DECOUPLING_SIZE = 10
@@ -80,18 +80,11 @@ class Sheet:
 
     def resistor(self, name, x, y, plus, minus, body, width, length):
         self.lines.append(
-            f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 "
-            f"{{name={name} W={width} L={length} model=res_high_po spiceprefix=X mult=1}}")
+            f"C {{sky130_fd_pr/res_high_po_{width}.sym}} {x} {y} 0 0 "
+            f"{{name={name} L={length} model=res_high_po_{width} spiceprefix=X mult=1}}")
         self.label(plus, x, y - 30, right=True)
         self.label(minus, x, y + 30, right=True)
         self.label(body, x - 20, y)
-
-    def wire_load(self, name, x, y, net, value):
-        self.lines.append(
-            f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value} "
-            f"footprint=1206 device=\"ceramic capacitor\"}}")
-        self.label(net, x, y - 30, right=True)
-        self.label("vss", x, y + 30, right=True)
 
     def inverter(self, name, x, y, inp, out, wn=0.42, wp=0.84):
         self.fet(f"MP{name}", "pfet_01v8", x, y, out, inp, "vdd", "vdd", wp, 0.15)
@@ -123,7 +116,7 @@ def build():
     # Draw the divider from vref down to vt and vss
     x0 = 300
     sheet.text("identical res_high_po units, vt = vref/34, 8.5 to 10.2 uA at 0.9 V", x0, -140)
-    sheet.text(f"W={DIVIDER_WIDTH} L={DIVIDER_LENGTH}: 0.65% sigma a unit, so about 0.65% on vt",
+    sheet.text(f"W=1.41 L={DIVIDER_LENGTH}: 0.65% sigma a unit, so about 0.65% on vt",
                x0, -120)
     nodes = ["vref"] + [f"div{index}" for index in range(DIVIDER_UNITS - 1, 1, -1)] + ["vt", "vss"]
     for unit in range(DIVIDER_UNITS):
@@ -187,14 +180,6 @@ def build():
         sheet.inverter(f"TP{bit}", x0 + 1000, y, select_p, f"vt_p{bit}")
         sheet.nand(f"GN{bit}", x0 + 1200, y, "ph1db", select_p, f"gnd_n{bit}")
         sheet.nand(f"GP{bit}", x0 + 1500, y, "ph1db", select_n, f"gnd_p{bit}")
-
-    # Add estimated wire loads
-    x0 = 7400
-    sheet.text("estimated wire loads, not drawn parasitics", x0, -140)
-    loads = [("top_p", "5f"), ("top_n", "5f"), ("vt", "5f"),
-             ("bot_p5", "2f"), ("bot_n5", "2f"), ("bot_p4", "1f"), ("bot_n4", "1f")]
-    for index, (net, value) in enumerate(loads):
-        sheet.wire_load(f"CW{index + 1}", x0, index * 100, net, value)
 
     sheet.write(OUTPUT)
     print(f"wrote {OUTPUT.relative_to(ROOT)}")

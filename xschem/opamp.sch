@@ -162,7 +162,7 @@ C {lab_pin.sym} 380 -600 0 0 {name=l86 lab=vb}
 C {lab_pin.sym} 420 -570 0 1 {name=l87 lab=vb}
 C {lab_pin.sym} 420 -600 0 1 {name=l88 lab=replica}
 T {replica of M1 at its 10 uA, so vb is the gate level that the pair needs} 430 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 -600 0 0 {name=RHD W=1 L=75 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 600 -600 0 0 {name=RHD L=52 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -630 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 600 -570 0 1 {name=l90 lab=replica}
 C {lab_pin.sym} 580 -600 0 0 {name=l91 lab=vss}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 1020 -1050 0 1 {name=l193 lab=vss}
 T {matches MRDA2} 1030 -1010 0 0 0.2 0.2 {}
 
 T {Miller compensation with nulling resistors} 0 -1300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -1200 0 0 {name=RZP W=1 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 -1200 0 0 {name=RZP L=14 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -1230 0 1 {name=l110 lab=out_p}
 C {lab_pin.sym} 0 -1170 0 1 {name=l111 lab=zero_p}
 C {lab_pin.sym} -20 -1200 0 0 {name=l112 lab=vss}
@@ -233,7 +233,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1200 0 0 {name=CCP model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 200 -1230 0 1 {name=l113 lab=d_n}
 C {lab_pin.sym} 200 -1170 0 1 {name=l114 lab=zero_p}
 T {0.53 pF: 13 MHz crossover in phase 2; bottom plate on the resistor side} 220 -1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 -1200 0 0 {name=RZN W=1 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 400 -1200 0 0 {name=RZN L=14 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -1230 0 1 {name=l115 lab=out_n}
 C {lab_pin.sym} 400 -1170 0 1 {name=l116 lab=zero_n}
 C {lab_pin.sym} 380 -1200 0 0 {name=l117 lab=vss}
@@ -284,28 +284,3 @@ C {lab_pin.sym} 620 -1470 0 1 {name=l134 lab=pseudo_n}
 C {lab_pin.sym} 620 -1500 0 1 {name=l135 lab=vb}
 T {matches MPRPB} 630 -1460 0 0 0.2 0.2 {}
 
-T {Estimated wire loads (ideal, removed once drawn)} 0 -1900 0 0 0.3 0.3 {}
-C {capa.sym} 0 -1800 0 0 {name=CW1 m=1 value=2f}
-C {lab_pin.sym} 0 -1830 0 1 {name=l136 lab=d_p}
-C {lab_pin.sym} 0 -1770 0 1 {name=l137 lab=vss}
-C {capa.sym} 100 -1800 0 0 {name=CW2 m=1 value=2f}
-C {lab_pin.sym} 100 -1830 0 1 {name=l138 lab=d_n}
-C {lab_pin.sym} 100 -1770 0 1 {name=l139 lab=vss}
-C {capa.sym} 200 -1800 0 0 {name=CW3 m=1 value=4f}
-C {lab_pin.sym} 200 -1830 0 1 {name=l140 lab=tail}
-C {lab_pin.sym} 200 -1770 0 1 {name=l141 lab=vss}
-C {capa.sym} 300 -1800 0 0 {name=CW4 m=1 value=5f}
-C {lab_pin.sym} 300 -1830 0 1 {name=l142 lab=out_p}
-C {lab_pin.sym} 300 -1770 0 1 {name=l143 lab=vss}
-C {capa.sym} 400 -1800 0 0 {name=CW5 m=1 value=5f}
-C {lab_pin.sym} 400 -1830 0 1 {name=l144 lab=out_n}
-C {lab_pin.sym} 400 -1770 0 1 {name=l145 lab=vss}
-C {capa.sym} 500 -1800 0 0 {name=CW6 m=1 value=2f}
-C {lab_pin.sym} 500 -1830 0 1 {name=l146 lab=vcmfb}
-C {lab_pin.sym} 500 -1770 0 1 {name=l147 lab=vss}
-C {capa.sym} 600 -1800 0 0 {name=CW7 m=1 value=2f}
-C {lab_pin.sym} 600 -1830 0 1 {name=l148 lab=cm_ref}
-C {lab_pin.sym} 600 -1770 0 1 {name=l149 lab=vss}
-C {capa.sym} 700 -1800 0 0 {name=CW8 m=1 value=3f}
-C {lab_pin.sym} 700 -1830 0 1 {name=l150 lab=vb}
-C {lab_pin.sym} 700 -1770 0 1 {name=l151 lab=vss}
