@@ -4,9 +4,12 @@ LEAVES := opamp trim sampler dac comparator clockgen
 NETLISTS := $(LEAVES:%=build/%.spice)
 XSCHEM_HOME := build/xschem_home
 
-.PHONY: all netlists schematics test modulator signoff clean
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SCRIPTS := layout/core.tcl layout/opamp.tcl layout/caparray.tcl layout/trim.tcl
 
-all: netlists
+.PHONY: all netlists schematics layout picture test modulator signoff clean
+
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -20,6 +23,18 @@ build/%.spice: xschem/%.sch xschemrc | build
 
 build:
 	mkdir -p build
+
+# Draw the core
+layout: build/layout/core.gds
+
+build/layout/core.gds: $(LAYOUT_SCRIPTS)
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath layout/core.tcl) < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# Picture of the drawn core for the README
+picture: build/layout/core.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/core_layout.png
 
 # Regenerate the schematics that scripts type out
 schematics:
@@ -35,8 +50,9 @@ test: netlists
 modulator: netlists
 	signoff sim signoff/modulator.toml modulator --corner tt
 
-# Whole sign-off
-signoff: netlists
+# Whole sign-off, each configuration in turn
+signoff: netlists layout
+	signoff run signoff/core.toml
 	signoff run signoff/modulator.toml
 
 clean:

@@ -11,7 +11,10 @@
 vdd vdd 0 {vdd}
 vref vref_src 0 0.9
 rref vref_src vref 10
+* bias current from a mirror of the chip's bias block: 5 MOhm and 0.2 pF at its output
 ib vdd ibias 10u
+rib vdd ibias 5meg
+cib ibias 0 0.2p
 vin vin_src 0 {vcm}
 rinp vin_src vin_p 100
 rinn vin_src vin_n 100
@@ -76,16 +79,19 @@ option numdgt=8
 * phase 2 switch state
 op
 let ph2_sum_offset_mv = 1000*((v(sum_p) + v(sum_n))/2 - v(vb))
-let ph2_tail_vds = v(vdd) - v(xcore.xopamp.tail)
 let ph2_out_cm_mv = 1000*((v(out_p) + v(out_n))/2 - v(vref))
-let ph2_margin_m1 = @m.xcore.xopamp.xm1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xcore.xopamp.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let ph2_margin_m2 = @m.xcore.xopamp.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xcore.xopamp.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let ph2_margin_m2p = @m.xcore.xopamp.xm2p.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xopamp.xm2p.msky130_fd_pr__nfet_01v8[vdsat]
-let ph2_margin_m2n = @m.xcore.xopamp.xm2n.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xopamp.xm2n.msky130_fd_pr__nfet_01v8[vdsat]
-let ph2_margin_mp2p = @m.xcore.xopamp.xmp2p.msky130_fd_pr__pfet_01v8[vds] - @m.xcore.xopamp.xmp2p.msky130_fd_pr__pfet_01v8[vdsat]
-let ph2_margin_mp2n = @m.xcore.xopamp.xmp2n.msky130_fd_pr__pfet_01v8[vds] - @m.xcore.xopamp.xmp2n.msky130_fd_pr__pfet_01v8[vdsat]
-let ph2_margin_mt = @m.xcore.xopamp.xmt.msky130_fd_pr__pfet_01v8[vds] - @m.xcore.xopamp.xmt.msky130_fd_pr__pfet_01v8[vdsat]
-print ph2_sum_offset_mv ph2_out_cm_mv ph2_tail_vds ph2_margin_m1 ph2_margin_m2 ph2_margin_m2p ph2_margin_m2n ph2_margin_mp2p ph2_margin_mp2n ph2_margin_mt
+* headroom of the pair, the tail, the first-stage loads and the output stage, from labelled nets
+let ph2_tail_vsd = v(vdd) - v(xcore.xopamp.tail)
+let ph2_pair_p_vsd = v(xcore.xopamp.tail) - v(xcore.xopamp.d_p)
+let ph2_pair_n_vsd = v(xcore.xopamp.tail) - v(xcore.xopamp.d_n)
+let ph2_load_p_vds = v(xcore.xopamp.d_p)
+let ph2_load_n_vds = v(xcore.xopamp.d_n)
+let ph2_sink_p_vds = v(out_p)
+let ph2_sink_n_vds = v(out_n)
+let ph2_source_p_vsd = v(vdd) - v(out_p)
+let ph2_source_n_vsd = v(vdd) - v(out_n)
+let ph2_bias_vsg = v(vdd) - v(xcore.xopamp.vbp)
+print ph2_sum_offset_mv ph2_out_cm_mv ph2_tail_vsd ph2_pair_p_vsd ph2_pair_n_vsd ph2_load_p_vds ph2_load_n_vds ph2_sink_p_vds ph2_sink_n_vds ph2_source_p_vsd ph2_source_n_vsd ph2_bias_vsg
 * dm probes, voltage then current
 alter @iprobe_p[acmag] = 0
 alter @iprobe_n[acmag] = 0
@@ -130,16 +136,19 @@ alter vph2 dc = 0
 alter vph2b dc = $&vsup
 op
 let ph1_sum_offset_mv = 1000*((v(sum_p) + v(sum_n))/2 - v(vb))
-let ph1_tail_vds = v(vdd) - v(xcore.xopamp.tail)
 let ph1_out_cm_mv = 1000*((v(out_p) + v(out_n))/2 - v(vref))
-let ph1_margin_m1 = @m.xcore.xopamp.xm1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xcore.xopamp.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let ph1_margin_m2 = @m.xcore.xopamp.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xcore.xopamp.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let ph1_margin_m2p = @m.xcore.xopamp.xm2p.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xopamp.xm2p.msky130_fd_pr__nfet_01v8[vdsat]
-let ph1_margin_m2n = @m.xcore.xopamp.xm2n.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xopamp.xm2n.msky130_fd_pr__nfet_01v8[vdsat]
-let ph1_margin_mp2p = @m.xcore.xopamp.xmp2p.msky130_fd_pr__pfet_01v8[vds] - @m.xcore.xopamp.xmp2p.msky130_fd_pr__pfet_01v8[vdsat]
-let ph1_margin_mp2n = @m.xcore.xopamp.xmp2n.msky130_fd_pr__pfet_01v8[vds] - @m.xcore.xopamp.xmp2n.msky130_fd_pr__pfet_01v8[vdsat]
-let ph1_margin_mt = @m.xcore.xopamp.xmt.msky130_fd_pr__pfet_01v8[vds] - @m.xcore.xopamp.xmt.msky130_fd_pr__pfet_01v8[vdsat]
-print ph1_sum_offset_mv ph1_out_cm_mv ph1_tail_vds ph1_margin_m1 ph1_margin_m2 ph1_margin_m2p ph1_margin_m2n ph1_margin_mp2p ph1_margin_mp2n ph1_margin_mt
+* headroom of the pair, the tail, the first-stage loads and the output stage, from labelled nets
+let ph1_tail_vsd = v(vdd) - v(xcore.xopamp.tail)
+let ph1_pair_p_vsd = v(xcore.xopamp.tail) - v(xcore.xopamp.d_p)
+let ph1_pair_n_vsd = v(xcore.xopamp.tail) - v(xcore.xopamp.d_n)
+let ph1_load_p_vds = v(xcore.xopamp.d_p)
+let ph1_load_n_vds = v(xcore.xopamp.d_n)
+let ph1_sink_p_vds = v(out_p)
+let ph1_sink_n_vds = v(out_n)
+let ph1_source_p_vsd = v(vdd) - v(out_p)
+let ph1_source_n_vsd = v(vdd) - v(out_n)
+let ph1_bias_vsg = v(vdd) - v(xcore.xopamp.vbp)
+print ph1_sum_offset_mv ph1_out_cm_mv ph1_tail_vsd ph1_pair_p_vsd ph1_pair_n_vsd ph1_load_p_vds ph1_load_n_vds ph1_sink_p_vds ph1_sink_n_vds ph1_source_p_vsd ph1_source_n_vsd ph1_bias_vsg
 * dm probes, voltage then current
 alter @iprobe_p[acmag] = 0
 alter @iprobe_n[acmag] = 0

@@ -16,6 +16,9 @@ vsup vdd 0 pwl(0 0 1u {vdd})
 vref vref_src 0 pwl(0 0 1u 0.9)
 rref vref_src vref 10
 ib vdd ibias pwl(0 0 1u 10u)
+* mirror output of the chip's bias block: 5 MOhm and 0.2 pF
+rib vdd ibias 5meg
+cib ibias 0 0.2p
 vin vin_src 0 pwl(0 0 1u {vcm})
 rinp vin_src vin_p 100
 rinn vin_src vin_n 100

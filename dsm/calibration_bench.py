@@ -8,7 +8,7 @@ import numpy as np
 
 from dsm import deck
 from dsm.deck import BenchError, edge, log
-from dsm.measure import (MeasureError, drift_offset_mv, read_wrdata, rising_edges, sample_at,
+from dsm.measure import (MeasureError, drift_fit, read_wrdata, rising_edges, sample_at,
                          sample_bits)
 
 BENCH = "calibration"
@@ -16,21 +16,33 @@ BENCH = "calibration"
 # Reset is held this many cycles before the first segment, because the summing nodes' common
 # mode takes several cycles to settle from the operating point at slow_cold.
 LEAD_IN = 8
-RESET_CYCLES = 2
-SETTLE_CYCLES = 2
-DRIFT_CYCLES = 8
+RESET_CYCLES = 1
+SETTLE_CYCLES = 0
+DRIFT_CYCLES = 4
 SEGMENT_CYCLES = RESET_CYCLES + SETTLE_CYCLES + DRIFT_CYCLES
-# short and trim code of each segment
-SEGMENTS = [(0, 32), (1, 32), (1, 0), (1, 63), (1, 31)]
+BITS = 6
+MID_CODE = 32
+
+# Short and trim code of each segment: the open input, the row codes, and one segment a bit
+# from code 0, so that each bit's weight is measured on its own.
+SEGMENTS = ([(0, MID_CODE), (1, MID_CODE), (1, MID_CODE - 1), (1, 0), (1, 63)]
+            + [(1, 1 << bit) for bit in range(BITS - 1)])
 CYCLES = LEAD_IN + len(SEGMENTS) * SEGMENT_CYCLES
 SAMPLE_BEFORE_EDGE = 5e-9
+
+# Solve to reltol 3e-4, because at the default 1e-3 the Newton tolerance on nodes near 1 V leaves
+# charge errors of 0.05 mV to 0.1 mV input-referred in a segment, a tenth of a trim step. The
+# 20 ns step cap only spans the settled ends of the phases.
+SOLVER_OPTIONS = ("reltol=3e-4", "klu")
+MAX_STEP = "20n"
 COMPARATOR_LOAD_SIDE_UM = 2
 CIRCUITS = ["spice/integrator.spice"]
 DECK_NAME = "calibration.sp"
 DATA_NAME = "calibration.dat"
 LOG_NAME = "ngspice.log"
 VECTORS = ["v(clk)", "v(bit)", "v(out_p)", "v(out_n)", "v(vdd)"]
-OFFSET_FIGURES = ["offset_mv", "offset_short_mv", "trim_low_mv", "trim_high_mv", "mid_step_mv"]
+OFFSET_FIGURES = (["offset_mv", "offset_short_mv", "trim_low_mv", "trim_high_mv", "mid_step_mv",
+                   "carry_step_max_mv"] + [f"weight{bit}_mv" for bit in range(BITS)])
 
 
 def read_settings(environ):
@@ -55,8 +67,8 @@ def schedule():
         offset = cycle - LEAD_IN - segment * SEGMENT_CYCLES
         reset.append(int(offset < RESET_CYCLES))
 
-        # change mode and code in the second reset cycle, so a full cycle of reset follows
-        active = segment if offset >= 1 or segment == 0 else segment - 1
+        # change mode and code in the last reset cycle, so a full cycle of reset follows
+        active = segment if offset >= RESET_CYCLES - 1 or segment == 0 else segment - 1
         short.append(SEGMENTS[active][0])
         code.append(SEGMENTS[active][1])
 
@@ -105,7 +117,7 @@ def deck_text(settings, circuits):
     for net in ("strobe", "out_p", "out_n"):
         lines.append(deck.load_line(f"C{net}", net, COMPARATOR_LOAD_SIDE_UM))
 
-    lines += [""] + deck.control_lines(DATA_NAME, VECTORS, stop)
+    lines += [""] + deck.control_lines(DATA_NAME, VECTORS, stop, MAX_STEP, SOLVER_OPTIONS)
     return "\n".join(lines) + "\n"
 
 
@@ -123,7 +135,7 @@ def analyse(data_path, vdd):
 
     # fit each segment at the end of its phases 2
     _, _, _, planned = schedule()
-    offsets = []
+    offsets, gains = [], []
     for segment in range(len(SEGMENTS)):
         cycles = measured_cycles(segment)
         instants = edges[np.array(cycles) + 1] - SAMPLE_BEFORE_EDGE
@@ -132,17 +144,35 @@ def analyse(data_path, vdd):
             raise MeasureError(f"DAC bit {list(bits)} of segment {segment + 1} is off its plan")
         out_p = sample_at(*vectors["v(out_p)"], instants)
         out_n = sample_at(*vectors["v(out_n)"], instants)
-        offsets.append(drift_offset_mv(out_p - out_n))
+        offset, gain = drift_fit(out_p - out_n, bits)
+        offsets.append(offset)
+        gains.append(gain)
 
-    return {
+    figures = {
         "offset_mv": offsets[0],
         "offset_short_mv": offsets[1],
-        "trim_low_mv": offsets[2] - offsets[1],
-        "trim_high_mv": offsets[3] - offsets[1],
-        "mid_step_mv": offsets[1] - offsets[4],
+        "trim_low_mv": offsets[3] - offsets[1],
+        "trim_high_mv": offsets[4] - offsets[1],
+        "mid_step_mv": offsets[1] - offsets[2],
+        "integrator_gain": float(np.mean(gains)),
+        "gain_spread": float(np.ptp(gains)),
         "drift_cycles": DRIFT_CYCLES,
         "segments": offsets,
     }
+    figures.update(bit_weights(offsets))
+    return figures
+
+
+def bit_weights(offsets):
+    """Each bit's weight from code 0, and the largest step at a carry, in mV."""
+    zero = offsets[SEGMENTS.index((1, 0))]
+    weights = [offsets[SEGMENTS.index((1, 1 << bit))] - zero for bit in range(BITS)]
+    figures = {f"weight{bit}_mv": weight for bit, weight in enumerate(weights)}
+
+    # the step from code 2^k - 1 to 2^k takes bit k in and every lower bit out
+    carries = [weights[bit] - sum(weights[:bit]) for bit in range(1, BITS)]
+    figures["carry_step_max_mv"] = max(carries, key=abs)
+    return figures
 
 
 def main(environ=None, root=None):
@@ -159,6 +189,8 @@ def main(environ=None, root=None):
         log(BENCH, f"reading {DATA_NAME}")
         figures = analyse(settings.run_dir / DATA_NAME, settings.vdd)
         lines = [deck.figure_line(name, figures[name], 4) for name in OFFSET_FIGURES]
+        lines.append(deck.figure_line("integrator_gain", figures["integrator_gain"], 5))
+        lines.append(deck.figure_line("gain_spread", figures["gain_spread"], 5))
         lines.append(deck.figure_line("drift_cycles", figures["drift_cycles"]))
     except (BenchError, MeasureError) as error:
         log(BENCH, f"failed: {error}")

@@ -22,7 +22,9 @@ VREF = 0.9
 VREF_RESISTANCE = "10"
 VREF_DECOUPLING = "10p"
 BIAS_CURRENT = "10u"
-MAX_STEP = "5n"
+# output resistance and capacitance of a current mirror in the chip's bias block
+BIAS_RESISTANCE = "5meg"
+BIAS_CAPACITANCE = "0.2p"
 EDGE_TOLERANCE = 10e-9
 
 
@@ -136,6 +138,8 @@ def supply_lines():
         # feed the bias current from a vdd-level supply, so that its power counts at vdd
         "Vbias bias_supply 0 {vdd}",
         f"Ibias bias_supply ibias {BIAS_CURRENT}",
+        f"Rbias bias_supply ibias {BIAS_RESISTANCE}",
+        f"Cbias ibias 0 {BIAS_CAPACITANCE}",
     ]
 
 
@@ -187,9 +191,9 @@ def include_lines(paths):
     return [f".include {path}" for path in paths]
 
 
-def control_lines(data_name, vectors, stop):
-    return [
-        f".tran 1n {number(stop)} 0 {MAX_STEP}",
+def control_lines(data_name, vectors, stop, max_step, options=()):
+    return [f".options {option}" for option in options] + [
+        f".tran 1n {number(stop)} 0 {max_step}",
         "",
         ".control",
         "save " + " ".join(vectors),

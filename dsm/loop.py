@@ -14,7 +14,17 @@ STATES = ("ph2", "ph1")
 GAIN_BAND_HZ = (100.0, 10e3)
 OPAMP_GAIN_HZ = 100.0
 FEEDBACK_HZ = 1e6
-MARGIN_DEVICES = ("m1", "m2", "m2p", "m2n", "mp2p", "mp2n", "mt")
+# Least voltage across each device of the signal path, in V. An extracted netlist renumbers its
+# devices, so the guard reads labelled nets against these floors instead of vds - vdsat. Each
+# floor is the device's largest vdsat over the three corners on the schematic (at fast_hot)
+# plus 20 mV.
+HEADROOM_FLOORS = {
+    "tail_vsd": 0.17,
+    "pair_p_vsd": 0.16, "pair_n_vsd": 0.16,
+    "load_p_vds": 0.25, "load_n_vds": 0.25,
+    "sink_p_vds": 0.18, "sink_n_vds": 0.18,
+    "source_p_vsd": 0.17, "source_n_vsd": 0.17,
+}
 
 
 def read_complex(path, names):
@@ -103,16 +113,16 @@ def state_figures(folder, state):
 
 
 def saturation_margins(log_text):
-    """{name: volts} of the printed vds - vdsat of the pair, the output stage and the tail."""
+    """{name: volts} of each printed headroom less its floor, for both switch states."""
     margins = {}
     for state in STATES:
-        for device in MARGIN_DEVICES:
-            name = f"{state}_margin_{device}"
+        for quantity, floor in HEADROOM_FLOORS.items():
+            name = f"{state}_{quantity}"
             found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log_text)
             if len(found) != 1:
                 raise MeasureError(f"the log holds {len(found)} values of {name}, not one")
             try:
-                margins[name] = float(found[0])
+                margins[name] = float(found[0]) - floor
             except ValueError:
                 raise MeasureError(f"{name} = {found[0]} is not a number") from None
     return margins

@@ -7,7 +7,6 @@ import numpy as np
 
 FULL_SCALE_V = 0.9
 WINDOW_CYCLES = 128
-INTEGRATOR_GAIN = 0.5
 
 
 class MeasureError(ValueError):
@@ -181,24 +180,34 @@ def average_power_mw(time, voltage, current, start, stop):
     return float(energy / (stop - start) * 1e3)
 
 
-def drift_offset_mv(samples, gain=INTEGRATOR_GAIN):
-    """Input-referred offset from the drift of an integrator with an alternating DAC bit.
+def drift_fit(samples, bits, full_scale=FULL_SCALE_V):
+    """Input-referred offset in mV and integrator gain from an integrator driven by a known DAC bit.
 
-    samples holds the differential output at the end of each phase 2, one a cycle.
-    The DAC step cancels only over a pair of cycles, so the slope is fitted to samples
-    of the same DAC parity alone: one common slope, one intercept a parity.
+    samples holds the differential output at the end of each phase 2, one a cycle, and bits the
+    DAC bit of the same cycles; bit 0 adds full scale, bit 1 subtracts it. The output is fitted as
+    c + g vos k - g full_scale sum(2 bit - 1), so the DAC step measures the gain g in the same run.
     """
     samples = np.asarray(samples, dtype=float)
+    bits = np.asarray(bits)
     if samples.ndim != 1 or samples.size < 4:
         raise MeasureError(f"drift fit needs 4 samples or more, got {samples.size}")
+    if bits.shape != samples.shape:
+        raise MeasureError(f"{bits.size} DAC bits for {samples.size} samples")
+    if not np.all(np.isin(bits, (0, 1))):
+        raise MeasureError("DAC bits must be 0 or 1")
     if not np.all(np.isfinite(samples)):
         raise MeasureError("non-finite integrator sample")
-    if not gain > 0:
-        raise MeasureError(f"integrator gain {gain} is not positive")
+    if not full_scale > 0:
+        raise MeasureError(f"full scale {full_scale} is not positive")
 
-    # least squares on cycle, even intercept, odd intercept
+    # least squares on cycle, constant and the DAC's running sum
     cycles = np.arange(samples.size, dtype=float)
-    odd = cycles % 2
-    design = np.column_stack((cycles, 1 - odd, odd))
-    solution, *_ = np.linalg.lstsq(design, samples, rcond=None)
-    return float(solution[0] / gain * 1e3)
+    dac = -np.cumsum(2 * bits.astype(float) - 1)
+    design = np.column_stack((cycles, np.ones(samples.size), dac))
+    if np.linalg.matrix_rank(design) < 3:
+        raise MeasureError("the DAC bits do not separate the gain from the drift")
+    (slope, _, step), *_ = np.linalg.lstsq(design, samples, rcond=None)
+    if not step > 0:
+        raise MeasureError(f"the DAC step {step:.4g} V is not positive")
+    gain = step / full_scale
+    return float(slope / gain * 1e3), float(gain)

@@ -111,7 +111,7 @@ def middle(cycle):
     return edge(cycle) + deck.CLOCK_PERIOD / 2
 
 
-def common_deck_checks(text, root, environ, circuits):
+def common_deck_checks(text, root, environ, circuits, options=()):
     lines = text.splitlines()
     assert lines[0].startswith("* ")
     assert lines[-1] == ".end"
@@ -119,13 +119,16 @@ def common_deck_checks(text, root, environ, circuits):
     assert includes == [environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"]] + [
         str(root / "spice" / name) for name in circuits]
     assert all(Path(path).is_absolute() for path in includes)
-    assert not [line for line in lines if line.lower().startswith(".option")]
+    assert [line for line in lines if line.lower().startswith(".option")] == [
+        f".options {option}" for option in options]
 
     # sources
     assert element(text, "Vvdd") == "Vvdd vdd 0 {vdd}"
     assert element(text, "Vvref") == "Vvref vref_drive 0 0.9"
     assert element(text, "Rvref") == "Rvref vref_drive vref 10"
     assert element(text, "Ibias") == "Ibias bias_supply ibias 10u"
+    assert element(text, "Rbias") == "Rbias bias_supply ibias 5meg"
+    assert element(text, "Cbias") == "Cbias ibias 0 0.2p"
     assert element(text, "Vclk") == \
         "Vclk clk_drive 0 PULSE(0 {vdd} 2.5e-07 1e-09 1e-09 2.49e-07 5e-07)"
     for net in ["clk", "rst", "short"] + [f"trim{bit}" for bit in range(6)]:
@@ -134,9 +137,9 @@ def common_deck_checks(text, root, environ, circuits):
         assert element(text, f"Rin{net[-1]}") == f"Rin{net[-1]} {net}_drive {net} 100"
 
 
-def tran_stop(text):
+def tran_stop(text, cap_ns=5):
     tokens = element(text, ".tran").split()
-    assert float(tokens[4].rstrip("n")) <= 5
+    assert float(tokens[4].rstrip("n")) <= cap_ns
     return float(tokens[2])
 
 
@@ -151,7 +154,7 @@ def modulator_deck(root, environ):
 def test_modulator_deck(project):
     root, environ = project
     text = modulator_deck(root, environ)
-    common_deck_checks(text, root, environ, ["integrator.spice", "modulator.spice"])
+    common_deck_checks(text, root, environ, ["integrator.spice", "modulator.spice"], ["klu"])
 
     ports = instance_ports(text, "xmodulator", "modulator")
     assert ports == ["vdd", "0", "vin_p", "vin_n", "vref", "ibias", "clk", "trim5", "trim4",
@@ -169,7 +172,7 @@ def test_modulator_deck(project):
     assert [level_at(text, "Vrst", middle(cycle)) for cycle in range(4)] == [VDD, VDD, 0, 0]
     assert level_at(text, "Vrst", 1.0) == 0
 
-    assert tran_stop(text) >= edge(416) + 10e-9
+    assert tran_stop(text, cap_ns=20) >= edge(416) + 10e-9
     vectors = " ".join(modulator_bench.VECTORS)
     assert element(text, "save") == "save " + vectors
     assert element(text, "wrdata") == "wrdata modulator.dat " + vectors
@@ -192,23 +195,27 @@ def calibration_deck(root, environ):
     return calibration_bench.write_deck(settings, circuits).read_text()
 
 
+CODES = [32, 32, 31, 0, 63, 1, 2, 4, 8, 16]
+SHORTS = [0, 1, 1, 1, 1, 1, 1, 1, 1, 1]
+CYCLES = 58
+
+
 def expected_plan():
-    """Levels per cycle: 8 lead-in cycles in reset, then 5 segments of 2 + 2 + 8 cycles."""
-    codes, shorts = [32, 32, 0, 63, 31], [0, 1, 1, 1, 1]
+    """Levels per cycle: 8 lead-in cycles in reset, then 10 segments of 1 + 4 cycles."""
     plan = {"rst": [], "measured": []}
-    for cycle in range(68):
-        segment, position = divmod(cycle - 8, 12)
-        plan["rst"].append(int(cycle < 10 or position < 2))
-        if cycle >= 8 and position >= 4:
-            plan["measured"].append((cycle, segment, codes[segment], shorts[segment],
-                                     (position - 2) % 2))
+    for cycle in range(CYCLES):
+        segment, position = divmod(cycle - 8, 5)
+        plan["rst"].append(int(cycle < 8 or position < 1))
+        if cycle >= 8 and position >= 1:
+            plan["measured"].append((cycle, segment, CODES[segment], SHORTS[segment],
+                                     (position - 1) % 2))
     return plan
 
 
 def test_calibration_deck(project):
     root, environ = project
     text = calibration_deck(root, environ)
-    common_deck_checks(text, root, environ, ["integrator.spice"])
+    common_deck_checks(text, root, environ, ["integrator.spice"], ["reltol=3e-4", "klu"])
 
     clock_ports = instance_ports(text, "xclockgen", "clockgen")
     integrator_ports = instance_ports(text, "xintegrator", "integrator")
@@ -222,7 +229,7 @@ def test_calibration_deck(project):
 
     # reset, mode, code and bit per cycle
     plan = expected_plan()
-    rst = [round(level_at(text, "Vrst", middle(cycle)) / VDD) for cycle in range(68)]
+    rst = [round(level_at(text, "Vrst", middle(cycle)) / VDD) for cycle in range(CYCLES)]
     assert rst == plan["rst"]
     assert len(plan["measured"]) == 40
     for cycle, segment, code, short, bit in plan["measured"]:
@@ -231,7 +238,7 @@ def test_calibration_deck(project):
         assert int("".join(map(str, bits)), 2) == code, f"cycle {cycle}"
         assert round(level_at(text, "Vshort", middle(cycle)) / VDD) == short
         assert round(level_at(text, "Vbit", middle(cycle)) / VDD) == bit
-    assert tran_stop(text) >= edge(68) + 10e-9
+    assert tran_stop(text, cap_ns=20) >= edge(CYCLES) + 10e-9
 
 
 def test_calibration_changes_only_in_reset(project):
@@ -240,10 +247,12 @@ def test_calibration_changes_only_in_reset(project):
     changes = set()
     for name in ["Vshort"] + [f"Vtrim{bit}" for bit in range(6)]:
         changes.update(source_wave(text, name)[0][1:])
-    assert len(changes) == 2 * 4
+
+    # one change of mode and eight of code, each an edge of two breakpoints
+    assert len(changes) == 2 * 9
     for instant in changes:
-        for later in (-10e-9, 0, 490e-9):
-            assert level_at(text, "Vrst", instant + later) == VDD
+        for later in (deck.EDGE_TIME, 10e-9, 470e-9):
+            assert level_at(text, "Vrst", instant + later) == pytest.approx(VDD)
 
     # the bit moves 20 ns after each rising edge
     bit_times = source_wave(text, "Vbit")[0][1::2]
@@ -381,23 +390,35 @@ def modulator_data(path, counts, vdd=VDD, break_cycle=None):
     return write_wrdata(path, signals, stop)
 
 
-SEGMENT_OFFSETS_MV = [5.3, 4.1, 4.1 - 28.4, 4.1 + 27.5, 4.1 - 0.888]
+# Offsets at each segment's code from unequal bit weights, so that a weight taken from the
+# wrong segment or with the wrong sign shows
+WEIGHTS_MV = [0.9, 1.8, 3.5, 7.1, 14.6, 28.3]
+OFFSET_SHORT_MV = 4.1
+CODE_ZERO_MV = OFFSET_SHORT_MV - WEIGHTS_MV[5]
 
 
-def calibration_data(path, offsets_mv=SEGMENT_OFFSETS_MV, invert_bit=False):
-    """Integrator outputs with a known drift a segment; settling cycles drift faster."""
+def code_offset(code):
+    return CODE_ZERO_MV + sum(weight for bit, weight in enumerate(WEIGHTS_MV) if code >> bit & 1)
+
+
+SEGMENT_OFFSETS_MV = [5.3] + [code_offset(code) for code in CODES[1:]]
+
+
+def calibration_data(path, offsets_mv=SEGMENT_OFFSETS_MV, invert_bit=False, gain=0.5):
+    """Integrator outputs with a known drift a segment; reset cycles hold a stray level."""
     cycles = calibration_bench.CYCLES
     stop = edge(cycles) + 2 * deck.LOGIC_DELAY
     plan = expected_plan()
-    bits = [(cycle - 10) % 2 for cycle in range(cycles)]
+    bits = [(cycle - 9 - 5 * max(0, (cycle - 8) // 5)) % 2 for cycle in range(cycles)]
     output, outputs = 0.0, []
     for cycle in range(cycles):
-        segment, position = divmod(cycle - 8, 12)
+        segment = (cycle - 8) // 5
         if plan["rst"][cycle]:
+            output = 0.3
+            outputs.append(output)
             output = 0.0
-        else:
-            offset = offsets_mv[segment] / 1e3 + (0.03 if position < 4 else 0.0)
-            output += 0.5 * (offset - FULL_SCALE_V * (2 * bits[cycle] - 1))
+            continue
+        output += gain * (offsets_mv[segment] / 1e3 - FULL_SCALE_V * (2 * bits[cycle] - 1))
         outputs.append(output)
     if invert_bit:
         bits = [1 - bit for bit in bits]
@@ -472,9 +493,38 @@ def test_calibration_analysis(tmp_path):
     assert figures["segments"] == pytest.approx(SEGMENT_OFFSETS_MV, abs=1e-6)
     assert figures["offset_mv"] == pytest.approx(5.3, abs=1e-6)
     assert figures["offset_short_mv"] == pytest.approx(4.1, abs=1e-6)
-    assert figures["trim_low_mv"] == pytest.approx(-28.4, abs=1e-6)
-    assert figures["trim_high_mv"] == pytest.approx(27.5, abs=1e-6)
-    assert figures["mid_step_mv"] == pytest.approx(0.888, abs=1e-6)
+    assert figures["trim_low_mv"] == pytest.approx(-28.3, abs=1e-6)
+    assert figures["trim_high_mv"] == pytest.approx(sum(WEIGHTS_MV) - 28.3, abs=1e-6)
+    assert figures["mid_step_mv"] == pytest.approx(28.3 - sum(WEIGHTS_MV[:5]), abs=1e-6)
+    for bit, weight in enumerate(WEIGHTS_MV):
+        assert figures[f"weight{bit}_mv"] == pytest.approx(weight, abs=1e-6)
+    assert figures["carry_step_max_mv"] == pytest.approx(14.6 - 13.3, abs=1e-6)
+    assert figures["integrator_gain"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_calibration_gain_is_measured(tmp_path):
+    print("a smaller integrator gain reads as such and leaves the input-referred figures")
+    figures = calibration_bench.analyse(
+        calibration_data(tmp_path / "calibration.dat", gain=0.25), VDD)
+    assert figures["integrator_gain"] == pytest.approx(0.25, abs=1e-9)
+    assert figures["offset_mv"] == pytest.approx(5.3, abs=1e-6)
+    assert figures["mid_step_mv"] == pytest.approx(28.3 - sum(WEIGHTS_MV[:5]), abs=1e-6)
+
+
+@pytest.mark.parametrize("weights, worst", [
+    ([0.9, 1.8, 3.5, 7.1, 14.6, 28.3], 1.3),
+    ([0.9, 1.0, 1.1, 3.4, 6.8, 13.5], -0.8),
+    ([0.9, 2.8, 3.5, 7.1, 14.2, 28.3], 1.9),
+])
+def test_largest_carry_step(weights, worst):
+    print(f"the carry step furthest from zero is taken, here {worst} mV")
+    offsets = [0.0] * len(calibration_bench.SEGMENTS)
+    zero = calibration_bench.SEGMENTS.index((1, 0))
+    for bit, weight in enumerate(weights):
+        offsets[calibration_bench.SEGMENTS.index((1, 1 << bit))] = weight
+    figures = calibration_bench.bit_weights(offsets)
+    assert offsets[zero] == 0
+    assert figures["carry_step_max_mv"] == pytest.approx(worst, abs=1e-9)
 
 
 def test_calibration_analysis_rejects_bit(tmp_path):
@@ -488,9 +538,12 @@ def test_calibration_run(project, fake_ngspice, capsys):
     data = calibration_data(Path(environ["SIGNOFF_DIR"]).parent / "source.dat")
     fake_ngspice.setenv("FAKE_NGSPICE_DATA", str(data))
     assert calibration_bench.main(environ, root) == 0
-    assert capsys.readouterr().out.splitlines() == [
-        "offset_mv = 5.3000", "offset_short_mv = 4.1000", "trim_low_mv = -28.4000",
-        "trim_high_mv = 27.5000", "mid_step_mv = 0.8880", "drift_cycles = 8"]
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:6] == [
+        "offset_mv = 5.3000", "offset_short_mv = 4.1000", "trim_low_mv = -28.3000",
+        "trim_high_mv = 27.9000", "mid_step_mv = 0.4000", "carry_step_max_mv = 1.3000"]
+    assert lines[6:12] == [f"weight{bit}_mv = {weight:.4f}" for bit, weight in enumerate(WEIGHTS_MV)]
+    assert lines[12:] == ["integrator_gain = 0.50000", "gain_spread = 0.00000", "drift_cycles = 4"]
 
 
 # Shared pieces

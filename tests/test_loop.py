@@ -90,7 +90,8 @@ def make_state(folder, state, dm_gain, dm_pole2, cm_pole2):
     write_complex(folder / f"loop_{state}_cm.txt", FREQUENCY, {"tv": two_pole(FREQUENCY, 2000, 100, cm_pole2), "ti": huge})
 
 
-LOG = "\n".join(f"{state}_margin_{device} = 0.1{k}" for state in loop.STATES for k, device in enumerate(loop.MARGIN_DEVICES))
+LOG = "\n".join(f"{state}_{name} = {floor + 0.1 + 0.01 * k}"
+                for state in loop.STATES for k, (name, floor) in enumerate(loop.HEADROOM_FLOORS.items()))
 
 
 @pytest.mark.parametrize("worse", ["ph2", "ph1"])
@@ -122,4 +123,13 @@ def test_missing_and_garbled_files_fail(tmp_path):
 def test_missing_margin_fails():
     print("a missing saturation margin fails")
     with pytest.raises(MeasureError):
-        loop.saturation_margins(LOG.replace("ph1_margin_mt", "ph1_other"))
+        loop.saturation_margins(LOG.replace("ph1_tail_vsd", "ph1_other"))
+
+
+def test_headroom_below_floor_is_negative():
+    print("a device below its floor gives a negative margin, in either state")
+    for state in loop.STATES:
+        low = "\n".join(line if f"{state}_pair_n_vsd" not in line else f"{state}_pair_n_vsd = {loop.HEADROOM_FLOORS['pair_n_vsd'] - 0.05}" for line in LOG.splitlines())
+        margins = loop.saturation_margins(low)
+        assert margins[f"{state}_pair_n_vsd"] == pytest.approx(-0.05)
+        assert min(margins, key=margins.get) == f"{state}_pair_n_vsd"

@@ -179,30 +179,58 @@ def test_power_rejects_bad_interval():
 
 # Drift offset
 
-def integrator_samples(offset, gain=0.5, cycles=8, first_bit=0, start=0.02):
+def integrator_samples(offset, gain=0.5, cycles=8, first_bit=0, start=0.02, bits=None):
     """Output after each phase 2 with an alternating DAC bit; bit 0 adds full scale."""
+    if bits is None:
+        bits = [(first_bit + cycle) % 2 for cycle in range(cycles)]
     output, samples = start, []
-    for cycle in range(cycles):
-        bit = (first_bit + cycle) % 2
+    for bit in bits:
         output += gain * (offset - measure.FULL_SCALE_V * (2 * bit - 1))
         samples.append(output)
-    return np.array(samples)
+    return np.array(samples), np.array(bits)
 
 
 @pytest.mark.parametrize("offset_mv", [7.0, -3.3, 0.888])
-def test_drift_offset(offset_mv):
-    samples = integrator_samples(offset_mv / 1e3)
-    assert measure.drift_offset_mv(samples) == pytest.approx(offset_mv, abs=1e-9)
+def test_drift_fit(offset_mv):
+    print(f"a known offset of {offset_mv} mV is read back")
+    samples, bits = integrator_samples(offset_mv / 1e3)
+    offset, gain = measure.drift_fit(samples, bits)
+    assert offset == pytest.approx(offset_mv, abs=1e-9)
+    assert gain == pytest.approx(0.5, abs=1e-12)
 
 
-def test_drift_offset_parity_and_gain():
-    samples = integrator_samples(0.005, gain=0.25, first_bit=1)
-    assert measure.drift_offset_mv(samples, gain=0.25) == pytest.approx(5.0, abs=1e-9)
-    assert measure.drift_offset_mv(samples) == pytest.approx(2.5, abs=1e-9)
+def test_drift_fit_parity_and_gain():
+    print("a quarter gain and an odd first bit are both read, not assumed")
+    samples, bits = integrator_samples(0.005, gain=0.25, first_bit=1)
+    offset, gain = measure.drift_fit(samples, bits)
+    assert offset == pytest.approx(5.0, abs=1e-9)
+    assert gain == pytest.approx(0.25, abs=1e-12)
 
 
-def test_drift_offset_rejects():
+def test_drift_fit_swapped_bits_fail():
+    print("bits that do not belong to the samples fail")
+    samples, bits = integrator_samples(0.005, cycles=4)
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.drift_fit(samples, 1 - bits)
+
+
+def test_drift_fit_any_bit_pattern():
+    print("an irregular bit pattern still separates gain and offset")
+    samples, bits = integrator_samples(-0.012, gain=0.45, bits=[0, 0, 1, 0, 1, 1, 1, 0])
+    offset, gain = measure.drift_fit(samples, bits)
+    assert offset == pytest.approx(-12.0, abs=1e-9)
+    assert gain == pytest.approx(0.45, abs=1e-12)
+
+
+def test_drift_fit_rejects():
+    print("short, non-finite, mismatched and constant inputs fail")
     with pytest.raises(MeasureError, match="4 samples"):
-        measure.drift_offset_mv([0.1, 0.2, 0.3])
+        measure.drift_fit([0.1, 0.2, 0.3], [0, 1, 0])
     with pytest.raises(MeasureError, match="non-finite"):
-        measure.drift_offset_mv([0.1, np.nan, 0.3, 0.4])
+        measure.drift_fit([0.1, np.nan, 0.3, 0.4], [0, 1, 0, 1])
+    with pytest.raises(MeasureError, match="DAC bits for"):
+        measure.drift_fit([0.1, 0.2, 0.3, 0.4], [0, 1, 0])
+    with pytest.raises(MeasureError, match="0 or 1"):
+        measure.drift_fit([0.1, 0.2, 0.3, 0.4], [0, 2, 0, 1])
+    with pytest.raises(MeasureError, match="separate"):
+        measure.drift_fit([0.1, 0.2, 0.3, 0.4], [0, 0, 0, 0])
