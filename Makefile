@@ -7,7 +7,7 @@ XSCHEM_HOME := build/xschem_home
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SCRIPTS := layout/core.tcl layout/opamp.tcl layout/caparray.tcl layout/trim.tcl
 
-.PHONY: all netlists schematics layout picture test modulator signoff clean
+.PHONY: all netlists schematics layout picture test modulator signoff crossings clean
 
 all: netlists layout
 
@@ -57,3 +57,7 @@ signoff: netlists layout
 
 clean:
 	rm -rf build
+
+# Crossings of the ranges, outside CI
+crossings: netlists layout
+	python3 crossings/run_crossings.py

@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+# Crossings of the specification's ranges
+
+import csv
+import subprocess
+import sys
+from pathlib import Path
+
+CONFIG = "crossings/crossings.toml"
+OUTPUT = Path("build/crossings")
+BLOCK_BENCHES = ["loop", "settling", "switch", "clockgen", "comparator", "startup", "calibration"]
+CORES = 8
+
+# Case name, corner and moved settings
+CASES = [
+    ("ss_hot_low_supply", "slow_cold", ["temp=125"]),
+    ("ff_hot_low_supply", "fast_hot", ["vdd=1.62"]),
+    ("ff_cold_high_supply", "fast_hot", ["temp=-40"]),
+    ("ss_low_passives", "ss_low_passives", []),
+    ("ff_high_passives", "ff_high_passives", []),
+    ("slow_cold_vcm_0.6", "slow_cold", ["vcm=0.6"]),
+    ("slow_cold_vcm_0.9", "slow_cold", ["vcm=0.9"]),
+    ("fast_hot_vcm_0.9", "fast_hot", ["vcm=0.9"]),
+    ("fast_hot_vcm_1.2", "fast_hot", ["vcm=1.2"]),
+]
+
+# Full input range at both common-mode ends
+FULL_RANGE = ["xin=0.6667,-0.6667"]
+MODULATOR_CASES = [
+    ("modulator_slow_cold", "slow_cold", FULL_RANGE),
+    ("modulator_fast_hot", "fast_hot", FULL_RANGE),
+    ("modulator_slow_cold_vcm_0.6", "slow_cold", FULL_RANGE + ["vcm=0.6"]),
+    ("modulator_fast_hot_vcm_1.2", "fast_hot", FULL_RANGE + ["vcm=1.2"]),
+]
+
+
+def run_case(name, corner, settings, benches, samples):
+    folder = OUTPUT / name
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--out", str(folder),
+               "-j", str(CORES), "--samples", str(samples)]
+    for setting in settings:
+        command += ["--at", setting]
+    print(f"crossings: {name}: {' '.join(command)}", flush=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    (OUTPUT / f"{name}.log").write_text(result.stdout + result.stderr)
+    values = folder / "spec" / "values.csv"
+    if not values.is_file():
+        print(f"crossings: {name}: no values.csv, see {OUTPUT / (name + '.log')}", flush=True)
+        return [], False
+    with open(values) as handle:
+        rows = [dict(row, case=name) for row in csv.DictReader(handle)]
+    table = (folder / "spec" / "table.md").read_text()
+    print(table, flush=True)
+    return rows, result.returncode == 0
+
+
+def main():
+    OUTPUT.mkdir(parents=True, exist_ok=True)
+    figures, failed = [], []
+    for name, corner, settings in CASES:
+        rows, completed = run_case(name, corner, settings, BLOCK_BENCHES, 2)
+        figures += rows
+        if not completed:
+            failed.append(name)
+    for name, corner, settings in MODULATOR_CASES:
+        rows, completed = run_case(name, corner, settings, ["modulator"], 0)
+        figures += rows
+        if not completed:
+            failed.append(name)
+
+    # Write every figure in one file
+    path = OUTPUT / "figures.csv"
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=["case", "row", "where", "value", "unit",
+                                                    "netlist"])
+        writer.writeheader()
+        writer.writerows(figures)
+    print(f"crossings: {len(figures)} figures in {path}", flush=True)
+    if failed:
+        print(f"crossings: signoff sim did not complete for {', '.join(failed)}", flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
