@@ -81,16 +81,16 @@ op
 let ph2_sum_offset_mv = 1000*((v(sum_p) + v(sum_n))/2 - v(vb))
 let ph2_out_cm_mv = 1000*((v(out_p) + v(out_n))/2 - v(vref))
 * headroom of the pair, the tail, the first-stage loads and the output stage, from labelled nets
-let ph2_tail_vsd = v(vdd) - v(xcore.xopamp.tail)
-let ph2_pair_p_vsd = v(xcore.xopamp.tail) - v(xcore.xopamp.d_p)
-let ph2_pair_n_vsd = v(xcore.xopamp.tail) - v(xcore.xopamp.d_n)
-let ph2_load_p_vds = v(xcore.xopamp.d_p)
-let ph2_load_n_vds = v(xcore.xopamp.d_n)
+let ph2_tail_vsd = v(vdd) - v(xcore.xopamp_tail)
+let ph2_pair_p_vsd = v(xcore.xopamp_tail) - v(xcore.xopamp_d_p)
+let ph2_pair_n_vsd = v(xcore.xopamp_tail) - v(xcore.xopamp_d_n)
+let ph2_load_p_vds = v(xcore.xopamp_d_p)
+let ph2_load_n_vds = v(xcore.xopamp_d_n)
 let ph2_sink_p_vds = v(out_p)
 let ph2_sink_n_vds = v(out_n)
 let ph2_source_p_vsd = v(vdd) - v(out_p)
 let ph2_source_n_vsd = v(vdd) - v(out_n)
-let ph2_bias_vsg = v(vdd) - v(xcore.xopamp.vbp)
+let ph2_bias_vsg = v(vdd) - v(xcore.xopamp_vbp)
 print ph2_sum_offset_mv ph2_out_cm_mv ph2_tail_vsd ph2_pair_p_vsd ph2_pair_n_vsd ph2_load_p_vds ph2_load_n_vds ph2_sink_p_vds ph2_sink_n_vds ph2_source_p_vsd ph2_source_n_vsd ph2_bias_vsg
 * dm probes, voltage then current
 alter @iprobe_p[acmag] = 0
@@ -138,16 +138,16 @@ op
 let ph1_sum_offset_mv = 1000*((v(sum_p) + v(sum_n))/2 - v(vb))
 let ph1_out_cm_mv = 1000*((v(out_p) + v(out_n))/2 - v(vref))
 * headroom of the pair, the tail, the first-stage loads and the output stage, from labelled nets
-let ph1_tail_vsd = v(vdd) - v(xcore.xopamp.tail)
-let ph1_pair_p_vsd = v(xcore.xopamp.tail) - v(xcore.xopamp.d_p)
-let ph1_pair_n_vsd = v(xcore.xopamp.tail) - v(xcore.xopamp.d_n)
-let ph1_load_p_vds = v(xcore.xopamp.d_p)
-let ph1_load_n_vds = v(xcore.xopamp.d_n)
+let ph1_tail_vsd = v(vdd) - v(xcore.xopamp_tail)
+let ph1_pair_p_vsd = v(xcore.xopamp_tail) - v(xcore.xopamp_d_p)
+let ph1_pair_n_vsd = v(xcore.xopamp_tail) - v(xcore.xopamp_d_n)
+let ph1_load_p_vds = v(xcore.xopamp_d_p)
+let ph1_load_n_vds = v(xcore.xopamp_d_n)
 let ph1_sink_p_vds = v(out_p)
 let ph1_sink_n_vds = v(out_n)
 let ph1_source_p_vsd = v(vdd) - v(out_p)
 let ph1_source_n_vsd = v(vdd) - v(out_n)
-let ph1_bias_vsg = v(vdd) - v(xcore.xopamp.vbp)
+let ph1_bias_vsg = v(vdd) - v(xcore.xopamp_vbp)
 print ph1_sum_offset_mv ph1_out_cm_mv ph1_tail_vsd ph1_pair_p_vsd ph1_pair_n_vsd ph1_load_p_vds ph1_load_n_vds ph1_sink_p_vds ph1_sink_n_vds ph1_source_p_vsd ph1_source_n_vsd ph1_bias_vsg
 * dm probes, voltage then current
 alter @iprobe_p[acmag] = 0

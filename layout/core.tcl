@@ -1,0 +1,250 @@
+# Integrator core: places the op-amp, the capacitor array and the trim array and joins them
+#
+# Run in batch from the folder that is to receive core.gds:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc core.tcl
+#
+# The capacitor array sits on top with its pins on its lower edge; the op-amp (left) and
+# the trim array (right) sit below with their pins on their upper edges. The channel between
+# them carries metal3 tracks; metal2 stubs run straight from each pin to its track.
+#
+# Channel, bottom up (y above the channel floor):
+#   1.5        vref
+#   3.5        vdd, 2 um wide
+#   5.5..8.5   vss shield in metal3 under the sensitive stubs, with rstb (6.2) and rst (7.8)
+#              in metal4 above it: the only switching lines that pass the sensitive group
+#   9.5..15.5  three zones side by side:
+#              left   fb_p 9.5, fb_n 10.7, out_p 11.9, out_n 13.1
+#              middle sum_p 9.5, vss 10.7, sum_n 11.9, vss 13.1, vb 14.3, vss 15.5
+#              right  ph2 9.5, ph2b 10.7, ph1 11.9, ph1b 13.1
+# No switching track runs in the middle zone; the summing nodes and vb each lie between two
+# grounded tracks, and their stubs meet rst and rstb only under the shield.
+
+set here [file dirname [file normalize [info script]]]
+foreach region {opamp caparray trim} {
+    source [file join $here $region.tcl]
+}
+
+namespace eval core {
+    # Placements, lower-left corners in um
+    variable x_trim 88.0
+    variable floor 78.6
+    variable y_caps [expr {78.6 + 17.0}]
+    variable origin
+    array set origin [list opamp {0 0} trim [list 88.0 [expr {78.6 - 56.9}]] caparray [list 0 [expr {78.6 + 17.0}]]]
+
+    # Track heights above the floor
+    variable track
+    array set track {
+        vref 1.5 vdd 3.5 rstb 6.2 rst 7.8
+        fb_p 9.5 fb_n 10.7 out_p 11.9 out_n 13.1
+        sum_p 9.5 sum_n 11.9 vb 14.3
+        ph2 9.5 ph2b 10.7 ph1 11.9 ph1b 13.1
+    }
+    # Grounded guard tracks of the middle zone, and the shield's extent
+    variable guards {10.7 13.1 15.5}
+    variable shield {5.5 8.5}
+    variable middle {53.5 106.5}
+}
+
+proc core::rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+# Contact between metal2 and metal3 (via2) or metal3 and metal4 (via3), as the regions draw them
+proc core::via {layer x y} {
+    lassign [dict get {via2 {0.28 0.4 metal2 metal3} via3 {0.32 0.5 metal3 metal4}} $layer] cut pad below above
+    foreach {metal side} [list $below $pad $above $pad $layer $cut] {
+        set h [expr {$side / 2.0}]
+        rect $metal [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+}
+
+# A region pin in core coordinates: x1 y1 x2 y2
+proc core::pin {region net} {
+    variable origin
+    lassign $origin($region) ox oy
+    lassign $::pin($region,$net) x1 y1 x2 y2
+    return [list [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x2}] [expr {$oy + $y2}]]
+}
+
+# Absolute height of a channel level
+proc core::level {h} {
+    variable floor
+    return [expr {$floor + $h}]
+}
+
+# Run a metal2 stub from a region pin to height h of the channel, with a via2 row there
+proc core::stub {region net h} {
+    lassign [pin $region $net] x1 y1 x2 y2
+    set y [level $h]
+    if {$region eq "caparray"} {
+        rect metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y1 + 0.5}]
+    } else {
+        rect metal2 $x1 [expr {$y2 - 0.5}] $x2 [expr {$y + 0.2}]
+    }
+    vias $x1 $x2 $y
+    return [expr {($x1 + $x2) / 2.0}]
+}
+
+# A row of via2 across a stub's width at height y
+proc core::vias {x1 x2 y} {
+    set n [expr {max(1, int(($x2 - $x1 - 0.4) / 0.8) + 1)}]
+    set span [expr {($n - 1) * 0.8}]
+    set xc [expr {($x1 + $x2) / 2.0}]
+    for {set i 0} {$i < $n} {incr i} {
+        via via2 [expr {$xc - $span / 2.0 + $i * 0.8}] $y
+    }
+}
+
+# A horizontal metal3 track at height h from x1 to x2
+proc core::track {x1 x2 h {w 0.5}} {
+    set y [level $h]
+    rect metal3 [expr {min($x1, $x2) - 0.25}] [expr {$y - $w / 2.0}] [expr {max($x1, $x2) + 0.25}] [expr {$y + $w / 2.0}]
+}
+
+# Label a net on metal in the top cell; a port when index is given
+proc core::name {net layer x1 y1 x2 y2 {port 0}} {
+    rect $layer $x1 $y1 $x2 $y2
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $net c $layer
+    if {$port} {
+        port make
+    }
+}
+
+# Label a net on the top 0.5 um of its region pin
+proc core::name_pin {region net {label ""} {port 1}} {
+    if {$label eq ""} {set label $net}
+    lassign [pin $region $net] x1 y1 x2 y2
+    if {$region eq "caparray"} {
+        name $label metal2 $x1 $y1 $x2 [expr {$y1 + 0.5}] $port
+    } else {
+        name $label metal2 $x1 [expr {$y2 - 0.5}] $x2 $y2 $port
+    }
+}
+
+proc core::draw {} {
+    variable origin
+    variable track
+    variable guards
+    variable shield
+    variable middle
+
+    draw_opamp
+    draw_caparray
+    draw_trim
+
+    load core -silent
+    edit
+    foreach {region instance} {opamp xopamp trim xtrim caparray xcaps} {
+        lassign $origin($region) x y
+        box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+        getcell $region
+        identify $instance
+        select clear
+    }
+
+    # Two-ended and three-ended nets on their tracks
+    foreach net {vref fb_p fb_n out_p out_n sum_p sum_n vb ph2 ph2b ph1 ph1b} {
+        set xs {}
+        foreach region {opamp trim caparray} {
+            if {[info exists ::pin($region,$net)]} {
+                lappend xs [stub $region $net $track($net)]
+            }
+        }
+        set centre($net) [lindex $xs 0]
+        track [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $track($net)
+    }
+
+    # vdd: one 2 um track under every region's pin
+    set xs {}
+    foreach region {opamp trim caparray} {
+        lappend xs [stub $region vdd $track(vdd)]
+    }
+    track [expr {[tcl::mathfunc::min {*}$xs] - 1.25}] [expr {[tcl::mathfunc::max {*}$xs] + 1.25}] $track(vdd) 2.0
+
+    # vss: the shield and the guards of the middle zone, tied by every vss stub
+    lassign $shield s1 s2
+    lassign $middle m1 m2
+    rect metal3 $m1 [level $s1] $m2 [level $s2]
+    foreach h $guards {
+        track [expr {$m1 + 0.25}] [expr {$m2 - 0.25}] $h
+    }
+    foreach {region net} {opamp vss opamp vss.2 trim vss trim vss.2} {
+        # From below, up to the shield
+        stub $region $net [expr {($s1 + $s2) / 2.0}]
+    }
+    foreach {region net} {opamp vss opamp vss.2} {
+        # The op-amp's vss stubs clear the tracks they cross, so they also tie the guards
+        lassign [pin $region $net] x1 y1 x2 y2
+        rect metal2 $x1 [level $s1] $x2 [expr {[level [lindex $guards end]] + 0.2}]
+        foreach h $guards {
+            vias $x1 $x2 [level $h]
+        }
+    }
+    foreach {region net} {caparray vss caparray vss.2} {
+        # From above, down to the shield, tying each guard on the way
+        stub $region $net [expr {($s1 + $s2) / 2.0}]
+        lassign [pin $region $net] x1 y1 x2 y2
+        foreach h $guards {
+            vias $x1 $x2 [level $h]
+        }
+    }
+
+    # rst and rstb: metal2 stubs, then metal4 over the shield between the op-amp and the array
+    foreach net {rst rstb} {
+        set xs {}
+        foreach region {opamp caparray} {
+            set x [stub $region $net $track($net)]
+            lappend xs $x
+            via via3 $x [level $track($net)]
+        }
+        set y [level $track($net)]
+        rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - 0.25}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.25}]
+    }
+
+    # Ports in the schematic's order, each on metal of this cell
+    set order {vdd vss ibias vref sum_p sum_n vb out_p out_n fb_p fb_n cs_bot_p cs_bot_n cd_bot_p cd_bot_n
+        trim5 trim4 trim3 trim2 trim1 trim0 rst rstb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db}
+    foreach net $order {
+        if {[info exists track($net)] && $net ni {rst rstb vdd}} {
+            # On its track, over the middle of the span
+            set y [level $track($net)]
+            set x $centre($net)
+            name $net metal3 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}] 1
+        } elseif {$net in {rst rstb}} {
+            set y [level $track($net)]
+            lassign [pin opamp $net] x1
+            name $net metal4 [expr {$x1 + 2}] [expr {$y - 0.25}] [expr {$x1 + 2.6}] [expr {$y + 0.25}] 1
+        } elseif {$net eq "vdd"} {
+            set y [level $track(vdd)]
+            name vdd metal3 50 [expr {$y - 1}] 51 [expr {$y + 1}] 1
+        } elseif {$net eq "vss"} {
+            name vss metal3 $m1 [level $s1] [expr {$m1 + 1}] [level $s2] 1
+        } elseif {[info exists ::pin(opamp,$net)]} {
+            name_pin opamp $net
+        } elseif {[info exists ::pin(trim,$net)]} {
+            name_pin trim $net
+        } else {
+            name_pin caparray $net
+        }
+    }
+
+    # Nets that the loop bench probes, labelled here on their region pins
+    foreach net {vbp replica tail d_p d_n} {
+        name_pin opamp $net $net 0
+    }
+    lassign [pin trim vt] x1 y1 x2 y2
+    name vt metal2 $x1 $y1 $x2 $y2 0
+
+    select top cell
+    set bbox [box values]
+}
+
+core::draw
+gds write core.gds
+quit -noprompt
