@@ -65,20 +65,32 @@ def loop_gain(voltage_ratio, current_ratio):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
-def crossing(frequency, gain):
-    """(crossover frequency, phase margin in degrees) where |gain| first falls through 1."""
+def crossing(frequency, gain, band=GAIN_BAND_HZ):
+    """(crossover frequency, phase margin in degrees) where |gain| first falls through 1.
+
+    The phase is referred to its value at the largest gain inside band, taken within
+    180 degrees of 0. The margin is the phase left to the -1 point on whichever side the
+    phase turned: a phase that has risen by 200 degrees has passed -1 as surely as one that
+    fell by 200. A loop whose phase in band lies nearer 180 than 0 is regenerative there and
+    has no margin: -180 is returned.
+    """
     magnitude = 20 * np.log10(np.abs(gain))
     phase = np.degrees(np.unwrap(np.angle(gain)))
-
-    # Take the phase at the low end as 0 degrees, not 360 away
-    phase -= 360 * round(phase[0] / 360)
+    inside = np.nonzero((frequency >= band[0]) & (frequency <= band[1]))[0]
+    if not len(inside):
+        raise MeasureError(f"no frequency between {band[0]:g} and {band[1]:g} Hz")
+    reference = inside[np.argmax(magnitude[inside])]
+    phase -= 360 * round(phase[reference] / 360)
     falls = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
     if not len(falls):
         raise MeasureError("the loop gain never falls through 0 dB")
     k = falls[0]
     share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
     frequency_c = frequency[k] * (frequency[k + 1] / frequency[k]) ** share
-    return frequency_c, 180 + phase[k] + share * (phase[k + 1] - phase[k])
+    if abs(phase[reference]) > 90:
+        return frequency_c, -180.0
+    phase_c = phase[k] + share * (phase[k + 1] - phase[k])
+    return frequency_c, 180 - abs(phase_c)
 
 
 def band_peak_db(frequency, gain, band):

@@ -65,7 +65,7 @@ def test_crossing_catches_sign():
     frequency = np.logspace(1, 9, 801)
     _, good = loop.crossing(frequency, two_pole(frequency, 3000, 100, 20e6))
     _, bad = loop.crossing(frequency, two_pole(frequency, 3000, 100, 20e6, sign=-1))
-    assert good > 45 and abs(bad - good) > 90
+    assert good > 45 and bad == -180
 
 
 def test_crossing_needs_a_crossover():
@@ -133,3 +133,14 @@ def test_headroom_below_floor_is_negative():
         margins = loop.saturation_margins(low)
         assert margins[f"{state}_pair_n_vsd"] == pytest.approx(-0.05)
         assert min(margins, key=margins.get) == f"{state}_pair_n_vsd"
+
+
+def test_crossing_phase_that_rises_past_180():
+    print("a phase that rises past 180 degrees at crossover leaves a negative margin, both ways round")
+    frequency = np.logspace(1, 9, 801)
+    magnitude = 1e6 / frequency  # crosses 0 dB at 1 MHz
+    for turn, expected in ((200, -20), (-200, -20), (20, 160), (-100, 80)):
+        phase = np.radians(turn * np.clip(np.log10(frequency / 1e4) / 2, 0, None))  # 0 to 10 kHz, turn at 1 MHz
+        found_f, found_pm = loop.crossing(frequency, magnitude * np.exp(1j * phase))
+        assert found_f == pytest.approx(1e6, rel=0.01)
+        assert found_pm == pytest.approx(expected, abs=0.5), turn
