@@ -32,9 +32,10 @@ SAMPLE_BEFORE_EDGE = 5e-9
 
 # Solve to reltol 3e-4, because at the default 1e-3 the Newton tolerance on nodes near 1 V leaves
 # charge errors of 0.05 mV to 0.1 mV input-referred in a segment, a tenth of a trim step. The
-# 20 ns step cap only spans the settled ends of the phases.
+# 50 ns step cap only spans the settled ends of the phases: against 20 ns it moved no figure of
+# an extracted slow_cold sample by more than 0.004 mV and took 102 s of CPU against 123 s.
 SOLVER_OPTIONS = ("reltol=3e-4", "klu")
-MAX_STEP = "20n"
+MAX_STEP = "50n"
 COMPARATOR_LOAD_SIDE_UM = 2
 CIRCUITS = ["spice/integrator.spice"]
 DECK_NAME = "calibration.sp"
