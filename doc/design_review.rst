@@ -125,3 +125,106 @@ Second review
        conversion bit is valid, and check it in the logic bench.
      - The logic bench through dsm_top.
      - pending
+
+Review of the first cut
+-----------------------
+
+The first cut (commit 801b018) was read as a design review: netlists, benches, measurement code, a
+clean-clone run of ``.ci/run`` and a tt transient of the macro with its inner nodes; the work to
+come (drawing, extraction, the model) was read for the faults that it will meet. C rows come from
+the first reading, L rows from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - C1
+     - With Debian's own ``python3`` first on PATH and no numpy or pytest, ``pip install`` stops
+       (externally managed environment) and ``.ci/run`` exits 1 before it builds.
+     - high
+     - ``.ci/run`` makes a virtual environment in build/venv when numpy or pytest is missing,
+       installs them there and puts it first on PATH for the tests and the benches.
+     - ``.ci/run`` on a clean clone with /usr/bin first on PATH (README, Running).
+     - covered
+   * - C2
+     - The trim rows had the least margin: the step from code 31 to 32 spanned 0.80 mV to 0.95 mV
+       (limit 1 mV) and the shift to code 63 was 25.8 mV at fast_hot (limit 25 mV). Cs, Cdac and
+       Cint were 4 x 4 um units against the trim array's 2 x 2 um ones; the kit's MIM model widens
+       each side of a unit by 0.055 um to 0.245 um over the capacitor corners, so the ratio of the
+       two unit sizes moved by 8.9% between corners. The bench referred drift to the input through
+       a fixed Cs/Cint of 0.5.
+     - high
+     - Every ratio-critical capacitor is now built of the trim array's 2 x 2 um unit (Cs and Cdac 60
+       units a side, Cint 120), so the geometry term is gone. The bench measures the integrator
+       gain from the DAC steps of the same transient. In the trim array each side's top-plate rows
+       (metal5) run over their own units, a grounded mesh fills the gaps between them and the bit
+       lines, and each bit's p-side and n-side switches are mirrored about its inverter so that
+       their gate lines match.
+     - ``trim_low``, ``trim_high`` and ``trim_mid_step`` over 30 samples at slow_cold and fast_hot
+       on the extracted core (README, Results).
+     - covered
+   * - C3
+     - The settling bench stepped the integrator up only; the output stage's NMOS and its 40 uA PMOS
+       source slew differently, so the downward step was not measured.
+     - medium
+     - ``benches/settling.sp`` steps up at cycle 4 and down at cycle 10 in one deck and prints the
+       worse error.
+     - ``settling`` at every corner.
+     - covered
+   * - C4
+     - Every bench fed ibias from an ideal current source.
+     - medium
+     - The bias current now comes through 5 MOhm in parallel with 0.2 pF, the output of a current
+       mirror of the chip's bias block, stated beside it in each deck.
+     - Every bench that takes ibias.
+     - covered
+   * - C5
+     - No transistor run drove the full input range (xin = +-2/3) or the common-mode ends other than
+       each corner's own.
+     - medium
+     - The modulator runs at xin = +-2/3 at slow_cold and fast_hot and at the common-mode ends, as
+       part of the crossings.
+     - ``make crossings``, recorded in ``doc/crossings.rst``.
+     - covered
+   * - C6
+     - CI took 18.7 minutes and 143 CPU-minutes, 80 of them in 90 calibration runs; the extracted
+       core, DRC, LVS and the faults add to it.
+     - medium
+     - The calibration bench solves at reltol 3e-4 with KLU and a 50 ns step cap over 58 cycles
+       (ten segments). On the schematic it took 58 s to 60 s of CPU a sample; on the extracted core,
+       whose fingers are separate devices (294 transistors against 202), it takes about 100 s.
+       Gear integration took 190 s against 123 s. The 40 s target is not met.
+     - README, bench costs; ``cpu_budget`` in ``signoff/pending``.
+     - unmet
+   * - L1
+     - The loop bench read saturation margins from device probes, which an extracted netlist does
+       not have (its devices are renumbered), so the loop rows would fail on the drawn core.
+     - high
+     - The margins come from the voltages of nets labelled in the layout's top cell (tail, d_p, d_n,
+       vbp) against floors stated in ``dsm/loop.py``: each the worst saturation voltage over the
+       corners plus 20 mV. The bench reads the extracted netlist's names (``xcore.xopamp_tail``), so
+       it runs on the extracted core only.
+     - ``loop`` rows of both configurations at every corner; ``tests/test_loop.py``.
+     - covered
+   * - L2
+     - The estimated wire loads of the op-amp and trim schematics are ideal capacitors, which fail
+       LVS.
+     - high
+     - The loads are gone from both schematics and from the parents; the extraction stands for them.
+     - ``lvs`` of ``signoff/core.toml``.
+     - covered
+   * - L3
+     - The calibration bench measured codes 32, 31, 0 and 63 only, which give bit 5 and the sum of
+       bits 0 to 4; a 2 mV carry step inside bits 0 to 4 would pass every trim row.
+     - high
+     - Each sample's transient has a segment for each bit from code 0; the bench prints the six
+       weights and the largest step at any carry.
+     - ``calibration`` bench (weight0_mv to weight5_mv, carry_step_max_mv); the model of the next
+       stage takes them.
+     - covered
