@@ -7,7 +7,7 @@ XSCHEM_HOME := build/xschem_home
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SCRIPTS := layout/core.tcl layout/opamp.tcl layout/caparray.tcl layout/trim.tcl
 
-.PHONY: all netlists schematics layout picture test modulator signoff crossings clean
+.PHONY: all netlists schematics layout picture wiring test modulator signoff crossings clean
 
 all: netlists layout
 
@@ -35,6 +35,11 @@ build/layout/core.gds: $(LAYOUT_SCRIPTS)
 # Picture of the drawn core for the README
 picture: build/layout/core.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/core_layout.png
+
+# Extracted wiring capacitance of the sensitive nets
+wiring: netlists layout
+	signoff extract signoff/core.toml core
+	python3 -m dsm.wiring build/extracted/core.spice sum_p sum_n vb xtrim_vt
 
 # Regenerate the schematics that scripts type out
 schematics:

@@ -25,12 +25,17 @@ foreach region {opamp caparray trim} {
 }
 
 namespace eval core {
-    # Placements, lower-left corners in um
-    variable x_trim 88.0
+    # Placements, lower-left corners in um; the channel floor is the op-amp's top edge
     variable floor 78.6
-    variable y_caps [expr {78.6 + 17.0}]
     variable origin
-    array set origin [list opamp {0 0} trim [list 88.0 [expr {78.6 - 56.9}]] caparray [list 0 [expr {78.6 + 17.0}]]]
+    # op-amp at the origin: its summing-node and vb pins (x 58.5 to 74) lie left of the array's
+    set origin(opamp) {0 0}
+    # trim array 1 um right of the op-amp, top edges level: its summing-node and vb pins
+    # (x 95 to 106) lie right of the array's, so each summing net's three stubs stay in the middle
+    # zone, and its phase pins (x 109 to 116) clear the array's rst and rstb pins (x 117.6 to 121.4)
+    set origin(trim) [list 88.0 [expr {78.6 - 56.9}]]
+    # capacitor array over the channel, 17 um above its floor
+    set origin(caparray) [list 0 [expr {78.6 + 17.0}]]
 
     # Track heights above the floor
     variable track
