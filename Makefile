@@ -63,6 +63,6 @@ signoff: netlists layout
 clean:
 	rm -rf build
 
-# Crossings of the ranges, outside CI
+# Crossings of the ranges, outside CI; CASES="name ..." runs some of them
 crossings: netlists layout
-	python3 crossings/run_crossings.py
+	python3 crossings/run_crossings.py $(CASES)

@@ -10,6 +10,9 @@ from pathlib import Path
 CONFIG = "crossings/crossings.toml"
 OUTPUT = Path("build/crossings")
 BLOCK_BENCHES = ["loop", "settling", "switch", "clockgen", "comparator", "startup", "calibration"]
+# The switch, clock and comparator decks take no input common mode (the switch bench sweeps its
+# own 0.3 V to 1.5 V), so the common-mode cases run the benches that do.
+VCM_BENCHES = ["loop", "settling", "startup", "calibration"]
 # Four cases at a time, two cores each
 WORKERS = 4
 CORES = 2
@@ -60,25 +63,39 @@ def run_case(name, corner, settings, benches, samples):
     return rows, True
 
 
-def main():
+def write_rows(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=["case", "row", "where", "value", "unit", "netlist"])
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def main(names):
     OUTPUT.mkdir(parents=True, exist_ok=True)
-    jobs = [(name, corner, settings, BLOCK_BENCHES, 2) for name, corner, settings in CASES]
+    jobs = [(name, corner, settings,
+             VCM_BENCHES if any(setting.startswith("vcm=") for setting in settings) else BLOCK_BENCHES, 2)
+            for name, corner, settings in CASES]
     jobs += [(name, corner, settings, ["modulator"], 0) for name, corner, settings in MODULATOR_CASES]
+    known = [job[0] for job in jobs]
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        print(f"crossings: no case {', '.join(unknown)}; the cases are {', '.join(known)}", flush=True)
+        return 1
+    if names:
+        jobs = [job for job in jobs if job[0] in names]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda job: run_case(*job), jobs))
-    figures, failed = [], []
-    for job, (rows, completed) in zip(jobs, results):
-        figures += rows
-        if not completed:
-            failed.append(job[0])
+    failed = [job[0] for job, (rows, completed) in zip(jobs, results) if not completed]
 
-    # Write every figure in one file
+    # Gather every case's figures, of this run or an earlier one, in one file
+    figures = []
+    for name in known:
+        path = OUTPUT / name / "spec" / "values.csv"
+        if path.is_file():
+            with open(path) as handle:
+                figures += [dict(row, case=name) for row in csv.DictReader(handle)]
+    write_rows(OUTPUT / "figures.csv", figures)
     path = OUTPUT / "figures.csv"
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=["case", "row", "where", "value", "unit",
-                                                    "netlist"])
-        writer.writeheader()
-        writer.writerows(figures)
     print(f"crossings: {len(figures)} figures in {path}", flush=True)
     if failed:
         print(f"crossings: signoff sim did not complete for {', '.join(failed)}", flush=True)
@@ -87,4 +104,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

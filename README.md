@@ -9,9 +9,11 @@ integrating and trim capacitors (all cap_mim_m3_1), and a MOS pseudo-resistor re
 node `vb` that a replica of the input device makes. The pair therefore keeps its operating point
 whatever the reference level and the input common mode.
 
-This first cut holds the analog macro in transistors with the clock logic it needs. The
-calibration controller, the real-number model, the layout and the planted faults are not built
-yet. They are listed in `signoff/pending`.
+The analog macro is built in transistors with the clock logic it needs. Its core (the op-amp with
+its pseudo-resistors, the integrator's capacitor array and the trim array) is drawn in Magic,
+passes DRC and netgen LVS, and is extracted; every transistor row simulates the extracted core,
+with the sampler, DAC, comparator and clock generator as schematics. The calibration controller,
+the real-number model and the datasheet are not built yet. They are listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -82,11 +84,13 @@ periodic noise analysis and its devices are silent in a transient.
 
 ## Design
 
-The integrator is a bottom-plate switched-capacitor integrator. Cs and Cdac are 16 units of
-4 x 4 um a side (0.55 pF) and Cint is 32 units, so the integrator gain is 0.5. In phase 1 the top
-plates of Cs, Cdac and the trim array are reset to `vb` while the input is sampled. In phase 2 they
-join the summing nodes, the Cs bottom plates are shorted, and the DAC drives vref or vss by the
-last decision. Full scale is 0.9 V differential, and the ideal ones density is (1 + vd/0.9 V)/2.
+The integrator is a bottom-plate switched-capacitor integrator. Cs and Cdac are 60 units of
+2 x 2 um a side and Cint is 120, all of the trim array's unit, so the integrator gain is 0.5 at
+every capacitor corner (0.502 to 0.503 measured on the extracted core, see Results). In phase 1
+the top plates of Cs, Cdac and the trim array are reset to `vb` while the input is sampled. In
+phase 2 they join the summing nodes, the Cs bottom plates are shorted, and the DAC drives vref or
+vss by the last decision. Full scale is 0.9 V differential, and the ideal ones density is
+(1 + vd/0.9 V)/2.
 
 The op-amp is a two-stage Miller design with a low-threshold PMOS pair (W = 48 um, L = 1.25 um)
 sized for offset, because every capacitor reset to `vb` multiplies the op-amp's own offset by
@@ -105,12 +109,61 @@ are typed out by the scripts in `scripts/` (`make schematics`), and the op-amp s
 by hand. The cells above them are hand-written SPICE in `spice/`. `doc/design_notes.rst` keeps the
 failures met during design, and `doc/design_review.rst` the review of the plan.
 
+## Layout
+
+![Drawn core](doc/core_layout.png)
+
+The core (`spice/core.spice`, cell `core`) is drawn by four Magic Tcl scripts in `layout/`, one a
+region, which place the kit's own device generators and draw the wires; `make layout` writes
+`build/layout/core.gds`, and `make picture` writes the picture above from it with KLayout. The
+core covers 42,646 um2 (`core.area_um2`, 222 um by 192 um), of which the capacitor array takes
+172 um by 96.5 um.
+
+- Capacitor array (top): the 480 units of Cs, Cdac and Cint of both sides in one array of 32
+  active columns, each column one capacitor, with a shorted ring of dummy units. Each capacitor's
+  columns average to the array's centre and the right half mirrors the left with p and n swapped.
+  Each column's top-plate strap runs on metal4 over its own units; below the array the
+  top-plate buses (metal4) swap p and n at the centre so that the halves mirror each other, and a
+  grounded metal3 sheet covers the bottom-plate buses (metal1). The top-plate and reset switches
+  sit in one row under the buses.
+- Op-amp (bottom left): the input pair and the vb replica in one common-centroid group with
+  dummies, the pseudo-resistor pairs and the Miller capacitors with their nulling resistors
+  mirrored about the same axis.
+- Trim array (bottom right): both sides' bit groups share one centroid, with a dummy at the
+  mirror site of bit 0; each side's top-plate rows run over their own units under a grounded
+  mesh, and each bit's p-side and n-side switches are mirrored so that their gate lines match.
+  The 34 divider units stand in one row with a dummy at each end, with 1 pF of decoupling on vt.
+- Channel: metal2 stubs run straight from each region's pins to metal3 tracks. The summing nodes
+  and vb lie between grounded tracks in a middle zone that carries no switching line; rst and
+  rstb, the only switching lines that pass it, cross on metal4 over a grounded metal3 shield.
+  The ports are labelled on metal in the top cell in the schematic's order, and the nets that the
+  loop bench probes (the op-amp's tail, d_p, d_n, vbp and replica, and the trim array's vt) are
+  labelled there too.
+
+Extracted wiring capacitance of the sensitive nets (`make wiring`, which runs `signoff extract`
+and `python3 -m dsm.wiring`; C only, every capacitor with one end on the net):
+
+| Net | Total | Largest parts |
+|---|---|---|
+| sum_p | 225.6 fF | fb_p 105.3 fF (Cint's straps), vss 39.7 fF, sum_n 27.5 fF |
+| sum_n | 225.7 fF | fb_n 105.2 fF, vss 40.7 fF, sum_p 27.5 fF |
+| vb | 107.1 fF | vss 66.7 fF, the op-amp's replica 13.9 fF, vdd 4.4 fF |
+| vt (xtrim_vt) | 94.7 fF | vss 67.0 fF, 1.2 fF to each of bits 4 and 5 of side n |
+
+`signoff run signoff/core.toml` checks the drawn core alone: DRC (the kit's KLayout deck and
+Magic's full rules), LVS with netgen, extraction, and the loop gain and phase margin of the
+extracted core at the three corners. It also plants two faults in copies of the project: a Cint
+column of the p side typed as an n column (`tests/faults/cint_column_swapped.patch`, caught by
+LVS) and the Miller capacitor of one op-amp branch left out of both the schematic and the layout
+(`tests/faults/miller_cap_left_out.patch`, caught by the phase margin, -23 deg to -33 deg).
+
 ## Tools
 
-The project needs ngspice 45, xschem, GNU make, Python 3 with numpy and pytest, the sky130A PDK
-under `$PDK_ROOT`, and the `signoff` command, which judges every row of the specification. Only a
-last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything
-that failed stands in `signoff/pending`.
+The project needs ngspice 45, xschem, Magic, netgen, KLayout, GNU make, Python 3 with numpy and
+pytest, the sky130A PDK under `$PDK_ROOT`, and the `signoff` command, which judges every row of the
+specification and checks the drawn core. Only a last line of `SIGNOFF PASS` from `signoff run` is
+a sign-off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. The
+layout picture needs the klayout Python module of `$PYTHON_EXE`.
 
 ## Running
 
@@ -119,10 +172,15 @@ Two commands do all the set-up and then the work:
     make modulator    # netlists the leaves and runs the whole modulator at tt, all three inputs
     make test         # netlists the leaves and runs the measurement tests
 
+`make layout` draws the core into `build/layout/core.gds`, `make picture` writes
+`doc/core_layout.png` from it, `make wiring` extracts the core and prints the wiring capacitance
+of its sensitive nets, and `make crossings` runs the crossings of the ranges (outside CI, about
+35 minutes on 8 cores; `CASES="name ..."` runs some of them) into `build/crossings/`.
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it installs make from
-Debian's packages when it is missing, checks the tools, installs the Python packages, builds, runs
-the tests, runs `signoff run signoff/modulator.toml` and prints `signoff/pending`. While
-designing, run one bench at one corner, for example
+Debian's packages when it is missing, checks the tools, installs numpy and pytest into a virtual
+environment under build/ when the Python on PATH lacks them, builds the netlists and the layout,
+runs the tests, runs `signoff run` on `signoff/core.toml` and then `signoff/modulator.toml`, and
+prints `signoff/pending`. While designing, run one bench at one corner, for example
 `signoff sim signoff/modulator.toml settling --corner slow_cold`.
 
 Time of each bench's runs, from the same run of `.ci/run` on 8 cores, one thread a run:
