@@ -150,7 +150,9 @@ the first reading, L rows from the second.
      - high
      - ``.ci/run`` makes a virtual environment in build/venv when numpy or pytest is missing,
        installs them there and puts it first on PATH for the tests and the benches.
-     - ``.ci/run`` on a clean clone with /usr/bin first on PATH (README, Running).
+     - ``.ci/run`` on a clean clone of commit 4f8484b with an empty HOME and Debian's python3
+       (3.13, numpy but no pytest) first on PATH: it made the environment and passed (README,
+       Results).
      - covered
    * - C2
      - The trim rows had the least margin: the step from code 31 to 32 spanned 0.80 mV to 0.95 mV
@@ -167,7 +169,8 @@ the first reading, L rows from the second.
        lines, and each bit's p-side and n-side switches are mirrored about its inverter so that
        their gate lines match.
      - ``trim_low``, ``trim_high`` and ``trim_mid_step`` over 30 samples at slow_cold and fast_hot
-       on the extracted core (README, Results).
+       on the extracted core: -27.31 mV, 26.54 mV and 0.759 mV to 0.836 mV, margins of 9.3%, 6.2%
+       and 16% (README, Results).
      - covered
    * - C3
      - The settling bench stepped the integrator up only; the output stage's NMOS and its 40 uA PMOS
@@ -190,7 +193,8 @@ the first reading, L rows from the second.
      - medium
      - The modulator runs at xin = +-2/3 at slow_cold and fast_hot and at the common-mode ends, as
        part of the crossings.
-     - ``make crossings``, recorded in ``doc/crossings.rst``.
+     - ``make crossings``, recorded in ``doc/crossings.rst``: within 0.67 counts of ideal at all
+       eight runs.
      - covered
    * - C6
      - CI took 18.7 minutes and 143 CPU-minutes, 80 of them in 90 calibration runs; the extracted
@@ -198,8 +202,10 @@ the first reading, L rows from the second.
      - medium
      - The calibration bench solves at reltol 3e-4 with KLU and a 50 ns step cap over 58 cycles
        (ten segments). On the schematic it took 58 s to 60 s of CPU a sample; on the extracted core,
-       whose fingers are separate devices (294 transistors against 202), it takes about 100 s.
-       Gear integration took 190 s against 123 s. The 40 s target is not met.
+       whose fingers are separate devices (294 transistors against 202), it takes 81 s to 116 s
+       (median 98 s) in the ``.ci/run`` of commit 4f8484b, and 6 of the 9 modulator runs take over
+       6 minutes (up to 402 s). Gear integration took 190 s against 123 s, a 20 ns step cap 123 s against
+       102 s. The 40 s and 6 minute targets are not met; CI took 31 minutes on 8 cores.
      - README, bench costs; ``cpu_budget`` in ``signoff/pending``.
      - unmet
    * - L1

@@ -46,41 +46,57 @@ The macro (`spice/modulator.spice`) has these ports.
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, with estimated wire loads), not
-from an extracted layout and not from the model. All of them were made by one run of `.ci/run`
-(the whole `signoff run signoff/modulator.toml`) on a clean clone of commit 974d121, on
-2026-12-24, with an empty HOME; its last line was `SIGNOFF OPEN` (18 of 27 specification rows
-met). Each is the worst over the corners, conditions and samples that the row lists.
+Every figure below was made by one run of `.ci/run` on a clean clone of commit 4f8484b, on
+2026-12-24, with an empty HOME and Debian's own python3 (3.13, without pytest) first on PATH, so
+that the benches ran from the virtual environment that `.ci/run` made. It took 31 minutes on 8
+cores and ended `SIGNOFF PASS` for `signoff/core.toml` and `SIGNOFF OPEN` for
+`signoff/modulator.toml` (18 of 28 rows met, every other row in `signoff/pending`). Each figure is
+the worst over the corners, conditions and samples that the row lists. "Extracted" means that the
+core is the drawn layout as extracted (C only) and the sampler, DAC, comparator and clock generator
+are schematics; "schematic" that no drawn block takes part.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| DC loop gain, worse switch state | at least 60 dB | 69.1 dB | fast_hot | schematic |
-| Loop phase margin, worse switch state | at least 55 deg | 81.6 deg | fast_hot | schematic |
-| CMFB phase margin, worse switch state | at least 45 deg | 64.3 deg | fast_hot | schematic |
-| Integrator error 200 ns after a full-scale DAC step | at most 0.1% | 0.0083% | slow_cold | schematic |
-| Cycles from the supply ramp to the operating point, from either rail | at most 64 | 15 | slow_cold, from vdd | schematic |
-| Ones in each 128-cycle window against ideal, xin = -0.5, 0, 0.5 | at most 3 | 0 | every corner | schematic |
-| Total power | at most 0.8 mW | 0.278 mW | tt, xin = 0 | schematic |
-| Offset at code 32, 30 samples | within ±20 mV | -10.9 mV | fast_hot | schematic |
-| Shift from code 32 to code 0, 30 samples | at most -25 mV | -26.6 mV | fast_hot | schematic |
-| Shift from code 32 to code 63, 30 samples | at least 25 mV | 25.8 mV | fast_hot | schematic |
-| Step from code 31 to code 32, 30 samples | 0.01 to 1 mV | 0.950 mV | slow_cold | schematic |
+| DC loop gain, worse switch state (core.toml and modulator.toml) | at least 60 dB | 67.7 dB | fast_hot | extracted |
+| Loop phase margin, worse switch state (both configurations) | at least 55 deg | 74.7 deg | fast_hot | extracted |
+| CMFB phase margin, worse switch state | at least 45 deg | 61.1 deg | fast_hot | extracted |
+| Integrator error 200 ns after a full-scale feedback step, up and down | at most 0.1% | 0.0092% | slow_cold | extracted |
+| Cycles from the supply ramp to the operating point, from either rail | at most 64 | 15 | slow_cold, from vdd | extracted |
+| The same at ss, 125 C and 1.62 V (`startup_ss_hot`) | at most 64 | not read | slow_cold, temp = 125 | extracted; unmet, in `signoff/pending` |
+| Ones in each 128-cycle window against ideal, xin = -0.5, 0, 0.5 | at most 3 | 0 | every corner | extracted |
+| Total power | at most 0.8 mW | 0.286 mW | tt, xin = 0 | extracted |
+| Offset at code 32, 30 samples | within ±20 mV | 16.9 mV | fast_hot, sample 30 | extracted |
+| Shift from code 32 to code 0, 30 samples | at most -25 mV | -27.3 mV | fast_hot, sample 25 | extracted |
+| Shift from code 32 to code 63, 30 samples | at least 25 mV | 26.5 mV | fast_hot, sample 25 | extracted |
+| Step from code 31 to code 32, 30 samples | 0.01 to 1 mV | 0.836 mV | slow_cold, sample 23 | extracted |
 | Switch on-resistance over 0.3 V to 1.5 V | at most 5 kOhm | 3.89 kOhm | slow_cold | schematic |
-| Error in the first phase 2 after a 2-cycle reset | at most 0.1% | 0.0009% | slow_cold | schematic |
+| Error in the first phase 2 after a 2-cycle reset | at most 0.1% | 0.021% | slow_cold | extracted |
 | Clock non-overlap gap | at least 2 ns | 3.21 ns | fast_hot | schematic |
 | Phase 2 length | at least 230 ns | 240.4 ns | slow_cold | schematic |
 | Comparator wrong decisions at ±1 mV and ±0.4 V | 0 | 0 | every corner | schematic |
 | bs after the rising clock edge | 1 ns to 200 ns | 6.1 ns to 11.3 ns | fast_hot, slow_cold | schematic |
 
-The loop bench also reports an op-amp gain of 78 dB and a phase-2 feedback factor of 0.36 to
-0.37. The trim span at fast_hot (25.8 mV against 25 mV) and the step at slow_cold (0.950 mV
-against 1 mV) have the least margin. The rows for the residual offset after calibration, INL, the model's agreement,
-the logic bench and the flow are not met yet, because the model, the controller and the flow are
-not built. `signoff/pending` gives the reason for each.
+The trim rows now hold margins of 6.2% (the shift to code 63, 26.54 mV against 25 mV), 9.3% (the
+shift to code 0) and 16% (the step at 31 to 32, 0.759 mV to 0.836 mV over both corners) on the
+extracted core; the offset before trim keeps 15%. The calibration bench also prints each bit's weight and the largest step at any carry, and reads
+the integrator gain from the DAC steps of its own transient. Over the 30 samples at slow_cold and
+fast_hot of the same run: the largest carry step 0.859 mV to 0.913 mV, bit 0 0.858 mV to
+0.887 mV, bit 5 27.31 mV to 28.10 mV, and the integrator gain 0.5018 to 0.5023 at slow_cold and
+0.5028 to 0.5033 at fast_hot.
 
-The offset and trim rows hold 30 fixed-seed mismatch samples at slow_cold and fast_hot. Noise has
-not been estimated yet. When it is, it will be an estimate from `.noise`, because ngspice has no
-periodic noise analysis and its devices are silent in a transient.
+On the schematic (the `.ci/run` of commit 974d121, before the core was drawn and its capacitors
+re-unitised) the loop gain was 69.1 dB, the phase margin 81.6 deg and the reset error 0.0009%; the
+drawn core's wiring costs 1.4 dB of loop gain and 7 deg of margin at fast_hot.
+
+The rows for the residual offset after calibration, INL, the model's agreement, the logic bench
+and the flow are not met yet, because the model, the controller and the flow are not built.
+`signoff/pending` gives the reason for each. The crossings of the ranges (each block at the other
+ends of supply, temperature, passives and common mode, and the whole modulator at ±0.6 V) are in
+`doc/crossings.rst`: every row held except start-up at ss, 125 C and 1.62 V and at ff, 125 C,
+1.98 V with high passives, where the outputs end 150 mV to 190 mV below vref.
+
+Noise has not been estimated yet. When it is, it will be an estimate from `.noise`, because ngspice
+has no periodic noise analysis and its devices are silent in a transient.
 
 ## Design
 
@@ -116,7 +132,7 @@ failures met during design, and `doc/design_review.rst` the review of the plan.
 The core (`spice/core.spice`, cell `core`) is drawn by four Magic Tcl scripts in `layout/`, one a
 region, which place the kit's own device generators and draw the wires; `make layout` writes
 `build/layout/core.gds`, and `make picture` writes the picture above from it with KLayout. The
-core covers 42,646 um2 (`core.area_um2`, 222 um by 192 um), of which the capacitor array takes
+core covers 42,646 um2 (`core.area_um2` of the CI run named under Results, 222 um by 192 um), of which the capacitor array takes
 172 um by 96.5 um.
 
 - Capacitor array (top): the 480 units of Cs, Cdac and Cint of both sides in one array of 32
@@ -140,8 +156,8 @@ core covers 42,646 um2 (`core.area_um2`, 222 um by 192 um), of which the capacit
   loop bench probes (the op-amp's tail, d_p, d_n, vbp and replica, and the trim array's vt) are
   labelled there too.
 
-Extracted wiring capacitance of the sensitive nets (`make wiring`, which runs `signoff extract`
-and `python3 -m dsm.wiring`; C only, every capacitor with one end on the net):
+Extracted wiring capacitance of the sensitive nets (`make wiring` on commit 4f8484b, which runs
+`signoff extract` and `python3 -m dsm.wiring`; C only, every capacitor with one end on the net):
 
 | Net | Total | Largest parts |
 |---|---|---|
@@ -183,22 +199,29 @@ runs the tests, runs `signoff run` on `signoff/core.toml` and then `signoff/modu
 prints `signoff/pending`. While designing, run one bench at one corner, for example
 `signoff sim signoff/modulator.toml settling --corner slow_cold`.
 
-Time of each bench's runs, from the same run of `.ci/run` on 8 cores, one thread a run:
+Cost of each bench and check, from the same run of `.ci/run` (commit 4f8484b) on 8 cores, one
+thread a ngspice run:
 
-| Bench | Runs in a sign-off | Time a run | Plan | How it was read |
+| Bench or check | Runs in a sign-off | Time a run | Plan | How it was read |
 |---|---|---|---|---|
-| loop | 3 | 5 s to 6 s | 30 s | deck and log file times |
-| settling | 3 | 17 s to 19 s | 60 s | deck and log file times |
-| startup | 6 | 70 s to 79 s | 150 s | deck and log file times |
-| modulator | 9 | 347 s to 369 s CPU | 6 min | the bench's own CPU line |
-| calibration | 90 | 46 s to 63 s CPU, median 53 s | 45 s | the bench's own CPU line |
-| switch | 1 | 7 s | | deck and log file times |
-| clockgen | 3 | 7.4 s to 7.7 s | | ngspice's elapsed time |
-| comparator | 3 | 22.0 s to 22.7 s | | ngspice's elapsed time |
+| core.toml: DRC, LVS, extraction | 1 each | 6.8 s, 3.7 s, 3.4 s | | signoff's report |
+| core.toml: loop on the extracted core | 3 | 4.5 s to 7.4 s | | deck and log file times |
+| core.toml: two planted faults | 2 | 44 s together | | signoff's report |
+| loop | 3 | 5.2 s to 7.6 s | 30 s | deck and log file times |
+| settling | 3 | 42 s to 48 s | 60 s | deck and log file times |
+| startup (with startup_ss_hot) | 8 | 113 s to 176 s | 150 s | deck and log file times |
+| modulator | 9 | 341 s to 402 s CPU, median 367 s | 6 min | the bench's own CPU line |
+| calibration | 90 | 81 s to 116 s CPU, median 98 s | 40 s | the bench's own CPU line |
+| switch | 1 | 8.9 s | | deck and log file times |
+| clockgen | 3 | 9.1 s to 11.7 s | | deck and log file times |
+| comparator | 3 | 28.0 s to 29.8 s | | deck and log file times |
 
 The modulator and calibration benches print ngspice's CPU time. The other decks print none, so
-their figure is the time from the deck's file to the end of its log, which with one thread a run
-is close to the CPU time; it includes the few seconds that loading the kit's models takes. The
-sign-off's spec check took 1109 s and the whole `.ci/run` 19 minutes. Every calibration run is
-over the plan's 45 s a sample, and 5 of the 9 modulator runs are over the plan's 6 minutes;
-`signoff/pending` lists this as `cpu_budget`.
+their figure is the time from the deck's file to the end of its log; with eight runs at once on
+eight cores it is close to the CPU time, and it includes the few seconds that loading the kit's
+models takes. The modulator configuration's spec check took 1783 s, the core configuration about
+a minute, and the whole `.ci/run` 31 minutes and 227 CPU-minutes (against 19 minutes and 143
+CPU-minutes on the schematic). The calibration runs are 146 of those CPU-minutes: every one is
+over the 40 s aimed at, and 6 of the 9 modulator runs are over 6 minutes. The extracted core takes
+about twice the schematic's CPU; it writes each transistor finger as its own device (294
+transistors against 202, `doc/design_notes.rst`). `signoff/pending` lists this as `cpu_budget`.
