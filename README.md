@@ -122,8 +122,10 @@ res_high_po units. Side n follows the code and side p its complement, for a step
 
 Leaf cells are xschem schematics in `xschem/`. The trim, switch, clock and comparator schematics
 are typed out by the scripts in `scripts/` (`make schematics`), and the op-amp schematic is written
-by hand. The cells above them are hand-written SPICE in `spice/`. `doc/design_notes.rst` keeps the
-failures met during design, and `doc/design_review.rst` the review of the plan.
+by hand. The cells above them are hand-written SPICE in `spice/`, and the layout scripts in
+`layout/` are written by hand. `doc/design_notes.rst` keeps the failures met during design,
+`doc/design_review.rst` the reviews of the plan and of the first cut, and `doc/crossings.rst` the
+crossings of the ranges.
 
 ## Layout
 
