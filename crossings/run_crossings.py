@@ -41,6 +41,7 @@ MODULATOR_CASES = [
 
 
 def run_case(name, corner, settings, benches, samples):
+    """Run one case into its folder; False when it wrote no figures."""
     folder = OUTPUT / name
     command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--out", str(folder),
                "-j", str(CORES), "--samples", str(samples)]
@@ -49,18 +50,14 @@ def run_case(name, corner, settings, benches, samples):
     print(f"crossings: {name}: {' '.join(command)}", flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     (OUTPUT / f"{name}.log").write_text(result.stdout + result.stderr)
-    values = folder / "spec" / "values.csv"
-    if not values.is_file():
+    if not (folder / "spec" / "values.csv").is_file():
         print(f"crossings: {name}: no values.csv, see {OUTPUT / (name + '.log')}", flush=True)
-        return [], False
-    with open(values) as handle:
-        rows = [dict(row, case=name) for row in csv.DictReader(handle)]
-    table = (folder / "spec" / "table.md").read_text()
-    print(table, flush=True)
+        return False
+    print((folder / "spec" / "table.md").read_text(), flush=True)
     if result.returncode:
         print(f"crossings: {name}: signoff sim exited {result.returncode}: a row missed or a bench failed",
               flush=True)
-    return rows, True
+    return True
 
 
 def write_rows(path, rows):
@@ -85,7 +82,7 @@ def main(names):
         jobs = [job for job in jobs if job[0] in names]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda job: run_case(*job), jobs))
-    failed = [job[0] for job, (rows, completed) in zip(jobs, results) if not completed]
+    failed = [job[0] for job, completed in zip(jobs, results) if not completed]
 
     # Gather every case's figures, of this run or an earlier one, in one file
     figures = []

@@ -110,10 +110,9 @@ proc core::track {x1 x2 h {w 0.5}} {
     rect metal3 [expr {min($x1, $x2) - 0.25}] [expr {$y - $w / 2.0}] [expr {max($x1, $x2) + 0.25}] [expr {$y + $w / 2.0}]
 }
 
-# Label a net on metal in the top cell; a port when index is given
+# Label a net on metal in the top cell; a port when port is 1
 proc core::name {net layer x1 y1 x2 y2 {port 0}} {
     rect $layer $x1 $y1 $x2 $y2
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     label $net c $layer
     if {$port} {
         port make
@@ -217,7 +216,7 @@ proc core::draw {} {
         trim5 trim4 trim3 trim2 trim1 trim0 rst rstb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db}
     foreach net $order {
         if {[info exists track($net)] && $net ni {rst rstb vdd}} {
-            # On its track, over the middle of the span
+            # On its track, at its first stub
             set y [level $track($net)]
             set x $centre($net)
             name $net metal3 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}] 1
@@ -239,15 +238,13 @@ proc core::draw {} {
         }
     }
 
-    # Nets that the loop bench probes, labelled here on their region pins
+    # Nets that the loop bench probes (vbp, tail, d_p, d_n), and the replica and vt, which no
+    # bench probes yet, labelled here on their region pins
     foreach net {vbp replica tail d_p d_n} {
         name_pin opamp $net $net 0
     }
     lassign [pin trim vt] x1 y1 x2 y2
     name vt metal2 $x1 $y1 $x2 $y2 0
-
-    select top cell
-    set bbox [box values]
 }
 
 core::draw

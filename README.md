@@ -154,9 +154,9 @@ core covers 42,646 um2 (`core.area_um2` of the CI run named under Results, 222 u
 - Channel: metal2 stubs run straight from each region's pins to metal3 tracks. The summing nodes
   and vb lie between grounded tracks in a middle zone that carries no switching line; rst and
   rstb, the only switching lines that pass it, cross on metal4 over a grounded metal3 shield.
-  The ports are labelled on metal in the top cell in the schematic's order, and the nets that the
-  loop bench probes (the op-amp's tail, d_p, d_n, vbp and replica, and the trim array's vt) are
-  labelled there too.
+  The ports are labelled on metal in the top cell in the schematic's order, and so are the nets
+  that the loop bench probes (the op-amp's tail, d_p, d_n and vbp) and two that no bench probes
+  yet (the replica and the trim array's vt).
 
 Extracted wiring capacitance of the sensitive nets (`make wiring` on commit 4f8484b, which runs
 `signoff extract` and `python3 -m dsm.wiring`; C only, every capacitor with one end on the net):
