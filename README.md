@@ -51,7 +51,9 @@ Every figure below was made by one run of `.ci/run` on a clean clone of commit 4
 that the benches ran from the virtual environment that `.ci/run` made. It took 31 minutes on 8
 cores and ended `SIGNOFF PASS` for `signoff/core.toml` and `SIGNOFF OPEN` for
 `signoff/modulator.toml` (18 of 28 rows met, every other row in `signoff/pending`). Each figure is
-the worst over the corners, conditions and samples that the row lists. "Extracted" means that the
+the worst over the corners, conditions and samples that the row lists. A second `.ci/run`, on a
+clean clone of commit 8e9eebb with an empty HOME and the machine's usual python3, ended the same
+way in 33 minutes with every figure below the same to the last digit. "Extracted" means that the
 core is the drawn layout as extracted (C only) and the sampler, DAC, comparator and clock generator
 are schematics; "schematic" that no drawn block takes part.
 
