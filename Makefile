@@ -7,7 +7,7 @@ XSCHEM_HOME := build/xschem_home
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SCRIPTS := layout/core.tcl layout/opamp.tcl layout/caparray.tcl layout/trim.tcl
 
-.PHONY: all netlists schematics layout picture wiring test modulator signoff crossings clean
+.PHONY: all netlists schematics layout picture wiring test modulator signoff crossings sensitivity logic flow clean
 
 all: netlists layout
 
@@ -55,6 +55,14 @@ test: netlists
 modulator: netlists
 	signoff sim signoff/modulator.toml modulator --corner tt
 
+# Calibration logic on the model in Icarus, and through the stock OpenROAD flow
+logic:
+	@mkdir -p build/logic
+	python3 -m dsm.logic_bench build/logic
+
+flow:
+	python3 -m dsm.flow_bench
+
 # Whole sign-off, each configuration in turn
 signoff: netlists layout
 	signoff run signoff/core.toml
@@ -66,3 +74,11 @@ clean:
 # Crossings of the ranges, outside CI; CASES="name ..." runs some of them
 crossings: netlists layout
 	python3 crossings/run_crossings.py $(CASES)
+
+# Model sensitivity to each fitted parameter, outside CI
+SENSITIVITY_CORNERS := tt slow_cold fast_hot
+sensitivity: netlists layout
+	for corner in $(SENSITIVITY_CORNERS); do \
+		signoff sim signoff/modulator.toml model --corner $$corner --out build/sensitivity/$$corner -j 1 || exit 1; \
+	done
+	python3 scripts/sensitivity.py $(foreach corner,$(SENSITIVITY_CORNERS),build/sensitivity/$(corner)/spec/model/$(corner)) build/sensitivity/table.md

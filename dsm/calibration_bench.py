@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dsm import deck
+from dsm import deck, model
 from dsm.deck import BenchError, edge, log
 from dsm.measure import (MeasureError, drift_fit, read_wrdata, rising_edges, sample_at,
                          sample_bits)
@@ -176,6 +176,37 @@ def bit_weights(offsets):
     return figures
 
 
+def model_values(settings, figures):
+    """The model of this sample: offsets, gain and trim weights from its transient."""
+    values, sources = model.design_values(settings.temp)
+    measured = {
+        "OFFSET_V": figures["offset_mv"] * 1e-3,
+        "OFFSET_SHORT_V": figures["offset_short_mv"] * 1e-3,
+        "DAC_GAIN": figures["integrator_gain"],
+        "INPUT_GAIN": figures["integrator_gain"],
+    }
+    measured.update({f"WEIGHT{bit}_V": figures[f"weight{bit}_mv"] * 1e-3 for bit in range(BITS)})
+    values.update(measured)
+    for name in measured:
+        sources[name] = "measured in this sample's transient"
+    sources["INPUT_GAIN"] = "the measured DAC gain, since Cs and Cdac are equal by design"
+    return values, sources
+
+
+def calibrate(settings, root, figures):
+    """Run dsm_top's calibration on this sample's model; the residual offset in mV."""
+    values, sources = model_values(settings, figures)
+    model.write_fit(settings.run_dir / "fit.json", values, sources)
+    seed = model.seed_number(settings.seed)
+    code, cycles = model.run_calibration(BENCH, root, settings.run_dir, values, seed)
+    residual = values["OFFSET_V"] + model.trim_v(values, code)
+    residual_short = values["OFFSET_SHORT_V"] + model.trim_v(values, code)
+    log(BENCH, f"model calibrated to code {code} in {cycles} cycles, residual "
+               f"{residual * 1e3:.4f} mV open, {residual_short * 1e3:.4f} mV shorted")
+    return {"residual_mv": abs(residual) * 1e3, "residual_short_mv": abs(residual_short) * 1e3,
+            "final_code": code, "calibration_cycles": cycles}
+
+
 def main(environ=None, root=None):
     environ = os.environ if environ is None else environ
     root = Path.cwd() if root is None else Path(root)
@@ -193,6 +224,13 @@ def main(environ=None, root=None):
         lines.append(deck.figure_line("integrator_gain", figures["integrator_gain"], 5))
         lines.append(deck.figure_line("gain_spread", figures["gain_spread"], 5))
         lines.append(deck.figure_line("drift_cycles", figures["drift_cycles"]))
+
+        # calibrate this sample's model
+        calibration = calibrate(settings, root, figures)
+        lines.append(deck.figure_line("residual_mv", calibration["residual_mv"], 4))
+        lines.append(deck.figure_line("residual_short_mv", calibration["residual_short_mv"], 4))
+        lines.append(deck.figure_line("final_code", calibration["final_code"]))
+        lines.append(deck.figure_line("calibration_cycles", calibration["calibration_cycles"]))
     except (BenchError, MeasureError) as error:
         log(BENCH, f"failed: {error}")
         return 1

@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import stat
 import subprocess
 import sys
@@ -27,6 +28,8 @@ def project(tmp_path):
     (root / "spice").mkdir(parents=True)
     for name in ("integrator", "modulator"):
         (root / "spice" / f"{name}.spice").write_text(f"* {name} stand-in\n")
+    for name in ("model", "rtl"):
+        shutil.copytree(ROOT / name, root / name)
     run_dir = tmp_path / "run"
     run_dir.mkdir()
     header = tmp_path / "header.spice"
@@ -367,7 +370,22 @@ def window_bits(ones):
     return [int((position * 37 + 120) % 128 < ones) for position in range(128)]
 
 
-def modulator_data(path, counts, vdd=VDD, break_cycle=None):
+# A leaky, low-gain integrator keeps the synthetic output inside the swing whatever the bits
+OUTPUT_GAIN = 0.05
+OUTPUT_LEAK = 0.2
+OUTPUT_OFFSET_V = 2e-3
+
+
+def integrator_outputs(bits, differential):
+    """Settled output at each edge, driven by the bit decided at the edge before."""
+    outputs = [0.0]
+    for bit in bits:
+        outputs.append((1 - OUTPUT_LEAK) * outputs[-1]
+                       + OUTPUT_GAIN * (differential + OUTPUT_OFFSET_V - FULL_SCALE_V * (2 * bit - 1)))
+    return outputs
+
+
+def modulator_data(path, counts, vdd=VDD, break_cycle=None, xin=0.5):
     cycles = modulator_bench.CYCLES
     stop = edge(cycles) + 2 * deck.LOGIC_DELAY
     bits = [0] * modulator_bench.LEAD_IN
@@ -376,9 +394,14 @@ def modulator_data(path, counts, vdd=VDD, break_cycle=None):
     bs = [bit * vdd for bit in bits]
     if break_cycle is not None:
         bs[break_cycle] = vdd / 2
+
+    # each output settles late in the phase 2 before its edge
+    outputs = integrator_outputs(bits, xin * FULL_SCALE_V)[1:]
     signals = {
         "v(clk)": clock_points(cycles),
         "v(bs)": cycle_points(bs, 5e-9),
+        "v(xmodulator.out_p)": cycle_points([0.9 + value / 2 for value in outputs], 400e-9),
+        "v(xmodulator.out_n)": cycle_points([0.9 - value / 2 for value in outputs], 400e-9),
         "v(vdd)": step_points([(0, vdd)]),
         "i(vvdd)": step_points([(0, -1e-3), (edge(31) + 100e-9, -100e-6),
                                 (edge(cycles) + 10e-9, -5e-3)]),
@@ -445,6 +468,20 @@ def test_modulator_analysis(tmp_path, counts):
     assert figures["ones"] == 288
     assert figures["density"] == pytest.approx(288 / 384)
     assert figures["power_mw"] == pytest.approx(1.8 * 0.1 + 0.9 * 0.012 + 1.8 * 0.01, rel=1e-6)
+    assert list(figures["decisions"][modulator_bench.LEAD_IN:][:128]) == window_bits(counts[0])
+
+
+def test_modulator_model_fit(tmp_path):
+    path = modulator_data(tmp_path / "modulator.dat", [99, 92, 97])
+    figures = modulator_bench.analyse(path, VDD, 0.5)
+    settings = deck.Settings(tmp_path, path, path, "tt", VDD, 27.0, "", 0.9, 0.5)
+    values, sources, error = modulator_bench.fit_model(settings, figures)
+    assert values["DAC_GAIN"] == pytest.approx(OUTPUT_GAIN, rel=1e-6)
+    assert values["LEAK"] == pytest.approx(OUTPUT_LEAK, rel=1e-6)
+    assert values["OFFSET_V"] == pytest.approx(OUTPUT_OFFSET_V, abs=1e-7)
+    assert abs(values["SETTLING_ERROR"]) < 1e-6
+    assert error < 1e-6
+    assert "fitted" in sources["LEAK"]
 
 
 def test_modulator_analysis_rejects(tmp_path):
@@ -462,8 +499,12 @@ def test_modulator_run(project, fake_ngspice, capsys):
     fake_ngspice.setenv("FAKE_NGSPICE_DATA", str(data))
     assert modulator_bench.main(environ, root) == 0
     output = capsys.readouterr()
-    assert output.out.splitlines() == [
+    lines = output.out.splitlines()
+    assert lines[:4] == [
         "window_error = 4.00", "ones = 288", "density = 0.75000", "power_mw = 0.2088"]
+    assert re.fullmatch(r"model_difference = \d+", lines[4])
+    assert re.fullmatch(r"model_ones = \d+", lines[5])
+    assert (Path(environ["SIGNOFF_DIR"]) / "fit.json").is_file()
     assert "ngspice done" in output.err
     run_dir = Path(environ["SIGNOFF_DIR"])
     assert (run_dir / "modulator.sp").is_file() and (run_dir / "ngspice.log").is_file()
@@ -544,7 +585,11 @@ def test_calibration_run(project, fake_ngspice, capsys):
         "offset_mv = 5.3000", "offset_short_mv = 4.1000", "trim_low_mv = -28.3000",
         "trim_high_mv = 27.9000", "mid_step_mv = 0.4000", "carry_step_max_mv = 1.3000"]
     assert lines[6:12] == [f"weight{bit}_mv = {weight:.4f}" for bit, weight in enumerate(WEIGHTS_MV)]
-    assert lines[12:] == ["integrator_gain = 0.50000", "gain_spread = 0.00000", "drift_cycles = 4"]
+    assert lines[12:15] == ["integrator_gain = 0.50000", "gain_spread = 0.00000", "drift_cycles = 4"]
+
+    # code 27 leaves 0.2 mV shorted, and its neighbours 0.7 mV and 1.0 mV
+    assert lines[15:18] == ["residual_mv = 1.4000", "residual_short_mv = 0.2000", "final_code = 27"]
+    assert re.fullmatch(r"calibration_cycles = \d+", lines[18])
 
 
 # Shared pieces
