@@ -7,7 +7,7 @@ XSCHEM_HOME := build/xschem_home
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SCRIPTS := layout/core.tcl layout/opamp.tcl layout/caparray.tcl layout/trim.tcl
 
-.PHONY: all netlists schematics layout picture wiring test modulator signoff crossings sensitivity logic flow clean
+.PHONY: all netlists schematics layout picture wiring test modulator signoff crossings sensitivity logic flow datasheet clean
 
 all: netlists layout
 
@@ -82,3 +82,23 @@ sensitivity: netlists layout
 		signoff sim signoff/modulator.toml model --corner $$corner --out build/sensitivity/$$corner -j 1 || exit 1; \
 	done
 	python3 scripts/sensitivity.py $(foreach corner,$(SENSITIVITY_CORNERS),build/sensitivity/$(corner)/spec/model/$(corner)) build/sensitivity/table.md
+
+# Datasheet runs and curves, outside CI; the plots need matplotlib
+DATASHEET := build/datasheet
+DATASHEET_CORNERS := tt slow_cold fast_hot
+DATASHEET_INPUTS := -0.5 -0.25 0 0.25 0.5
+DATASHEET_PYTHON ?= python3
+
+datasheet: netlists layout
+	for corner in $(DATASHEET_CORNERS); do \
+		signoff sim datasheet/runs.toml noise --corner $$corner --out $(DATASHEET)/noise_$$corner -j 1 || exit 1; \
+		signoff sim datasheet/runs.toml loop --corner $$corner --out $(DATASHEET)/loop_$$corner -j 1 || exit 1; \
+	done
+	signoff sim datasheet/runs.toml calibration --corner tt --samples 2 --out $(DATASHEET)/calibration_tt -j 1
+	signoff sim datasheet/runs.toml model --corner tt --out $(DATASHEET)/model_tt -j 1
+	for xin in $(DATASHEET_INPUTS); do \
+		signoff sim datasheet/runs.toml modulator --corner tt --at xin=$$xin --out $(DATASHEET)/modulator_tt_xin_$$xin -j 1 || exit 1; \
+	done
+	$(DATASHEET_PYTHON) scripts/datasheet_plots.py --loop $(DATASHEET_CORNERS:%=$(DATASHEET)/loop_%) \
+		--calibration $(DATASHEET)/calibration_tt --model $(DATASHEET)/model_tt \
+		--modulator $(DATASHEET_INPUTS:%=$(DATASHEET)/modulator_tt_xin_%) --out doc

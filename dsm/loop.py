@@ -1,6 +1,5 @@
 """Loop gain and phase margin from the loop bench's probe data."""
 
-import math
 import os
 import re
 import sys
@@ -8,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError
+from .measure import MeasureError, read_frequency_table
 
 STATES = ("ph2", "ph1")
 GAIN_BAND_HZ = (100.0, 10e3)
@@ -29,31 +28,8 @@ HEADROOM_FLOORS = {
 
 def read_complex(path, names):
     """Read wrdata written with wr_singlescale and wr_vecnames: frequency, then re and im of each vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: loop data missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: empty")
-    header = lines[0].split()
     expected = ["frequency"] + [name for name in names for _ in range(2)]
-    if [word.lower() for word in header] != expected:
-        raise MeasureError(f"{path}: header {header} is not {expected}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(expected):
-            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {len(expected)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: non-numeric entry") from None
-        if not all(map(math.isfinite, row)):
-            raise MeasureError(f"{path}:{number}: non-finite entry")
-        rows.append(row)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two frequencies")
-    data = np.array(rows)
+    data = read_frequency_table(path, expected, "loop data")
     frequency = data[:, 0]
     if np.any(np.diff(frequency) <= 0):
         raise MeasureError(f"{path}: frequencies do not rise")

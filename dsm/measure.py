@@ -211,3 +211,31 @@ def drift_fit(samples, bits, full_scale=FULL_SCALE_V):
         raise MeasureError(f"the DAC step {step:.4g} V is not positive")
     gain = step / full_scale
     return float(slope / gain * 1e3), float(gain)
+
+
+def read_frequency_table(path, expected, what):
+    """Rows of a wrdata table whose header must read expected; the first column must rise."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: {what} missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    header = lines[0].split()
+    if [word.lower() for word in header] != expected:
+        raise MeasureError(f"{path}: header {header} is not {expected}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(expected):
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {len(expected)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: non-numeric entry") from None
+        if not all(map(math.isfinite, row)):
+            raise MeasureError(f"{path}:{number}: non-finite entry")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two frequencies")
+    return np.array(rows)

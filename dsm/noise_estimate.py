@@ -1,0 +1,190 @@
+"""Input-referred noise estimate from the noise bench's spectra."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasureError, read_frequency_table
+
+STATES = ("ph1", "ph2")
+BOLTZMANN = 1.380649e-23
+
+# Output step on Cint per volt of differential input charge (Cs/Cint)
+INTEGRATOR_GAIN = 0.5
+
+# Band of the per-sample figure, in Hz. Noise below about 1 kHz moves a whole 1024-cycle
+# conversion alike and is reported apart, like an offset.
+BAND_HZ = (1e3, 10e9)
+SWEEP_HZ = (10.0, 10e9)
+
+# Design capacitances a side, for the kT/C budget
+SAMPLING_CAPACITANCE = 0.55e-12
+DAC_CAPACITANCE = 0.55e-12
+TRIM_CAPACITANCE = 0.58e-12
+
+# Agreement asked of this integration with ngspice's own total over the sweep
+TOTAL_TOLERANCE = 0.01
+RESISTOR_BODY = re.compile(r"^onoise_total_r\.\S+\.rbody$")
+TOTAL_LINE = re.compile(r"^(onoise_total\S*)\s*=\s*(\S+)\s*$")
+
+
+def read_spectrum(path):
+    """Frequency and output noise in V^2/Hz from wrdata of onoise_spectrum with sqrnoise."""
+    data = read_frequency_table(path, ["frequency", "onoise_spectrum"], "noise spectrum")
+    frequency, density = data[:, 0], data[:, 1]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{path}: frequencies do not rise from above 0 Hz")
+
+    # a negative density comes from a device model, never from the circuit
+    if np.any(density < 0):
+        first = frequency[np.argmax(density < 0)]
+        raise MeasureError(f"{path}: negative noise density at {first:.4g} Hz")
+    return frequency, density
+
+
+def integrate(frequency, density, low, high):
+    """Integral of the density from low to high, each interval taken as a power law.
+
+    The power law is exact for white, 1/f and single-pole roll-off segments, where the
+    trapezoid on a log grid is not.
+    """
+    if low < frequency[0] * (1 - 1e-9) or high > frequency[-1] * (1 + 1e-9) or not high > low:
+        raise MeasureError(f"band {low:g} to {high:g} Hz is outside the sweep "
+                           f"{frequency[0]:g} to {frequency[-1]:g} Hz")
+    grid = np.unique(np.concatenate([[low, high],
+                                     frequency[(frequency > low) & (frequency < high)]]))
+    values = np.exp(np.interp(np.log(grid), np.log(frequency),
+                              np.log(np.maximum(density, 1e-300))))
+    total = 0.0
+    for f1, f2, s1, s2 in zip(grid[:-1], grid[1:], values[:-1], values[1:]):
+        if s1 <= 1e-299 or s2 <= 1e-299:
+            total += 0.5 * (s1 + s2) * (f2 - f1)
+            continue
+        slope = math.log(s2 / s1) / math.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += s1 * f1 * math.log(f2 / f1)
+        else:
+            total += s1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return total
+
+
+def read_sources(path):
+    """{name: V^2} of ngspice's noise totals (print all of the noise summary plot)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: noise totals missing")
+    totals = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip().lower().startswith("onoise_total"):
+            continue
+        match = TOTAL_LINE.match(line.strip().lower())
+        if not match:
+            raise MeasureError(f"{path}:{number}: unreadable line {line.strip()!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {match.group(2)!r} is not a number") from None
+        totals[match.group(1)] = value
+    if "onoise_total" not in totals:
+        raise MeasureError(f"{path}: no onoise_total")
+    return totals
+
+
+def check_sources(totals, path):
+    """Fail on a negative or non-finite contribution, or on poly resistors without noise."""
+    bad = sorted(name for name, value in totals.items() if not math.isfinite(value) or value < 0)
+    if bad:
+        raise MeasureError(f"{path}: {len(bad)} negative or non-finite contributions, "
+                           f"first {bad[0]} = {totals[bad[0]]:g}")
+    bodies = [value for name, value in totals.items() if RESISTOR_BODY.match(name)]
+    if not bodies:
+        raise MeasureError(f"{path}: no poly resistor body among the noise sources")
+    if not sum(bodies) > 0:
+        raise MeasureError(f"{path}: the poly resistors make no noise")
+    return sum(bodies)
+
+
+def largest_devices(totals, count=5):
+    """The largest whole-device contributions, as (name, V^2)."""
+    devices = {name: value for name, value in totals.items()
+               if name != "onoise_total"
+               and not re.search(r"(\.(1overf|id|ig[bds]|rb\w+|r[dgs])|_(thermal|1overf))$", name)}
+    return sorted(devices.items(), key=lambda item: -item[1])[:count]
+
+
+def state_figures(folder, state):
+    """Sampled variances of one switch state on Cint, in V^2, and ngspice's check."""
+    spectrum = Path(folder) / f"noise_{state}.txt"
+    sources = Path(folder) / f"noise_{state}_sources.txt"
+    frequency, density = read_spectrum(spectrum)
+    totals = read_sources(sources)
+    resistors = check_sources(totals, sources)
+    sweep = integrate(frequency, density, frequency[0], frequency[-1])
+    reference = totals["onoise_total"]
+    if not reference > 0 or abs(sweep - reference) > TOTAL_TOLERANCE * reference:
+        raise MeasureError(f"{spectrum}: integral {sweep:.4g} V^2 differs from ngspice's "
+                           f"total {reference:.4g} V^2")
+    return {
+        "band": integrate(frequency, density, *BAND_HZ),
+        "below": integrate(frequency, density, frequency[0], BAND_HZ[0]),
+        "resistors": resistors,
+        "largest": largest_devices(totals),
+    }
+
+
+def ktc_budget_v(temp_c):
+    """4kT (Cs + Cdac + Ctrim)/Cs^2 at the input, in V rms."""
+    kelvin = temp_c + 273.15
+    total = SAMPLING_CAPACITANCE + DAC_CAPACITANCE + TRIM_CAPACITANCE
+    return math.sqrt(4 * BOLTZMANN * kelvin * total / SAMPLING_CAPACITANCE ** 2)
+
+
+def figures(folder, temp_c):
+    """Input-referred figures in uV rms; the states add in power."""
+    states = {state: state_figures(folder, state) for state in STATES}
+    found = {}
+    for state, values in states.items():
+        found[f"noise_{state}_uv"] = 1e6 * math.sqrt(values["band"]) / INTEGRATOR_GAIN
+    total = sum(values["band"] for values in states.values())
+    below = sum(values["below"] for values in states.values())
+    found["noise_uv"] = 1e6 * math.sqrt(total) / INTEGRATOR_GAIN
+    found["below_band_uv"] = 1e6 * math.sqrt(below) / INTEGRATOR_GAIN
+    found["ktc_budget_uv"] = 1e6 * ktc_budget_v(temp_c)
+    return found, states
+
+
+def read_temperature(environ):
+    text = environ.get("SIGNOFF_TEMP", "").strip()
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TEMP={text!r} is not a number") from None
+    if not -60 <= value <= 200:
+        raise MeasureError(f"SIGNOFF_TEMP={value} is outside -60 to 200 C")
+    return value
+
+
+def main(environ=None):
+    environ = os.environ if environ is None else environ
+    folder = Path(environ.get("SIGNOFF_DIR", "."))
+    print(f"noise: reading {folder}", file=sys.stderr)
+    try:
+        found, states = figures(folder, read_temperature(environ))
+    except MeasureError as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+    for state, values in states.items():
+        largest = ", ".join(f"{name.removeprefix('onoise_total')[1:]} {value:.3g}"
+                            for name, value in values["largest"])
+        print(f"noise: {state} largest sources on Cint in V^2: {largest}", file=sys.stderr)
+    for name, value in found.items():
+        print(f"{name} = {value:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
