@@ -5,8 +5,8 @@ The plan was reviewed before design work in readings that worked concrete cases 
 headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU
 time of the longest run. Each row below is a fault that a reading could show, the change made for
 it, and the test or run that covers it. Status is "covered" where a row of
-``signoff/modulator.toml`` or its locked limits runs the case today, and "pending" where the part
-that the case needs is not built yet. Pending parts are listed in ``signoff/pending``.
+``signoff/modulator.toml`` or its locked limits runs the case today, and "unmet" where the case
+still fails. Unmet cases are listed in ``signoff/pending``.
 
 Plan review
 -----------
@@ -49,7 +49,7 @@ Plan review
      - high
      - The reset shorts sum_p to sum_n, out_p to out_n and the op-amp's first-stage outputs, so the
        common mode and the pair's bias are kept.
-     - ``reset_recovery`` at slow_cold (settling bench). The model's reset is pending with the model.
+     - ``reset_recovery`` at slow_cold (settling bench); the model bench fits the reset residue.
      - covered
    * - 5
      - gmin outweighs the pseudo-resistors, so a plain .op starves the pair.
@@ -74,14 +74,17 @@ Plan review
      - Fits in every calibration sample and faults at every corner push CI past 40 minutes.
      - medium
      - One transient a sample. The README records each bench's CPU time.
-     - README; the model's sensitivity run is pending with the model.
-     - pending
+     - README; ``make sensitivity`` moves each fitted parameter over its corner spread
+       (``doc/datasheet.rst``).
+     - covered
    * - 9
      - The noise budget counted Cs alone.
      - medium
      - Budget of 450 uV rms from Cs, Cdac and the trim array, with the op-amp.
-     - The .noise estimate, pending.
-     - pending
+     - The .noise estimate of the extracted core in both switch states (``make datasheet``): 539,
+       431 and 706 uV at tt, slow_cold and fast_hot against 450 uV. Phase 2 is dominated by the
+       op-amp's first-stage NMOS loads.
+     - unmet
    * - 10
      - With the Cs bottom plates floating in phase 2, Cs does not restore the summing nodes' common mode.
      - medium
@@ -106,25 +109,28 @@ Second review
      - The calibration controller starts counting about 18 cycles after reset while the macro may
        still be starting. With bs stuck at 1 for 64 cycles, a -8 mV offset ends at code 32.
      - high
-     - The controller must wait 128 clocked cycles after reset before its first integrator clear.
-     - A logic-bench case with bs stuck at 1 for the first 64 cycles.
-     - pending
+     - dsm_cal waits 128 clocked cycles after reset before its first integrator clear.
+     - ``logic_bench``: cases with bs stuck at 1 for the first 64 cycles at -8 mV and -3 mV, and a
+       check that the first clear comes at edge 130 after rst_n.
+     - covered
    * - R2
      - The model's clipping level came from a small-signal deck. An op-amp that clips at 0.68 V
        differential passes the density rows but loses about 2.3 LSB at 0.6 V input.
      - high
-     - Clipping and leak are to be fitted from a transistor transient that drives the integrator past
-       0.75 V differential in both directions, at each corner.
-     - The model's fit bench and the INL row.
-     - pending
+     - The model bench fits clipping and leak from a transistor transient that drives the
+       integrator past 0.75 V differential in both directions, at each corner.
+     - ``inl`` (model bench); the fitted clip levels are printed as ``clip_high_v`` and
+       ``clip_low_v``.
+     - covered
    * - R3
      - Nothing tells the decimator which bit starts an incremental conversion, and two bits decided
        during the reset would add 1.76 mV.
      - medium
-     - dsm_top will state the clk edge, counted from the one that samples clear, on which the first
-       conversion bit is valid, and check it in the logic bench.
-     - The logic bench through dsm_top.
-     - pending
+     - dsm_top states the clk edge, counted from the one that samples clear, on which the first
+       conversion bit is valid (``FIRST_BIT_EDGE`` = 3).
+     - ``logic_bench``: the bits from that edge on match a conversion started from a cleared
+       integrator, bit for bit.
+     - covered
 
 Review of the first cut
 -----------------------
@@ -231,6 +237,6 @@ the first reading, L rows from the second.
      - high
      - Each sample's transient has a segment for each bit from code 0; the bench prints the six
        weights and the largest step at any carry.
-     - ``calibration`` bench (weight0_mv to weight5_mv, carry_step_max_mv); the model of the next
-       stage takes them.
+     - ``calibration`` bench (weight0_mv to weight5_mv, carry_step_max_mv); ``residual_offset``
+       on the model with the six measured weights.
      - covered
