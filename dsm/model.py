@@ -27,6 +27,9 @@ TRIM_STEP_V = 0.888e-3
 BITS = 6
 MID_CODE = 32
 
+# steps that follow the bit this closely leave the settling fit to the last digits
+SETTLING_CORRELATION = 0.95
+
 
 @dataclass(frozen=True)
 class Parameter:
@@ -145,8 +148,8 @@ def fit_settling(before, after, strobe, bits):
     if steps.size < 3 or not np.all(np.isfinite(steps)) or np.max(np.abs(steps)) < 1e-3:
         raise MeasureError("no steps to fit the settling error on")
     design = np.column_stack((steps, signs))
-    if np.linalg.matrix_rank(design) < 2:
-        raise MeasureError("the steps do not separate settling from feedthrough")
+    if np.linalg.matrix_rank(design) < 2 or abs(np.corrcoef(steps, signs)[0, 1]) > SETTLING_CORRELATION:
+        raise MeasureError("the steps follow the DAC bit, so settling and feedthrough are not told apart")
     (error, feedthrough), *_ = np.linalg.lstsq(design, after - strobe, rcond=None)
     return float(error), float(feedthrough)
 

@@ -137,11 +137,17 @@ def fit_model(settings, figures):
         "DAC_GAIN": gain,
         "INPUT_GAIN": gain,
         "OFFSET_V": charges["input"] / gain - differential,
-        "SETTLING_ERROR": model.fit_settling(settled[cycles], settled[cycles + 1],
-                                             strobe[cycles + 1], decisions[cycles])[0],
     })
-    for name in ("LEAK", "DAC_GAIN", "OFFSET_V", "SETTLING_ERROR"):
+    for name in ("LEAK", "DAC_GAIN", "OFFSET_V"):
         sources[name] = source
+
+    # at small inputs every step follows the bit, and the settling error keeps its design value
+    try:
+        values["SETTLING_ERROR"] = model.fit_settling(settled[cycles], settled[cycles + 1],
+                                                      strobe[cycles + 1], decisions[cycles])[0]
+        sources["SETTLING_ERROR"] = source
+    except MeasureError as reason:
+        sources["SETTLING_ERROR"] = f"design value, not fitted: {reason}"
     sources["INPUT_GAIN"] = "DAC_GAIN, since Cs and Cdac are equal by design"
 
     # the clip is fitted by the model bench; here the supply bounds the differential output

@@ -62,6 +62,12 @@ def test_fit_settling():
     with pytest.raises(MeasureError):
         model.fit_settling(before, before, before, bits)
 
+    # steps that follow the bit cannot separate the two terms
+    outputs = np.array([0.0, -0.45, 0.01, -0.44, 0.02, -0.45])
+    alternate = np.array([1, 0, 1, 0, 1])
+    with pytest.raises(MeasureError, match="follow the DAC bit"):
+        model.fit_settling(outputs[:-1], outputs[1:], outputs[1:], alternate)
+
 
 # Trim and noise
 
