@@ -27,8 +27,9 @@ TRIM_STEP_V = 0.888e-3
 BITS = 6
 MID_CODE = 32
 
-# steps that follow the bit this closely leave the settling fit to the last digits
-SETTLING_CORRELATION = 0.95
+# A first-order loop's own steps follow the bit to 1 - 1e-7, while the model bench's two input
+# levels hold the correlation at 0.95 or less, so 0.99 tells them apart.
+SETTLING_CORRELATION = 0.99
 
 
 @dataclass(frozen=True)
