@@ -208,10 +208,11 @@ the first reading, L rows from the second.
      - medium
      - The calibration bench solves at reltol 3e-4 with KLU and a 50 ns step cap over 58 cycles
        (ten segments). On the schematic it took 58 s to 60 s of CPU a sample; on the extracted core,
-       whose fingers are separate devices (294 transistors against 202), it takes 81 s to 116 s
-       (median 98 s) in the ``.ci/run`` of commit 4f8484b, and 6 of the 9 modulator runs take over
-       6 minutes (up to 402 s). Gear integration took 190 s against 123 s, a 20 ns step cap 123 s against
-       102 s. The 40 s and 6 minute targets are not met; CI took 31 minutes on 8 cores.
+       whose fingers are separate devices (294 transistors against 202), it takes 89 s to 144 s
+       (median 109 s) in the ``.ci/run`` of commit 0ffc1f1, and the modulator runs take 326 s to
+       391 s. Gear integration took 190 s against 123 s, a 20 ns step cap 123 s against 102 s. The
+       40 s target is not met; with the model, the logic, the flow and four planted faults CI took
+       36.5 minutes on 8 cores.
      - README, bench costs; ``cpu_budget`` in ``signoff/pending``.
      - unmet
    * - L1

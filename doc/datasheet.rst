@@ -1,0 +1,574 @@
+Delta-sigma modulator datasheet
+===============================
+
+The IP is a self-calibrating, fully differential, first-order delta-sigma modulator for the
+telemetry channel of a SKY130 power-management chip. It samples a differential sense voltage of
+up to ±0.6 V at 2 MHz and gives a bitstream whose ones density is (1 + vd/0.9 V)/2; the chip's own
+digital block decimates it. The integrator's op-amp has a quasi-floating-gate PMOS input pair, so
+its operating point does not follow the reference or the input common mode. At start-up the
+calibration controller shorts the input and trims the input-referred offset with a 6-bit charge
+array to 0.63 mV or less (model, 90 mismatch samples).
+
+The IP has two parts. The analog macro (``modulator``, transistor level, ``spice/modulator.spice``)
+contains the sampler, the drawn core (op-amp, capacitor array and trim array), the DAC, the
+comparator and the clock generator. The digital top level (``dsm_top``, ``rtl/``) contains the
+calibration controller ``dsm_cal`` and its reset synchroniser, and is synthesised with the
+standard cells.
+
+Every figure below names its source: "model" is the real-number model ``model/dsm_model.sv``
+with parameters fitted in the same bench, "extracted" is the macro with its core as drawn and
+extracted (capacitance only) and the other leaf cells as schematics, and "schematic" means that no
+drawn block takes part. Unless stated otherwise, figures come from one run of ``.ci/run`` on a
+clean clone of commit 0ffc1f1 (see Results).
+
+Ports
+-----
+
+.. list-table:: Analog macro ``modulator``
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 V to 1.98 V
+   * - vin_p, vin_n
+     - analog in
+     - ±0.6 V differential, common mode 0.6 V to 1.2 V
+   * - vref
+     - analog in
+     - 0.9 V reference; full scale is 0.9 V differential
+   * - ibias
+     - analog in
+     - 10 uA into the macro
+   * - clk
+     - in
+     - 2 MHz, 50% duty
+   * - trim5 to trim0
+     - in
+     - offset-binary trim code, 32 is mid-scale, a higher code moves the offset positive
+   * - short
+     - in
+     - high shorts the input for calibration
+   * - rst
+     - in
+     - high clears the integrator's differential charge and keeps its common mode
+   * - bs
+     - out
+     - 1 while the integrator output is positive; changes 6 ns to 12 ns after clk rises and is
+       sampled on the next rising edge
+
+.. list-table:: Digital top level ``dsm_top``
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - in
+     - the macro's clock
+   * - rst_n
+     - in
+     - low resets the controller at once; its release is synchronised by two flip-flops
+   * - clear
+     - in
+     - a pulse after cal_done starts an incremental conversion; ignored before cal_done
+   * - bs
+     - in
+     - the macro's bitstream
+   * - trim[5:0], short, rst
+     - out
+     - to the macro's ports of the same names
+   * - cal_done
+     - out
+     - high once calibration has ended; bs is a conversion only from then on
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Range
+     - Corners simulated
+   * - Supply
+     - 1.62 V to 1.98 V
+     - 1.62 V, 1.8 V, 1.98 V
+   * - Temperature
+     - -40 C to 125 C
+     - -40 C, 27 C, 125 C
+   * - Input common mode
+     - 0.6 V to 1.2 V
+     - 1.2 V (slow_cold), 0.9 V (tt), 0.6 V (fast_hot)
+   * - Clock
+     - 2 MHz
+     - 2 MHz through 1 kOhm, 1 ns edges
+
+The corners are tt (tt, 1.8 V, 27 C, typical passives), slow_cold (ss, 1.62 V, -40 C, resistors
+and capacitors high) and fast_hot (ff, 1.98 V, 125 C, resistors and capacitors low). The crossings
+outside these corners are recorded in ``doc/crossings.rst``.
+
+Operation
+---------
+
+After rst_n is released, dsm_cal holds ``short`` high and trim at 32, and waits 128 cycles so that
+the macro has started. For each trim bit from the MSB it sets the trial code, holds ``rst`` high
+for 2 cycles, lets the loop run 16 cycles and counts the ones of bs over 4096 cycles. More than
+2048 ones means a positive offset, so the bit is cleared. It then measures the final code k and
+k + 1 (62 and 63 when k is 63) the same way and keeps the one whose count is nearer 2048, the
+lower one on a tie. It lowers ``short`` and raises ``cal_done`` 33,042 clock edges (16.5 ms) after
+rst_n rises. A reset during calibration restarts it.
+
+After cal_done, a pulse on ``clear`` raises ``rst`` for 2 cycles. Counting the clk edge that
+samples clear as edge 0, the integrator is cleared at edges 1 and 2, and the first conversion bit
+(decided at edge 2) is valid on edge 3 (``FIRST_BIT_EDGE`` in ``rtl/dsm_top.sv``). A decimator that
+counts the ones of the N bits sampled from edge 3 on reads the input as
+vd = 0.9 V (2 ones/N - 1); with N = 1024 one count is 1.76 mV (10 bits over ±0.9 V).
+
+Results
+-------
+
+The table holds every row of the specification with its worst figure over the corners, inputs
+and samples that the row lists. It comes from ``.ci/run`` on a clean clone of commit 0ffc1f1 with
+an empty HOME: ``signoff run signoff/core.toml`` ended ``SIGNOFF PASS`` and
+``signoff run signoff/modulator.toml`` ended ``SIGNOFF OPEN`` (every row met except
+``startup_ss_hot``, which stands in ``signoff/pending``). Mismatch rows use 30 fixed seeds.
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+   :widths: 36 16 14 20 14
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - DC loop gain, worse switch state
+     - at least 60 dB
+     - 67.68 dB
+     - fast_hot
+     - extracted
+   * - Loop phase margin, worse switch state
+     - at least 55 deg
+     - 74.74 deg
+     - fast_hot
+     - extracted
+   * - Common-mode loop phase margin
+     - at least 45 deg
+     - 61.09 deg
+     - fast_hot
+     - extracted
+   * - Integrator error 200 ns after a full-scale step, up and down
+     - at most 0.1 %
+     - 0.009166 %
+     - slow_cold
+     - extracted
+   * - Cycles from the supply ramp to the operating point, from either rail
+     - at most 64 cycles
+     - 15 cycles
+     - slow_cold, from vdd
+     - extracted
+   * - The same at ss, 125 C and 1.62 V
+     - at most 64 cycles
+     - not read
+     - slow_cold, temp = 125
+     - extracted; unmet, in signoff/pending
+   * - Ones in each 128-cycle window against ideal, tt, xin = -0.5, 0, 0.5
+     - at most 3 counts
+     - 0 counts
+     - tt, every input
+     - extracted
+   * - The same at every corner
+     - at most 3 counts
+     - 0 counts
+     - every corner and input
+     - extracted
+   * - Model against transistors, ones in each 128-cycle window
+     - at most 2 counts
+     - 0 counts
+     - every corner and input
+     - model and extracted
+   * - Total power, tt, 27 C
+     - at most 0.8 mW
+     - 0.2858 mW
+     - tt, xin = 0
+     - extracted
+   * - Offset at code 32, 30 samples
+     - within ±20 mV
+     - 16.94 mV
+     - fast_hot, sample 30
+     - extracted
+   * - Shift from code 32 to code 0, 30 samples
+     - at most -25 mV
+     - -27.31 mV
+     - fast_hot, sample 25
+     - extracted
+   * - Shift from code 32 to code 63, 30 samples
+     - at least 25 mV
+     - 26.54 mV
+     - fast_hot, sample 25
+     - extracted
+   * - Step from code 31 to code 32, 30 samples
+     - 0.01 to 1 mV
+     - 0.8364 mV
+     - slow_cold, sample 23
+     - extracted
+   * - Residual offset after calibration, 30 samples
+     - at most 1.5 mV
+     - 0.6328 mV
+     - fast_hot, sample 1
+     - model
+   * - INL of a 1024-cycle incremental conversion at 10 bits over ±0.6 V
+     - at most 2 LSB
+     - 0.0781 LSB
+     - slow_cold
+     - model
+   * - Failed checks of the logic bench and reset test
+     - 0 failures
+     - 0 failures
+     - no corner
+     - Icarus, model
+   * - Routing violations of dsm_cal
+     - 0 violations
+     - 0 violations
+     - the flow's own run
+     - flow
+   * - Setup slack, slow corner, 5% derate
+     - at least 0 ns
+     - 289.3 ns
+     - ss, 100 C, 1.60 V
+     - flow
+   * - Hold slack, slow corner, 5% derate
+     - at least 0 ns
+     - 0.2291 ns
+     - ss, 100 C, 1.60 V
+     - flow
+   * - Setup slack, fast corner, 5% derate
+     - at least 0 ns
+     - 296.7 ns
+     - ff, -40 C, 1.95 V
+     - flow
+   * - Hold slack, fast corner, 5% derate
+     - at least 0 ns
+     - 0.1323 ns
+     - ff, -40 C, 1.95 V
+     - flow
+   * - Mid-rail switch on-resistance over 0.3 V to 1.5 V
+     - at most 5 kOhm
+     - 3.886 kOhm
+     - slow_cold
+     - schematic
+   * - Error in the first phase 2 after a 2-cycle reset
+     - at most 0.1 %
+     - 0.02095 %
+     - slow_cold
+     - extracted
+   * - Clock non-overlap gap
+     - at least 2 ns
+     - 3.207 ns
+     - fast_hot
+     - schematic
+   * - Phase 2 length
+     - at least 230 ns
+     - 240.4 ns
+     - slow_cold
+     - schematic
+   * - Comparator wrong decisions at ±1 mV and ±0.4 V
+     - 0 decisions
+     - 0 decisions
+     - tt
+     - schematic
+   * - bs after the rising clock edge
+     - 1 to 200 ns
+     - 6.128 ns
+     - fast_hot
+     - schematic
+
+The stretch rows are met as well: the residual offset of at most 1 mV (0.63 mV) and the INL of at
+most 1 LSB (0.078 LSB). Both planted faults of ``signoff/modulator.toml`` were caught in the same
+run: the final comparison of k and k + 1 dropped from dsm_cal (8 failures of the logic bench) and
+the output reset switch left out of the core's schematic and layout (reset error 37%, against
+0.1%; the model bench's reset residue rises from 0.0014 to 0.075 at slow_cold in a scratch run).
+
+The calibration logic takes 510 standard cells of sky130hd with the taps and 3,900 um2 of cells
+(flow bench of the same run), and the flow routes it with no violation.
+
+Model
+-----
+
+``dsm_model`` updates the integrator's differential output u once a clock cycle, at the rising
+edge that ends the cycle's phase 2:
+
+.. code-block:: text
+
+   v   = x + vos + trim(code) + n            (x = 0 and vos = vos_short while short is high)
+   u'  = (1 - leak) u + k_in v - k_dac FS (2 d - 1)      (u' = residue u while rst was high)
+   u'  = min(max(u', clip_low), clip_high)
+   d'  = [u' - e (u' - u) > vc]
+
+Here d is the last decision, FS = 0.9 V, trim(code) is the sum of the six bit weights against
+code 32, and n is seeded Gaussian noise. The benches fit the parameters at their own corner:
+
+.. list-table:: Fitted parameters, model bench of the same run
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+   * - DAC gain k_dac (V/V)
+     - 0.49706
+     - 0.49748
+     - 0.49645
+     - transient steps inside ±0.7 V
+   * - Input gain k_in (V/V)
+     - 0.49697
+     - 0.49740
+     - 0.49637
+     - the same, two input levels
+   * - Leak (1/cycle)
+     - 0.000218
+     - 0.000321
+     - 0.000176
+     - the same
+   * - Settling error e
+     - -0.00268
+     - -0.00223
+     - -0.00325
+     - output at the strobe against late in phase 1
+   * - Clip high, low (V)
+     - 1.244, -1.219
+     - 1.204, -1.201
+     - 1.376, -1.373
+     - transient driven past the swing both ways
+   * - Reset residue
+     - 0.00029
+     - 0.00143
+     - 0.00033
+     - output after a one-cycle reset over the output before it
+   * - Offset, input open (mV)
+     - 0.634
+     - 0.588
+     - 0.617
+     - the two input levels
+   * - Noise n (uV rms)
+     - 303
+     - 267
+     - 349
+     - kT/C of Cs, Cdac and Ctrim at the corner's temperature (op-amp left out)
+
+The model bench (``dsm/model_bench.py``) drives the integrator, the DAC and the clock generator in
+one transistor transient of 29 cycles with its DAC bit forced: the input at +0.3 V differential
+with the output driven up into its clip, a one-cycle reset, then -0.3 V with the output driven
+down into the other clip.
+It fits leak, gains, offset and settling on the cycles inside ±0.7 V (worst fit error 0.063 mV)
+and takes the clip levels from the extremes. The op-amp clips near ±1.2 V differential, well past
+the ±0.75 V that a ±0.6 V input reaches, so the clip sets no INL. The comparator offset is not
+fitted (0 V), because the comparator bench decides right at ±1 mV.
+
+The modulator bench fits leak, DAC gain and offset from its own transistor run at each corner and
+input, and runs the model over the same windows. The calibration bench takes the open and shorted
+offsets, the integrator gain and the six trim weights from the sample's own transient and keeps
+the other parameters at their design values.
+
+INL is measured by the model bench on 1024-cycle incremental conversions with a 2-cycle reset at
+41 levels from -0.6 V to +0.6 V (30 mV apart). Each level is converted at 16 offsets spread over
+one LSB and the codes are averaged, so the quantisation of a single conversion drops out, and the
+INL is the largest distance from the line through the end levels' codes.
+
+Sensitivity
+~~~~~~~~~~~
+
+``make sensitivity`` runs the model bench at the three corners, takes the tt fit as the base, and
+moves each fitted parameter to the lowest and highest value that the corners fitted (the
+comparator offset to ±1 mV). For each case it reruns the INL conversions and the calibration on
+the model at nine offsets from -20 mV to +20 mV. The table comes from
+``scripts/sensitivity.py`` on the model bench's fits of the ``.ci/run`` of commit add262f, whose
+model bench figures equal those of commit 0ffc1f1 at every corner. No parameter moves the worst
+residual (0.56 mV), and the INL stays between 0.048 LSB and 0.062 LSB, so neither row hangs on
+a parameter within its corner spread.
+
+.. list-table:: Model sensitivity (make sensitivity)
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Case
+     - INL (LSB)
+     - Worst residual (mV)
+   * - fitted at tt
+     - 0.062
+     - 0.560
+   * - DAC_GAIN at its lowest corner value 0.496453
+     - 0.048
+     - 0.560
+   * - DAC_GAIN at its highest corner value 0.497476
+     - 0.059
+     - 0.560
+   * - INPUT_GAIN at its lowest corner value 0.496366
+     - 0.055
+     - 0.560
+   * - INPUT_GAIN at its highest corner value 0.497405
+     - 0.052
+     - 0.560
+   * - LEAK at its lowest corner value 0.000176147
+     - 0.050
+     - 0.560
+   * - LEAK at its highest corner value 0.000321444
+     - 0.059
+     - 0.560
+   * - SETTLING_ERROR at its lowest corner value -0.00324834
+     - 0.062
+     - 0.560
+   * - SETTLING_ERROR at its highest corner value -0.00222515
+     - 0.062
+     - 0.560
+   * - CLIP_HIGH_V at its lowest corner value 1.20418
+     - 0.062
+     - 0.560
+   * - CLIP_HIGH_V at its highest corner value 1.37626
+     - 0.062
+     - 0.560
+   * - CLIP_LOW_V at its lowest corner value -1.37343
+     - 0.062
+     - 0.560
+   * - CLIP_LOW_V at its highest corner value -1.20113
+     - 0.062
+     - 0.560
+   * - RESET_RESIDUE at its lowest corner value 0.000294588
+     - 0.062
+     - 0.560
+   * - RESET_RESIDUE at its highest corner value 0.00143059
+     - 0.062
+     - 0.560
+   * - OFFSET_V at its lowest corner value 0.000587722
+     - 0.062
+     - 0.560
+   * - OFFSET_V at its highest corner value 0.000633721
+     - 0.062
+     - 0.560
+   * - NOISE_RMS_V at its lowest corner value 0.000267412
+     - 0.062
+     - 0.560
+   * - NOISE_RMS_V at its highest corner value 0.000349452
+     - 0.062
+     - 0.560
+   * - COMPARATOR_OFFSET_V at -0.001
+     - 0.056
+     - 0.560
+   * - COMPARATOR_OFFSET_V at 0.001
+     - 0.062
+     - 0.560
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the
+input-referred noise is an estimate from ``.noise``. The noise bench (``benches/noise.sp``,
+``make datasheet``) holds the clock in each switch state with DC levels, integrates the output
+noise of the extracted core from 1 kHz to 10 GHz, refers it to the input through the integrator
+gain of 0.5 and adds the two states in power.
+
+.. list-table:: Input-referred noise a sample, estimate from .noise (extracted)
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - Phase 1
+     - Phase 2
+     - Total
+     - 10 Hz to 1 kHz
+     - kT/C part
+   * - tt
+     - 175 uV
+     - 510 uV
+     - 539 uV
+     - 85 uV
+     - 303 uV
+   * - slow_cold
+     - 143 uV
+     - 406 uV
+     - 431 uV
+     - 74 uV
+     - 267 uV
+   * - fast_hot
+     - 218 uV
+     - 672 uV
+     - 706 uV
+     - 110 uV
+     - 349 uV
+
+The kT/C part is 4kT (Cs + Cdac + Ctrim)/Cs^2 at the corner's temperature. The figures come from
+the noise bench of ``make datasheet`` on commit 0ffc1f1, one run a corner (5 s of ngspice CPU
+each).
+
+The estimate misses the architecture's budget of 450 uV at tt and fast_hot. Over half of the
+phase-2 noise comes from the op-amp's first-stage NMOS loads and a fifth from the input pair; the
+phase-1 noise is nearly all switch noise, and reads 0.76 to 0.88 of kT/C because the kit's switch
+model gives less than 4kT gds in triode. The estimate leaves out the op-amp noise folded by
+sampling beyond a static ``.noise``, flicker noise below 1 kHz (listed apart, 74 uV to 110 uV),
+the noise of charge injection and clock jitter, the comparator, and the source, reference and
+bias, whose bench resistors are noiseless. The model takes only the kT/C part.
+
+Area and power
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Part
+     - Area
+     - Source
+   * - Core (op-amp, capacitor array, trim array)
+     - 42,646 um2
+     - drawn, ``core.area_um2`` of ``signoff run signoff/core.toml``
+   * - Sampler, DAC, comparator, clock generator
+     - about 3,100 um2
+     - estimate, ten times the 157 devices' gate and diffusion area; not drawn
+   * - dsm_top
+     - 10,424 um2
+     - the flow's die for dsm_cal at 35% utilisation (a run of the flow bench outside CI on the
+       same RTL), 3,900 um2 of cells
+   * - Total
+     - about 56,000 um2
+     - estimate
+
+Total power from vdd, vref and ibias is 0.286 mW at tt with a zero input (extracted).
+
+Curves
+------
+
+.. figure:: ones_density.png
+
+   Ones density against input at tt: the model's 1024-cycle conversions and transistor runs of
+   the macro (extracted) with the model fitted on each.
+
+.. figure:: inl.png
+
+   INL of the 1024-cycle incremental conversion at tt (model).
+
+.. figure:: trim_transfer.png
+
+   Input-referred offset against trim code for two tt samples (extracted): the measured codes and
+   the line that the six measured weights give.
+
+.. figure:: loop_gain.png
+
+   Loop gain and phase of the integrator loop in both switch states at the three corners
+   (extracted).
+
+.. figure:: core_layout.png
+
+   The drawn core.
+
+The curves are written by ``scripts/datasheet_plots.py`` from the runs of ``make datasheet``,
+whose commands were run on commit 0ffc1f1 (build/datasheet/). At -0.25 of full scale the model
+gives 145 ones in 384 cycles against the transistors' 143; at -0.5, 0, 0.25 and 0.5 they agree to
+the count.

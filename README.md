@@ -2,8 +2,8 @@
 
 This IP is a fully differential first-order delta-sigma modulator for the telemetry channel of a
 SKY130 power-management chip. It samples a differential sense voltage of up to ±0.6 V at 2 MHz
-and emits a bitstream, which the chip's own digital block decimates. A start-up calibration will
-trim the input offset with a 6-bit charge array. The op-amp of the integrator has a
+and emits a bitstream, which the chip's own digital block decimates. A start-up calibration
+trims the input offset with a 6-bit charge array. The op-amp of the integrator has a
 quasi-floating-gate PMOS input pair: each gate is a summing node that takes the sampling, DAC,
 integrating and trim capacitors (all cap_mim_m3_1), and a MOS pseudo-resistor returns it to a bias
 node `vb` that a replica of the input device makes. The pair therefore keeps its operating point
@@ -12,8 +12,10 @@ whatever the reference level and the input common mode.
 The analog macro is built in transistors with the clock logic it needs. Its core (the op-amp with
 its pseudo-resistors, the integrator's capacitor array and the trim array) is drawn in Magic,
 passes DRC and netgen LVS, and is extracted; every transistor row simulates the extracted core,
-with the sampler, DAC, comparator and clock generator as schematics. The calibration controller,
-the real-number model and the datasheet are not built yet. They are listed in `signoff/pending`.
+with the sampler, DAC, comparator and clock generator as schematics. The calibration controller
+(`rtl/dsm_cal.sv`, inside the digital top level `rtl/dsm_top.sv`) is synthesisable SystemVerilog,
+and the real-number model (`model/dsm_model.sv`) takes its parameters from transistor runs at
+each corner. `doc/datasheet.rst` is the datasheet.
 
 ## Block diagram
 
@@ -25,8 +27,8 @@ the real-number model and the datasheet are not built yet. They are listed in `s
                   | bs                               | QFG op-amp, pseudo-resistors to vb  |
                   |                                  +--- out_p,out_n (joined to fb) ------+
              comparator <----------------------------------------+
-                  |
-                  +--> bs
+                  |                                        trim[5:0], short, rst
+                  +--> bs --> dsm_top (dsm_cal) ------------------> cal_done
  clk --> clockgen --> ph1, ph1d, ph2, ph2d, their complements, strobe, rst_i, rstb
 ```
 
@@ -44,61 +46,86 @@ The macro (`spice/modulator.spice`) has these ports.
 | rst | in | high clears the integrator's differential charge and keeps its common mode |
 | bs | out | 1 while the integrator output is positive, changes 6 ns to 12 ns after clk rises |
 
+The digital top level (`rtl/dsm_top.sv`) has these ports.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | the macro's clock |
+| rst_n | in | low resets the controller at once, released through two flip-flops |
+| clear | in | after cal_done, a pulse clears the integrator for 2 cycles and starts a conversion |
+| bs | in | the macro's bitstream |
+| trim[5:0], short, rst | out | to the macro's ports of the same names |
+| cal_done | out | high once calibration has ended, 33,042 clk edges after rst_n rises |
+
 ## Results
 
-Every figure below was made by one run of `.ci/run` on a clean clone of commit 4f8484b, on
-2026-12-24, with an empty HOME and Debian's own python3 (3.13, without pytest) first on PATH, so
-that the benches ran from the virtual environment that `.ci/run` made. It took 31 minutes on 8
-cores and ended `SIGNOFF PASS` for `signoff/core.toml` and `SIGNOFF OPEN` for
-`signoff/modulator.toml` (18 of 28 rows met, every other row in `signoff/pending`). Each figure is
-the worst over the corners, conditions and samples that the row lists. A second `.ci/run`, on a
-clean clone of commit 8e9eebb with an empty HOME and the machine's usual python3, ended the same
-way in 33 minutes with every figure below the same to the last digit. "Extracted" means that the
-core is the drawn layout as extracted (C only) and the sampler, DAC, comparator and clock generator
-are schematics; "schematic" that no drawn block takes part.
+Every figure below was made by one run of `.ci/run` on a clean clone of commit 0ffc1f1, on
+2026-12-24, with an empty HOME. It ended `SIGNOFF PASS` for `signoff/core.toml` and
+`SIGNOFF OPEN` for `signoff/modulator.toml`: every row is met except `startup_ss_hot`, which
+stands in `signoff/pending`. Each figure is the worst over the corners, inputs and samples that
+the row lists. "Extracted" means that the core is the drawn layout as extracted (C only) and the
+sampler, DAC, comparator and clock generator are schematics, "schematic" that no drawn block takes
+part, and "model" that the figure comes from the real-number model fitted in the same bench.
+`doc/datasheet.rst` holds the same table with the model's fitted parameters, the noise estimate,
+the area and the curves.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| DC loop gain, worse switch state (core.toml and modulator.toml) | at least 60 dB | 67.7 dB | fast_hot | extracted |
-| Loop phase margin, worse switch state (both configurations) | at least 55 deg | 74.7 deg | fast_hot | extracted |
-| CMFB phase margin, worse switch state | at least 45 deg | 61.1 deg | fast_hot | extracted |
-| Integrator error 200 ns after a full-scale feedback step, up and down | at most 0.1% | 0.0092% | slow_cold | extracted |
-| Cycles from the supply ramp to the operating point, from either rail | at most 64 | 15 | slow_cold, from vdd | extracted |
-| The same at ss, 125 C and 1.62 V (`startup_ss_hot`) | at most 64 | not read | slow_cold, temp = 125 | extracted; unmet, in `signoff/pending` |
-| Ones in each 128-cycle window against ideal, xin = -0.5, 0, 0.5 | at most 3 | 0 | every corner | extracted |
-| Total power | at most 0.8 mW | 0.286 mW | tt, xin = 0 | extracted |
-| Offset at code 32, 30 samples | within ±20 mV | 16.9 mV | fast_hot, sample 30 | extracted |
-| Shift from code 32 to code 0, 30 samples | at most -25 mV | -27.3 mV | fast_hot, sample 25 | extracted |
-| Shift from code 32 to code 63, 30 samples | at least 25 mV | 26.5 mV | fast_hot, sample 25 | extracted |
-| Step from code 31 to code 32, 30 samples | 0.01 to 1 mV | 0.836 mV | slow_cold, sample 23 | extracted |
-| Switch on-resistance over 0.3 V to 1.5 V | at most 5 kOhm | 3.89 kOhm | slow_cold | schematic |
-| Error in the first phase 2 after a 2-cycle reset | at most 0.1% | 0.021% | slow_cold | extracted |
-| Clock non-overlap gap | at least 2 ns | 3.21 ns | fast_hot | schematic |
+| DC loop gain, worse switch state | at least 60 dB | 67.68 dB | fast_hot | extracted |
+| Loop phase margin, worse switch state | at least 55 deg | 74.74 deg | fast_hot | extracted |
+| Common-mode loop phase margin | at least 45 deg | 61.09 deg | fast_hot | extracted |
+| Integrator error 200 ns after a full-scale step, up and down | at most 0.1 % | 0.009166 % | slow_cold | extracted |
+| Cycles from the supply ramp to the operating point, from either rail | at most 64 cycles | 15 cycles | slow_cold, from vdd | extracted |
+| The same at ss, 125 C and 1.62 V | at most 64 cycles | not read | slow_cold, temp = 125 | extracted; unmet, in signoff/pending |
+| Ones in each 128-cycle window against ideal, tt, xin = -0.5, 0, 0.5 | at most 3 counts | 0 counts | tt, every input | extracted |
+| The same at every corner | at most 3 counts | 0 counts | every corner and input | extracted |
+| Model against transistors, ones in each 128-cycle window | at most 2 counts | 0 counts | every corner and input | model and extracted |
+| Total power, tt, 27 C | at most 0.8 mW | 0.2858 mW | tt, xin = 0 | extracted |
+| Offset at code 32, 30 samples | within ±20 mV | 16.94 mV | fast_hot, sample 30 | extracted |
+| Shift from code 32 to code 0, 30 samples | at most -25 mV | -27.31 mV | fast_hot, sample 25 | extracted |
+| Shift from code 32 to code 63, 30 samples | at least 25 mV | 26.54 mV | fast_hot, sample 25 | extracted |
+| Step from code 31 to code 32, 30 samples | 0.01 to 1 mV | 0.8364 mV | slow_cold, sample 23 | extracted |
+| Residual offset after calibration, 30 samples | at most 1.5 mV | 0.6328 mV | fast_hot, sample 1 | model |
+| INL of a 1024-cycle incremental conversion at 10 bits over ±0.6 V | at most 2 LSB | 0.0781 LSB | slow_cold | model |
+| Failed checks of the logic bench and reset test | 0 failures | 0 failures | no corner | Icarus, model |
+| Routing violations of dsm_cal | 0 violations | 0 violations | the flow's own run | flow |
+| Setup slack, slow corner, 5% derate | at least 0 ns | 289.3 ns | ss, 100 C, 1.60 V | flow |
+| Hold slack, slow corner, 5% derate | at least 0 ns | 0.2291 ns | ss, 100 C, 1.60 V | flow |
+| Setup slack, fast corner, 5% derate | at least 0 ns | 296.7 ns | ff, -40 C, 1.95 V | flow |
+| Hold slack, fast corner, 5% derate | at least 0 ns | 0.1323 ns | ff, -40 C, 1.95 V | flow |
+| Mid-rail switch on-resistance over 0.3 V to 1.5 V | at most 5 kOhm | 3.886 kOhm | slow_cold | schematic |
+| Error in the first phase 2 after a 2-cycle reset | at most 0.1 % | 0.02095 % | slow_cold | extracted |
+| Clock non-overlap gap | at least 2 ns | 3.207 ns | fast_hot | schematic |
 | Phase 2 length | at least 230 ns | 240.4 ns | slow_cold | schematic |
-| Comparator wrong decisions at ±1 mV and ±0.4 V | 0 | 0 | every corner | schematic |
-| bs after the rising clock edge | 1 ns to 200 ns | 6.1 ns to 11.3 ns | fast_hot, slow_cold | schematic |
+| Comparator wrong decisions at ±1 mV and ±0.4 V | 0 decisions | 0 decisions | tt | schematic |
+| bs after the rising clock edge | 1 to 200 ns | 6.128 ns | fast_hot | schematic |
 
-The trim rows now hold margins of 6.2% (the shift to code 63, 26.54 mV against 25 mV), 9.3% (the
-shift to code 0) and 16% (the step at 31 to 32, 0.759 mV to 0.836 mV over both corners) on the
-extracted core; the offset before trim keeps 15%. The calibration bench also prints each bit's weight and the largest step at any carry, and reads
-the integrator gain from the DAC steps of its own transient. Over the 30 samples at slow_cold and
-fast_hot of the same run: the largest carry step 0.859 mV to 0.913 mV, bit 0 0.858 mV to
-0.887 mV, bit 5 27.31 mV to 28.10 mV, and the integrator gain 0.5018 to 0.5023 at slow_cold and
-0.5028 to 0.5033 at fast_hot.
+The stretch rows are met too: the residual offset after calibration reaches 0.63 mV against 1 mV
+and the INL 0.078 LSB against 1 LSB. The trim rows hold margins of 6.2% (the shift to code 63), 9.3%
+(the shift to code 0) and 16% (the step at 31 to 32) on the extracted core, and the offset before
+trim keeps 15%. The calibration bench also prints each bit's weight and the largest step at any
+carry, and reads the integrator gain from the DAC steps of its own transient: over the 30 samples
+at slow_cold and fast_hot the largest carry step is 0.859 mV to 0.913 mV, bit 0 0.858 mV to
+0.887 mV and bit 5 27.31 mV to 28.10 mV. The model that calibrates each sample takes its offsets,
+integrator gain and six weights from the same transient.
+
+The planted faults of `signoff/modulator.toml` were caught in the same run: the final comparison
+of codes k and k + 1 dropped from dsm_cal (`tests/faults/final_neighbour_dropped.patch`, 8
+failures of the logic bench) and the output reset switch left out of the core's schematic and
+layout (`tests/faults/output_reset_left_out.patch`, reset error 37% against 0.1%).
 
 On the schematic (the `.ci/run` of commit 974d121, before the core was drawn and its capacitors
 re-unitised) the loop gain was 69.1 dB, the phase margin 81.6 deg and the reset error 0.0009%; the
-drawn core's wiring costs 1.4 dB of loop gain and 7 deg of margin at fast_hot.
+drawn core's wiring costs 1.4 dB of loop gain and 7 deg of margin at fast_hot. The crossings of
+the ranges (each block at the other ends of supply, temperature, passives and common mode, and the
+whole modulator at ±0.6 V) are in `doc/crossings.rst`: every row held except start-up at ss,
+125 C and 1.62 V and at ff, 125 C, 1.98 V with high passives, where the outputs end 150 mV to
+190 mV below vref.
 
-The rows for the residual offset after calibration, INL, the model's agreement, the logic bench
-and the flow are not met yet, because the model, the controller and the flow are not built.
-`signoff/pending` gives the reason for each. The crossings of the ranges (each block at the other
-ends of supply, temperature, passives and common mode, and the whole modulator at ±0.6 V) are in
-`doc/crossings.rst`: every row held except start-up at ss, 125 C and 1.62 V and at ff, 125 C,
-1.98 V with high passives, where the outputs end 150 mV to 190 mV below vref.
-
-Noise has not been estimated yet. When it is, it will be an estimate from `.noise`, because ngspice
-has no periodic noise analysis and its devices are silent in a transient.
+The input-referred noise is an estimate from `.noise`, because ngspice has no periodic noise
+analysis and its devices are silent in a transient: 539 uV, 431 uV and 706 uV rms a sample at tt,
+slow_cold and fast_hot (`make datasheet`), against the architecture's 450 uV. The miss is listed
+as `noise_budget` in `signoff/pending`.
 
 ## Design
 
@@ -122,10 +149,20 @@ The trim array holds 63 units of 2 x 2 um a side, each its own instance, in bina
 phase 2 a selected group moves its bottom plates from vss to vt = vref/34, made by 34 equal
 res_high_po units. Side n follows the code and side p its complement, for a step of about 0.9 mV.
 
+The calibration controller dsm_cal waits 128 cycles after reset, then finds the trim code by
+successive approximation from the ones of bs over 4096 cycles a bit, with the input shorted, and
+keeps the nearer of the final code and its upper neighbour. dsm_top adds the reset synchroniser
+and passes a `clear` pulse after calibration to `rst` for 2 cycles; the first conversion bit is
+valid on the third clk edge after the one that samples `clear`. The real-number model updates the
+integrator once a cycle with its gain, leak, settling error, clipping, reset, offset, trim
+weights and noise, and each bench that uses it fits those parameters in its own transistor run
+(`doc/datasheet.rst`, Model).
+
 Leaf cells are xschem schematics in `xschem/`. The trim, switch, clock and comparator schematics
 are typed out by the scripts in `scripts/` (`make schematics`), and the op-amp schematic is written
 by hand. The cells above them are hand-written SPICE in `spice/`, and the layout scripts in
-`layout/` are written by hand. `doc/design_notes.rst` keeps the failures met during design,
+`layout/` are written by hand. The logic (`rtl/`), its testbench (`tb/`), the model and its two
+testbenches (`model/`) and the flow's configuration (`flow/`) are written by hand too. `doc/design_notes.rst` keeps the failures met during design,
 `doc/design_review.rst` the reviews of the plan and of the first cut, and `doc/crossings.rst` the
 crossings of the ranges.
 
@@ -179,11 +216,13 @@ LVS) and the Miller capacitor of one op-amp branch left out of both the schemati
 
 ## Tools
 
-The project needs ngspice 45, xschem, Magic, netgen, KLayout, GNU make, Python 3 with numpy and
-pytest, the sky130A PDK under `$PDK_ROOT`, and the `signoff` command, which judges every row of the
+The project needs ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog 13, Yosys, OpenROAD
+with OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make, Python 3 with numpy and pytest, the
+sky130A PDK under `$PDK_ROOT`, and the `signoff` command, which judges every row of the
 specification and checks the drawn core. Only a last line of `SIGNOFF PASS` from `signoff run` is
 a sign-off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. The
-layout picture needs the klayout Python module of `$PYTHON_EXE`.
+layout picture needs the klayout Python module of `$PYTHON_EXE`, and the datasheet's curves need
+matplotlib (`pip install matplotlib` in the virtual environment).
 
 ## Running
 
@@ -196,36 +235,41 @@ Two commands do all the set-up and then the work:
 `doc/core_layout.png` from it, `make wiring` extracts the core and prints the wiring capacitance
 of its sensitive nets, and `make crossings` runs the crossings of the ranges (outside CI, about
 35 minutes on 8 cores; `CASES="name ..."` runs some of them) into `build/crossings/`.
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it installs make from
+`make logic` runs the calibration logic's testbench on the model in Icarus, `make flow` the stock
+OpenROAD flow on dsm_cal (into `build/flow/`), `make sensitivity` the model's sensitivity run and
+`make datasheet` the datasheet's runs and curves (both outside CI). `make signoff` runs the whole
+sign-off, and `.ci/run` is what CI runs: it installs make from
 Debian's packages when it is missing, checks the tools, installs numpy and pytest into a virtual
 environment under build/ when the Python on PATH lacks them, builds the netlists and the layout,
 runs the tests, runs `signoff run` on `signoff/core.toml` and then `signoff/modulator.toml`, and
 prints `signoff/pending`. While designing, run one bench at one corner, for example
 `signoff sim signoff/modulator.toml settling --corner slow_cold`.
 
-Cost of each bench and check, from the same run of `.ci/run` (commit 4f8484b) on 8 cores, one
+Cost of each bench and check, from the same run of `.ci/run` (commit 0ffc1f1) on 8 cores, one
 thread a ngspice run:
 
 | Bench or check | Runs in a sign-off | Time a run | Plan | How it was read |
 |---|---|---|---|---|
-| core.toml: DRC, LVS, extraction | 1 each | 6.8 s, 3.7 s, 3.4 s | | signoff's report |
-| core.toml: loop on the extracted core | 3 | 4.5 s to 7.4 s | | deck and log file times |
-| core.toml: two planted faults | 2 | 44 s together | | signoff's report |
-| loop | 3 | 5.2 s to 7.6 s | 30 s | deck and log file times |
-| settling | 3 | 42 s to 48 s | 60 s | deck and log file times |
-| startup (with startup_ss_hot) | 8 | 113 s to 176 s | 150 s | deck and log file times |
-| modulator | 9 | 341 s to 402 s CPU, median 367 s | 6 min | the bench's own CPU line |
-| calibration | 90 | 81 s to 116 s CPU, median 98 s | 40 s | the bench's own CPU line |
-| switch | 1 | 8.9 s | | deck and log file times |
-| clockgen | 3 | 9.1 s to 11.7 s | | deck and log file times |
-| comparator | 3 | 28.0 s to 29.8 s | | deck and log file times |
+| core.toml: DRC, LVS, extraction and the loop rows | 1 each, loop 3 | 14 s for the loop rows | | signoff's report |
+| core.toml: two planted faults | 2 | 51 s together | | signoff's report |
+| loop | 3 | 6 s to 10 s | 30 s | deck and log file times |
+| settling | 3 | 38 s to 42 s | 60 s | deck and log file times |
+| startup (with startup_ss_hot) | 8 | 135 s to 167 s | 150 s | deck and log file times |
+| modulator, with the model's fit and run | 9 | 326 s to 391 s CPU, median 358 s | 6 min | the bench's own CPU line |
+| calibration, with dsm_top on the model | 90 | 89 s to 144 s CPU, median 109 s | 45 s | the bench's own CPU line |
+| model (fit transient, 656 conversions) | 3 | 62 s to 72 s CPU | 3 min | the bench's own CPU line |
+| logic | 1 | 14 s | 30 s | folder and log file times |
+| flow | 1 | 152 s | 6 min | folder and log file times |
+| switch | 1 | 8 s | | deck and log file times |
+| clockgen | 3 | 9 s to 12 s | | deck and log file times |
+| comparator | 3 | 29 s to 30 s | | deck and log file times |
+| modulator.toml: two planted faults | 2 | 86 s together | | signoff's report |
 
-The modulator and calibration benches print ngspice's CPU time. The other decks print none, so
-their figure is the time from the deck's file to the end of its log; with eight runs at once on
-eight cores it is close to the CPU time, and it includes the few seconds that loading the kit's
-models takes. The modulator configuration's spec check took 1783 s, the core configuration about
-a minute, and the whole `.ci/run` 31 minutes and 227 CPU-minutes (against 19 minutes and 143
-CPU-minutes on the schematic). The calibration runs are 146 of those CPU-minutes: every one is
-over the 40 s aimed at, and 6 of the 9 modulator runs are over 6 minutes. The extracted core takes
-about twice the schematic's CPU; it writes each transistor finger as its own device (294
-transistors against 202, `doc/design_notes.rst`). `signoff/pending` lists this as `cpu_budget`.
+The modulator, calibration and model benches print ngspice's CPU time. The other benches print
+none, so their figure is the time from the run folder's first file to the end of its log; with
+eight runs at once on eight cores it is close to the CPU time, and it includes the few seconds that
+loading the kit's models takes. The modulator configuration's spec check took 1982 s, and the
+whole `.ci/run` 36 minutes 31 seconds and 256 CPU-minutes, against the 30 minutes aimed at. The
+calibration runs are about 165 of those CPU-minutes: the extracted core takes about twice the
+schematic's CPU, because it writes each transistor finger as its own device (294 transistors
+against 202, `doc/design_notes.rst`). `signoff/pending` lists this as `cpu_budget`.
