@@ -105,18 +105,7 @@ def deck_text(settings, circuits):
         lines += deck.logic_lines(f"trim{bit_number}", cycle_levels(levels))
     lines += deck.logic_lines("bit", cycle_levels(bit))
 
-    lines += ["", "* Clock generator, integrator and DAC"]
-    lines.append("xclockgen vdd 0 clk rst ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe "
-                 "rst_i rstb clockgen")
-    lines.append("xintegrator vdd 0 ibias vref vin_p vin_n out_p out_n cd_bot_p cd_bot_n "
-                 "trim5 trim4 trim3 trim2 trim1 trim0 short rst_i rstb "
-                 "ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db integrator")
-    lines.append("xdac vdd 0 vref bit cd_bot_p cd_bot_n ph1d ph1db ph2d ph2db dac")
-
-    # stand in for the comparator, which is left out
-    lines += ["", "* Comparator load estimate"]
-    for net in ("strobe", "out_p", "out_n"):
-        lines.append(deck.load_line(f"C{net}", net, COMPARATOR_LOAD_SIDE_UM))
+    lines += deck.driven_integrator_lines(COMPARATOR_LOAD_SIDE_UM)
 
     lines += [""] + deck.control_lines(DATA_NAME, VECTORS, stop, MAX_STEP, SOLVER_OPTIONS)
     return "\n".join(lines) + "\n"

@@ -187,6 +187,23 @@ def trim_bits(code):
     return [(code >> bit) & 1 for bit in range(5, -1, -1)]
 
 
+def driven_integrator_lines(load_side_um):
+    """Clock generator, integrator and DAC driven by the bench's own bit, with the comparator's load."""
+    lines = ["", "* Clock generator, integrator and DAC"]
+    lines.append("xclockgen vdd 0 clk rst ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe "
+                 "rst_i rstb clockgen")
+    lines.append("xintegrator vdd 0 ibias vref vin_p vin_n out_p out_n cd_bot_p cd_bot_n "
+                 "trim5 trim4 trim3 trim2 trim1 trim0 short rst_i rstb "
+                 "ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db integrator")
+    lines.append("xdac vdd 0 vref bit cd_bot_p cd_bot_n ph1d ph1db ph2d ph2db dac")
+
+    # stand in for the comparator, which is left out
+    lines += ["", "* Comparator load estimate"]
+    for net in ("strobe", "out_p", "out_n"):
+        lines.append(load_line(f"C{net}", net, load_side_um))
+    return lines
+
+
 def include_lines(paths):
     return [f".include {path}" for path in paths]
 

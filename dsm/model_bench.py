@@ -101,18 +101,7 @@ def deck_text(settings, circuits):
         lines += deck.logic_lines(f"trim{bit_number}", [(0, value)])
     lines += deck.logic_lines("bit", cycle_levels(bit))
 
-    lines += ["", "* Clock generator, integrator and DAC"]
-    lines.append("xclockgen vdd 0 clk rst ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe "
-                 "rst_i rstb clockgen")
-    lines.append("xintegrator vdd 0 ibias vref vin_p vin_n out_p out_n cd_bot_p cd_bot_n "
-                 "trim5 trim4 trim3 trim2 trim1 trim0 short rst_i rstb "
-                 "ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db integrator")
-    lines.append("xdac vdd 0 vref bit cd_bot_p cd_bot_n ph1d ph1db ph2d ph2db dac")
-
-    # stand in for the comparator, which is left out
-    lines += ["", "* Comparator load estimate"]
-    for net in ("strobe", "out_p", "out_n"):
-        lines.append(deck.load_line(f"C{net}", net, COMPARATOR_LOAD_SIDE_UM))
+    lines += deck.driven_integrator_lines(COMPARATOR_LOAD_SIDE_UM)
 
     lines += [""] + deck.control_lines(DATA_NAME, VECTORS, stop, MAX_STEP, SOLVER_OPTIONS)
     return "\n".join(lines) + "\n"
@@ -262,7 +251,7 @@ def main(environ=None, root=None):
             for level, code, fit, error in zip(levels, codes, line, inl)]
         (settings.run_dir / "inl.csv").write_text("\n".join(rows) + "\n")
 
-        lines = [deck.figure_line("inl_lsb", float(np.max(np.abs(inl))), 4),
+        lines = [deck.figure_line("inl_lsb", abs(worst(inl)), 4),
                  deck.figure_line("inl_worst_level_v", float(levels[np.argmax(np.abs(inl))]), 3)]
         for name, decimals in (("DAC_GAIN", 5), ("INPUT_GAIN", 5), ("LEAK", 6),
                                ("SETTLING_ERROR", 6), ("CLIP_HIGH_V", 4), ("CLIP_LOW_V", 4),
