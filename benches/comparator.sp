@@ -1,5 +1,5 @@
 Comparator decisions at 1 mV
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param vic=0.9
 .include build/clockgen.spice

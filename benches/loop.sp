@@ -1,5 +1,5 @@
 * Integrator loop gain and phase margin
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 vcm=0.9
 .include ../spice/core.spice
 .include ../build/opamp.spice

@@ -1,5 +1,5 @@
 * Modulator start-up from either rail
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 vcm=0.9 start=0
 .include ../spice/core.spice
 .include ../spice/integrator.spice

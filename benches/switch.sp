@@ -1,5 +1,5 @@
 Mid-rail switch on-resistance
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include build/sampler.spice
 .include build/dac.spice

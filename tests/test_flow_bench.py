@@ -151,6 +151,6 @@ def test_design_size_rejects():
 
 @pytest.mark.parametrize("flow_home", ["", "/nonexistent/flow"])
 def test_main_without_flow(tmp_path, capsys, flow_home):
-    environ = {"FLOW_HOME": flow_home, "PDK_ROOT": "/opt/pdk", "SIGNOFF_DIR": str(tmp_path)}
+    environ = {"FLOW_HOME": flow_home, "PDK_ROOT": str(tmp_path / "pdk"), "SIGNOFF_DIR": str(tmp_path)}
     assert flow_bench.main(environ, ROOT) == 1
     assert capsys.readouterr().out == ""
