@@ -29,7 +29,7 @@ namespace eval core {
     variable floor 78.6
     variable origin
     # op-amp at the origin: its summing-node and vb pins (x 58.5 to 74) lie left of the array's
-    set origin(opamp) {0 0}
+    set origin(opamp) {0 -16.0}
     # trim array 1 um right of the op-amp, top edges level: its summing-node and vb pins
     # (x 95 to 106) lie right of the array's, so each summing net's three stubs stay in the middle
     # zone, and its phase pins (x 109 to 116) clear the array's rst and rstb pins (x 117.6 to 121.4)

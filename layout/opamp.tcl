@@ -1,6 +1,6 @@
 # Op-amp region
 
-set ::size(opamp) {87.0 78.6}
+set ::size(opamp) {87.0 94.6}
 
 namespace eval opamp {
 
@@ -287,12 +287,12 @@ proc draw {} {
         hwire m2 14.9 11.46 0
         via1 14.9 2.3
         hwire m2 14.9 1.0 2.3
-        device $lc nfet_01v8 5.94 0 w 1 l 2 nf 4  ;# XMLCN and XMLCP mirrored
-        straps 5.94 0 1 2 4
+        device $lc nfet_01v8 5.94 0 w 1 l 4.29 nf 2  ;# XMLCN and XMLCP mirrored, as wide as four fingers of L=2
+        straps 5.94 0 1 4.29 2
         via1 5.94 0.82
         set y [expr {-$s * 0.27}]
-        drains 5.94 $y 2 4
-        hwire m2 8.23 0.22 $y
+        drains 5.94 $y 4.29 2
+        hwire m2 5.94 0.22 $y
         via1 0.22 $y 0.26  ;# narrow, between the reset switch's close strips
     }
     frame $xc $y1
@@ -303,13 +303,10 @@ proc draw {} {
     hwire m2 [expr {7.095 - $xc}] 5.94 0.82
 
     # Place the sense pairs
-    foreach s {-1 1} b {XMCB1 XMCB2} a {XMCA1 XMCA2} ra {XMRDA1 XMRDA2} rb {XMRDB1 XMRDB2} \
-            tb {XMCTB1 XMCTB2} ta {XMCTA1 XMCTA2} {
+    foreach s {-1 1} b {XMCB1 XMCB2} a {XMCA1 XMCA2} tb {XMCTB1 XMCTB2} ta {XMCTA1 XMCTA2} {
         frame $xc $y1 $s
         device $b nfet_01v8_lvt 3.1 -4.3 w 2 l 4 nf 1     ;# XMCB1 and XMCB2 mirrored
         device $a nfet_01v8_lvt 8.53 -4.3 w 2 l 4 nf 1    ;# XMCA1 and XMCA2 mirrored
-        device $ra nfet_01v8 6.6 -7.5 w 0.42 l 10 nf 1    ;# XMRDA1 and XMRDA2 mirrored
-        device $rb nfet_01v8 6.6 -9.9 w 0.42 l 10 nf 1    ;# XMRDB1 and XMRDB2 mirrored
         device $tb nfet_01v8 2.1 -12.5 w 1 l 2 nf 1       ;# XMCTB1 and XMCTB2 mirrored
         device $ta nfet_01v8 9.855 -12.5 w 1 l 2 nf 1     ;# XMCTA1 and XMCTA2 mirrored
         straps 3.1 -4.3 2 4 1 -1
@@ -317,8 +314,6 @@ proc draw {} {
         straps 2.1 -12.5 1 2 1 1
         straps 9.855 -12.5 1 2 1 0
         rail 1.5 10.3 -5.775
-        rail 2.5 10.7 -8.185
-        rail 2.5 10.7 -10.585
         hwire m1 3.245 8.71 -13.475 0.23
 
         # Tie the gates
@@ -329,19 +324,17 @@ proc draw {} {
         vwire m1 3.1 -2.98 $y
         via1 3.1 $y
 
-        # Join tails and degeneration
+        # Join the tails
         vwire m1 0.82 -4.3 -12.5 0.28
-        hwire m1 1.455 0.955 -9.9 0.23
-        via1 1.455 -7.5
-        via1 11.745 -9.9
+        via1 0.82 -7.5
         via1 10.675 -4.9
-        via1 11.745 -7.5
         via1 11.0 -12.5
-        foreach {x y} {10.675 -4.9 11.745 -7.5 11.0 -12.5} {
+        foreach {x y} {10.675 -4.9 11.0 -12.5} {
             hwire m2 $x 11.2 $y
             via2 11.2 $y
         }
         vwire m3 11.2 -4.9 -12.5
+        via2 11.2 -9.9
 
         # Tie the drains
         set y [expr {$s < 0 ? -4.3 : -3.7}]
@@ -351,18 +344,24 @@ proc draw {} {
     frame $xc $y1
     via1 3.1 -2.98
     hwire m2 3.1 8.53 -2.98
-    hwire m2 -1.455 1.455 -7.5
-    hwire m2 -11.745 11.745 -9.9
+    hwire m2 -0.82 0.82 -7.5
+    hwire m2 -11.2 11.2 -9.9
     hwire m2 -20 -5.245 -4.3
     hwire m2 -20 6.385 -3.7
     hwire m2 -20 -8.53 -2.98
     hwire m2 -20 -3.1 -2.3
     hwire m2 -20 3.1 -1.7
 
+    # Take the averaged outputs to both sense gates
+    vwire m2 -20 -2.98 -2.3
+    hwire m2 -25 -20 -2.98
+    via2 -25 -2.98
+    vwire m3 -25 -2.98 [expr {16.8 - $y1}]
+
     # Place the Miller capacitors
     foreach s {-1 1} cap {XCCP XCCN} res {XRZP XRZN} {
         frame $xc $yc $s
-        device $cap cap_mim_m3_1 10.3 0 w 16 l 16  ;# CCP and CCN mirrored, bottom-plate vias inside
+        device $cap cap_mim_m3_1 10.3 -7.0 w 16 l 30  ;# CCP and CCN mirrored, bottom-plate vias inside, top edge level with the resistors' 
         if {$s > 0} {
             select cell $cap
             sideways
@@ -420,26 +419,25 @@ proc draw {} {
     foreach s {-1 1} {
         frame $xc $y1 $s
         vwire m3 5 [expr {$H - 2.3 - $y1}] -13.475 0.6
-        foreach y {-0.975 -5.775 -8.185 -10.585 -13.475} {
+        foreach y {-0.975 -5.775 -13.475} {
             stack 5 $y
         }
-        vwire m3 8 4.025 -9.37
-        foreach y {4.025 -6.97 -9.37} {
-            stack 8 $y
-        }
+
+        # Tie the second-stage sink's ring, which no longer shares a ring with a grounded device
+        hwire m1 5 14.0 -8.495
+        stack 5 -8.495
     }
 
     # Place the bias mirrors
     frame 0 $y5
-    foreach name {XMB0 XMB1 XMVB XMNCD} k {0 1 2 3} {
-        device $name nfet_01v8 12 [expr {$k * 2.26}] w 1 l 2 nf 4  ;# bias mirror, one ladder of shared rings
-        straps 12 [expr {$k * 2.26}] 1 2 4
+    foreach name {XMB0 XMB1 XMVB XMNCD} k {0 1 2 3} l {2 2 2 4.29} nf {4 4 4 2} {
+        device $name nfet_01v8 12 [expr {$k * 2.26}] w 1 l $l nf $nf  ;# bias mirror, one ladder of shared rings; XMNCD as the loads
+        straps 12 [expr {$k * 2.26}] 1 $l $nf
     }
-    foreach y {0 6.78} {
-        foreach k {1 3} {
-            vwire m1 [sx 12 2 4 $k] [expr {$y + 0.4}] [expr {$y + 0.75}] 0.23
-        }
+    foreach x [list [sx 12 2 4 1] [sx 12 2 4 3]] {
+        vwire m1 $x 0.4 0.75 0.23
     }
+    vwire m1 12 7.18 7.53 0.23
     foreach y {0.82 3.08 5.34} {
         via1 15.5 $y
     }
@@ -455,21 +453,21 @@ proc draw {} {
 
     # Place the common-mode loads
     frame 0 [expr {$y5 + 11.3}]
-    rect nwell 2.0 -2.74 23.1 3.1
-    foreach {name x nf first} {XMPCM 7.095 2 0 XMPCR 14.67 1 0 XMPCS 20.1 1 1} {
-        device $name pfet_01v8_lvt $x 0 w 4 l 4 nf $nf  ;# CMFB load, XMPCS and XMPCR mirrored
-        straps $x 0 4 4 $nf $first
+    rect nwell 4.9 -1.8 14.2 2.1
+    foreach {name x nf first} {XMPCM 7.095 2 0 XMPCR 10.17 1 0 XMPCS 12.6 1 1} {
+        device $name pfet_01v8_lvt $x 0 w 2 l 1 nf $nf  ;# CMFB load, XMPCS and XMPCR mirrored, rings shared
+        straps $x 0 2 1 $nf $first
     }
-    foreach x {16.815 17.955} {
-        vwire m1 $x 1.9 2.25 0.4
+    foreach x {10.815 11.955} {
+        vwire m1 $x 0.9 1.25 0.4
     }
-    rect m1 11.2 2.16 12.7 2.435
-    hwire m1 1.84 22.305 -2.475 0.23
-    stack 2.0 -2.475
+    rect m1 8.2 1.16 9.71 1.435
+    hwire m1 1.84 14.0 -1.475 0.23
+    stack 2.0 -1.475
     via1 7.095 0
     vwire m2 7.095 -3.7 [expr {$y1 - $y5 - 10.48}]
     set y [expr {$y2 - $y5 - 11.3}]
-    foreach x {21.0 20.0} y [list $y [expr {$y + 0.6}]] yd {0 -0.6} xd {17.955 16.815} {
+    foreach x {21.0 20.0} y [list $y [expr {$y + 0.6}]] yd {0 -0.6} xd {11.955 10.815} {
         hwire m2 $x [expr {$xc - 20}] $y
         via2 $x $y
         vwire m3 $x $y $yd
@@ -500,6 +498,49 @@ proc draw {} {
     vwire m3 14.0 [expr {$yc + 8.0 - $y5}] -0.975
     stack 14.0 -0.975
     hwire m2 14.0 [expr {$xc - 5}] -0.975
+
+    # Place the output averaging network below the vb capacitor
+    frame 0 0
+    foreach name {XRCN XRCP} x {8.23 23.69} {
+        device $name res_xhigh_po_0p35 $x 8.1 l 10.94 nx 16 snake 1  ;# RCN and RCP side by side, 16 segments each
+        select cell $name
+        upsidedown
+        select clear
+    }
+    foreach name {XCCMN XCCMP} y {12.6 5.6} {
+        device $name cap_mim_m3_1 36.0 $y w 5 l 5  ;# CCMN over CCMP, beside the resistors they bypass
+    }
+
+    # Tie the resistor rings to the vb capacitor's grounded plate
+    rail 1.73 14.73 0.725
+    rail 17.19 30.19 0.725
+    hwire m1 1.73 30.19 0.725 0.23
+    stack 12.0 0.725
+    vwire m3 12.0 0.725 18.0
+
+    # Join the averaging node
+    foreach x {2.005 14.455 17.465 29.915} {
+        mcon $x 13.0
+    }
+    hwire m1 14.455 17.465 13.0
+    via1 16.0 13.0
+    vwire m2 16.0 13.0 16.8
+    hwire m2 16.0 35.5 16.8
+    via2 35.5 16.8
+    via3 35.5 16.8
+    hwire m4 35.5 39.17 16.8 0.4
+    vwire m4 39.17 16.8 4.0 0.4
+
+    # Join each output to its resistor and capacitor
+    hwire m1 29.915 31.0 13.0
+    stack 31.0 13.0
+    via3 31.0 5.6
+    hwire m4 31.0 33.5 5.6 0.4
+    via1 2.005 13.0
+    vwire m2 2.005 13.0 17.6
+    hwire m2 2.005 33.0 17.6
+    via3 33.0 17.6
+    vwire m4 33.0 17.6 14.0 0.4
 
     # Run the left-side columns
     frame 0 0
@@ -541,8 +582,8 @@ proc draw {} {
             out_n [expr {$yp - 8.1}] \
             out_p [expr {$yp - 8.8}] \
             vdd [expr {$yb - 2.975}] \
-            fb_n [expr {$y2 + 2.0}] \
-            fb_p [expr {$y2 + 1.32}] \
+            fb_n 17.6 \
+            fb_p 5.6 \
             vref [expr {$y2 + 2.6}] \
             ibias [expr {$y5 + 0.82}] \
             rstb [expr {$yb + 0.82}] \
@@ -558,7 +599,7 @@ proc draw {} {
     via2 [dict get $px vbp] [expr {$ya + 2.82}]
     via2 $x [expr {$yp - 6.4}]
     via2 $x [expr {$ya - 2.975}]
-    foreach net {fb_n fb_p vref rst} dy {2.0 1.32 2.6 5.9} {
+    foreach net {vref rst} dy {2.6 5.9} {
         set y [expr {$y2 + $dy}]
         hwire m2 [expr {[lindex $::pin(opamp,$net) 0] - $xc}] -20 $y
     }

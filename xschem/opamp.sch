@@ -39,51 +39,51 @@ C {lab_pin.sym} 420 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=vss}
 T {10 uA replica sink, long for 0.5 V headroom} 430 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MCTA1 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l13 lab=tail_a1}
+C {lab_pin.sym} 620 -30 0 1 {name=l13 lab=tail_a}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 620 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l16 lab=vss}
-T {2.5 uA, one tail a side so that the pair can be degenerated} 630 40 0 0 0.2 0.2 {}
+T {2.5 uA, half of a sense pair's tail} 630 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=MCTA2 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 120 0 1 {name=l513 lab=tail_a2}
+C {lab_pin.sym} 620 120 0 1 {name=l513 lab=tail_a}
 C {lab_pin.sym} 580 150 0 0 {name=l514 lab=ibias}
 C {lab_pin.sym} 620 180 0 1 {name=l515 lab=vss}
 C {lab_pin.sym} 620 150 0 1 {name=l516 lab=vss}
 T {matches the other tail} 630 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MCTB1 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l17 lab=tail_b1}
+C {lab_pin.sym} 820 -30 0 1 {name=l17 lab=tail_b}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=ibias}
 C {lab_pin.sym} 820 30 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l20 lab=vss}
-T {2.5 uA, one tail a side so that the pair can be degenerated} 830 40 0 0 0.2 0.2 {}
+T {2.5 uA, half of a sense pair's tail} 830 40 0 0 0.2 0.2 {}
 
 T {First-stage loads, all set by the CMFB} 1000 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=MCTB2 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 120 0 1 {name=l517 lab=tail_b2}
+C {lab_pin.sym} 820 120 0 1 {name=l517 lab=tail_b}
 C {lab_pin.sym} 780 150 0 0 {name=l518 lab=ibias}
 C {lab_pin.sym} 820 180 0 1 {name=l519 lab=vss}
 C {lab_pin.sym} 820 150 0 1 {name=l520 lab=vss}
 T {matches the other tail} 830 190 0 0 0.2 0.2 {}
 
 T {First-stage loads} 1000 50 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MLCP L=2 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MLCP L=4.29 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l29 lab=d_p}
 C {lab_pin.sym} 1380 0 0 0 {name=l30 lab=vcmfb}
 C {lab_pin.sym} 1420 30 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1420 0 0 1 {name=l32 lab=vss}
-T {whole load, 10 uA, L=2 for gain} 1430 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MLCN L=2 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {whole load, 10 uA; long, so its gm is a third of the pair's and its noise falls} 1430 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MLCN L=4.29 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l33 lab=d_n}
 C {lab_pin.sym} 1580 0 0 0 {name=l34 lab=vcmfb}
 C {lab_pin.sym} 1620 30 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=l36 lab=vss}
-T {whole load, 10 uA, L=2 for gain} 1630 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MNCD L=2 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {whole load, 10 uA; long, so its gm is a third of the pair's and its noise falls} 1630 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MNCD L=4.29 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l37 lab=vcmfb}
 C {lab_pin.sym} 1780 0 0 0 {name=l38 lab=vcmfb}
 C {lab_pin.sym} 1820 30 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1820 0 0 1 {name=l40 lab=vss}
-T {CMFB diode, matches MLCP} 1830 40 0 0 0.2 0.2 {}
+T {CMFB diode, matches MLCP; L=4.29 keeps the two-finger load as wide as the four-finger bias devices} 1830 40 0 0 0.2 0.2 {}
 
 T {Second stage} 2000 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M2P L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -124,24 +124,24 @@ C {lab_pin.sym} 580 -300 0 0 {name=l62 lab=vbp}
 C {lab_pin.sym} 620 -270 0 1 {name=l63 lab=out_n}
 C {lab_pin.sym} 620 -300 0 1 {name=l64 lab=vdd}
 T {matches MP2P} 630 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=MPCS L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=MPCS L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 780 -300 0 0 {name=l66 lab=cm_sense}
 C {lab_pin.sym} 820 -270 0 1 {name=l67 lab=cm_sense}
 C {lab_pin.sym} 820 -300 0 1 {name=l68 lab=vdd}
 T {lvt load keeps the sense pair saturated at slow_cold} 830 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=MPCR L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=MPCR L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 980 -300 0 0 {name=l70 lab=cm_ref}
 C {lab_pin.sym} 1020 -270 0 1 {name=l71 lab=cm_ref}
 C {lab_pin.sym} 1020 -300 0 1 {name=l72 lab=vdd}
 T {load of the reference halves} 1030 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=MPCM L=4 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=MPCM L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 1180 -300 0 0 {name=l74 lab=cm_ref}
 C {lab_pin.sym} 1220 -270 0 1 {name=l75 lab=vcmfb}
 C {lab_pin.sym} 1220 -300 0 1 {name=l76 lab=vdd}
-T {twice MPCR: 10 uA at balance; L=4 so that its 0.6 V higher Vds does not skew the copy} 1230 -260 0 0 0.2 0.2 {}
+T {twice MPCR: 10 uA at balance; L=1 keeps the mirror pole above 30 MHz} 1230 -260 0 0 0.2 0.2 {}
 
 T {Floating-gate pair and vb replica} 0 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=M1 L=1.25 W=48 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -172,56 +172,52 @@ C {lab_pin.sym} 800 -630 0 1 {name=l92 lab=vb}
 C {lab_pin.sym} 800 -570 0 1 {name=l93 lab=vss}
 T {0.8 pF holds vb while the top plates reset} 820 -560 0 0 0.2 0.2 {}
 
-T {Common-mode sense against vref} 0 -1000 0 0 0.3 0.3 {}
+T {Common-mode sense of the averaged outputs against vref} 0 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -900 0 0 {name=MCA1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -930 0 1 {name=l94 lab=cm_sense}
-C {lab_pin.sym} -20 -900 0 0 {name=l95 lab=fb_p}
-C {lab_pin.sym} 20 -870 0 1 {name=l96 lab=tail_a1}
+C {lab_pin.sym} -20 -900 0 0 {name=l95 lab=vcms}
+C {lab_pin.sym} 20 -870 0 1 {name=l96 lab=tail_a}
 C {lab_pin.sym} 20 -900 0 1 {name=l97 lab=vss}
-T {lvt and long: works at 0.9 V and spreads its range} 30 -860 0 0 0.2 0.2 {}
+T {lvt and long: works at 0.9 V with the tail in saturation} 30 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -900 0 0 {name=MCA2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -930 0 1 {name=l98 lab=cm_ref}
 C {lab_pin.sym} 180 -900 0 0 {name=l99 lab=vref}
-C {lab_pin.sym} 220 -870 0 1 {name=l100 lab=tail_a2}
+C {lab_pin.sym} 220 -870 0 1 {name=l100 lab=tail_a}
 C {lab_pin.sym} 220 -900 0 1 {name=l101 lab=vss}
 T {matches MCA1} 230 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -900 0 0 {name=MCB1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -930 0 1 {name=l102 lab=cm_sense}
-C {lab_pin.sym} 380 -900 0 0 {name=l103 lab=fb_n}
-C {lab_pin.sym} 420 -870 0 1 {name=l104 lab=tail_b1}
+C {lab_pin.sym} 380 -900 0 0 {name=l103 lab=vcms}
+C {lab_pin.sym} 420 -870 0 1 {name=l104 lab=tail_b}
 C {lab_pin.sym} 420 -900 0 1 {name=l105 lab=vss}
 T {matches MCA1} 430 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -900 0 0 {name=MCB2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -930 0 1 {name=l106 lab=cm_ref}
 C {lab_pin.sym} 580 -900 0 0 {name=l107 lab=vref}
-C {lab_pin.sym} 620 -870 0 1 {name=l108 lab=tail_b2}
+C {lab_pin.sym} 620 -870 0 1 {name=l108 lab=tail_b}
 C {lab_pin.sym} 620 -900 0 1 {name=l109 lab=vss}
 T {matches MCA1} 630 -860 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 800 -900 0 0 {name=MRDA1 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -930 0 1 {name=l160 lab=tail_a1}
-C {lab_pin.sym} 780 -900 0 0 {name=l161 lab=vdd}
-C {lab_pin.sym} 820 -870 0 1 {name=l162 lab=degen_a}
-C {lab_pin.sym} 820 -900 0 1 {name=l163 lab=vss}
-T {triode degeneration, two in series for 150 to 300 kOhm: keeps the sense linear over +-0.4 V a side} 830 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -1050 0 0 {name=MRDA2 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -1080 0 1 {name=l170 lab=degen_a}
-C {lab_pin.sym} 780 -1050 0 0 {name=l171 lab=vdd}
-C {lab_pin.sym} 820 -1020 0 1 {name=l172 lab=tail_a2}
-C {lab_pin.sym} 820 -1050 0 1 {name=l173 lab=vss}
-T {a single L=20 device leaves ngspice without an operating point at ss} 830 -1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -900 0 0 {name=MRDB1 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -930 0 1 {name=l180 lab=tail_b1}
-C {lab_pin.sym} 980 -900 0 0 {name=l181 lab=vdd}
-C {lab_pin.sym} 1020 -870 0 1 {name=l182 lab=degen_b}
-C {lab_pin.sym} 1020 -900 0 1 {name=l183 lab=vss}
-T {matches MRDA1} 1030 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -1050 0 0 {name=MRDB2 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -1080 0 1 {name=l190 lab=degen_b}
-C {lab_pin.sym} 980 -1050 0 0 {name=l191 lab=vdd}
-C {lab_pin.sym} 1020 -1020 0 1 {name=l192 lab=tail_b2}
-C {lab_pin.sym} 1020 -1050 0 1 {name=l193 lab=vss}
-T {matches MRDA2} 1030 -1010 0 0 0.2 0.2 {}
+
+T {Output averaging for the common-mode sense} 800 -1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 -900 0 0 {name=RCP L=178.19 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 -930 0 1 {name=l160 lab=fb_p}
+C {lab_pin.sym} 800 -870 0 1 {name=l161 lab=vcms}
+C {lab_pin.sym} 780 -900 0 0 {name=l162 lab=vss}
+T {1 MOhm a side costs 1.5 dB of loop gain; one snake of 16 segments} 820 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 -900 0 0 {name=RCN L=178.19 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 -930 0 1 {name=l163 lab=fb_n}
+C {lab_pin.sym} 1000 -870 0 1 {name=l164 lab=vcms}
+C {lab_pin.sym} 980 -900 0 0 {name=l165 lab=vss}
+T {matches RCP} 1020 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -1100 0 0 {name=CCMP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 -1130 0 1 {name=l170 lab=fb_p}
+C {lab_pin.sym} 800 -1070 0 1 {name=l171 lab=vcms}
+T {50 fF bypass: without it the resistors' pole leaves 30 deg of CMFB margin} 820 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -1100 0 0 {name=CCMN model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -1130 0 1 {name=l172 lab=fb_n}
+C {lab_pin.sym} 1000 -1070 0 1 {name=l173 lab=vcms}
+T {matches CCMP} 1020 -1060 0 0 0.2 0.2 {}
 
 T {Miller compensation with nulling resistors} 0 -1300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 -1200 0 0 {name=RZP L=14 model=res_high_po_1p41 spiceprefix=X mult=1}
@@ -229,16 +225,16 @@ C {lab_pin.sym} 0 -1230 0 1 {name=l110 lab=out_p}
 C {lab_pin.sym} 0 -1170 0 1 {name=l111 lab=zero_p}
 C {lab_pin.sym} -20 -1200 0 0 {name=l112 lab=vss}
 T {about 3.5 kOhm moves the zero into the left half plane} 20 -1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1200 0 0 {name=CCP model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1200 0 0 {name=CCP model=cap_mim_m3_1 W=16 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -1230 0 1 {name=l113 lab=d_n}
 C {lab_pin.sym} 200 -1170 0 1 {name=l114 lab=zero_p}
-T {0.53 pF: 13 MHz crossover in phase 2; bottom plate on the resistor side} 220 -1160 0 0 0.2 0.2 {}
+T {1 pF: 7 MHz crossover in phase 2 narrows the noise band and still settles to 0.02%; bottom plate on the resistor side} 220 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 400 -1200 0 0 {name=RZN L=14 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -1230 0 1 {name=l115 lab=out_n}
 C {lab_pin.sym} 400 -1170 0 1 {name=l116 lab=zero_n}
 C {lab_pin.sym} 380 -1200 0 0 {name=l117 lab=vss}
 T {matches RZP} 420 -1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -1200 0 0 {name=CCN model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -1200 0 0 {name=CCN model=cap_mim_m3_1 W=16 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -1230 0 1 {name=l118 lab=d_p}
 C {lab_pin.sym} 600 -1170 0 1 {name=l119 lab=zero_n}
 T {matches CCP} 620 -1160 0 0 0.2 0.2 {}
