@@ -307,7 +307,7 @@ edge that ends the cycle's phase 2:
 .. code-block:: text
 
    v   = x + vos + trim(code) + n            (x = 0 and vos = vos_short while short is high)
-   u'  = (1 - leak) u + k_in v - k_dac FS (2 d - 1)      (u' = residue u while rst was high)
+   u'  = (1 - leak) u + q u^2 + k_in v - k_dac FS (2 d - 1)   (u' = residue u while rst was high)
    u'  = min(max(u', clip_low), clip_high)
    d'  = [u' - e (u' - u) > vc]
 
@@ -338,6 +338,11 @@ code 32, and n is seeded Gaussian noise. The benches fit the parameters at their
      - 0.000321
      - 0.000176
      - the same
+   * - Square term q (1/V)
+     - -0.0000137
+     - 0.0000820
+     - 0.0001767
+     - the same, from model bench runs with the square term (one a corner)
    * - Settling error e
      - -0.00268
      - -0.00223
@@ -362,21 +367,41 @@ code 32, and n is seeded Gaussian noise. The benches fit the parameters at their
      - 303
      - 267
      - 349
-     - kT/C of Cs, Cdac and Ctrim at the corner's temperature (op-amp left out)
+     - kT/C of Cs, Cdac and Ctrim at the corner's temperature (op-amp left out); the model and
+       modulator benches now take the ``.noise`` estimate below (539.5 uV in a model bench run at
+       tt)
 
 The model bench (``dsm/model_bench.py``) drives the integrator, the DAC and the clock generator in
 one transistor transient of 29 cycles with its DAC bit forced: the input at +0.3 V differential
 with the output driven up into its clip, a one-cycle reset, then -0.3 V with the output driven
 down into the other clip.
-It fits leak, gains, offset and settling on the cycles inside ±0.7 V (worst fit error 0.063 mV)
-and takes the clip levels from the extremes. The op-amp clips near ±1.2 V differential, well past
-the ±0.75 V that a ±0.6 V input reaches, so the clip sets no INL. The comparator offset is not
-fitted (0 V), because the comparator bench decides right at ±1 mV.
+It fits leak, the square term q, gains, offset and settling on the cycles inside ±0.7 V (worst
+fit error 0.063 mV) and takes the clip levels from the extremes. The square term shows a loop gain
+that falls toward one end of the swing, which the leak alone would average away. The op-amp clips
+near ±1.2 V differential, well past the ±0.75 V that a ±0.6 V input reaches, so the clip sets no
+INL. The comparator offset is not fitted (0 V), because the comparator bench decides right at
+±1 mV.
 
-The modulator bench fits leak, DAC gain and offset from its own transistor run at each corner and
-input, and runs the model over the same windows. The calibration bench takes the open and shorted
-offsets, the integrator gain and the six trim weights from the sample's own transient and keeps
-the other parameters at their design values.
+The model bench then checks the fitted model on a second transistor transient of the same
+integrator, 8 reset cycles and 32 free cycles at 0.3137 of full scale with the DAC bits of an
+ideal loop at that input, so the output stays inside ±0.7 V and the bits follow no short cycle. For
+each free cycle ``model/dsm_predict_tb.sv`` calls the model's own update in Icarus with the settled
+output at the cycle's start, its DAC bit and its input, without noise, and the largest distance
+from the settled output at the cycle's end is ``prediction_error_mv``. A gain error g moves each
+prediction by g k_in x, so 2% reads 2.8 mV at 0.3137 of full scale against the 0.5 mV bound of the
+``model_prediction`` row. The planted fault ``tests/faults/model_input_gain_high.patch`` is such an
+error. The row read 0.039 mV at tt, 0.046 mV at slow_cold and 0.098 mV at fast_hot, and 2.851 mV
+at tt with the fault planted (one ``signoff sim`` run each, not a ``.ci/run``).
+
+The modulator bench runs the model bench's fit transient and noise deck first and freezes the model
+from them, then runs the macro and the frozen model over the same windows, so the model is never
+fitted on the run it is compared with. Besides the specification's inputs of -0.5, 0 and 0.5 of
+full scale, whose bits repeat in short cycles, the ``model_agreement_irregular`` row compares them
+at 0.3137. The bench also prints the worst distance of the outputs' common mode from vref at the end
+of phase 2 over the windows (``out_cm_error_mv``) as a figure that no row judges yet.
+
+The calibration bench takes the open and shorted offsets, the integrator gain and the six trim
+weights from the sample's own transient and keeps the other parameters at their design values.
 
 INL is measured by the model bench on 1024-cycle incremental conversions with a 2-cycle reset at
 41 levels from -0.6 V to +0.6 V (30 mV apart). Each level is converted at 16 offsets spread over
@@ -514,7 +539,10 @@ phase-1 noise is nearly all switch noise, and reads 0.76 to 0.88 of kT/C because
 model gives less than 4kT gds in triode. The estimate leaves out the op-amp noise folded by
 sampling beyond a static ``.noise``, flicker noise below 1 kHz (listed apart, 74 uV to 110 uV),
 the noise of charge injection and clock jitter, the comparator, and the source, reference and
-bias, whose bench resistors are noiseless. The model takes only the kT/C part.
+bias, whose bench resistors are noiseless. The model and modulator benches run the same noise deck
+at their own corner and give the model its total as NOISE_RMS_V, and print it with its source
+(``noise_uv``, ``model_noise_uv``). The calibration bench still gives the model the kT/C part
+alone.
 
 Area and power
 --------------

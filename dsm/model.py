@@ -16,6 +16,7 @@ from dsm.measure import FULL_SCALE_V, MeasureError
 MODEL_SOURCE = "model/dsm_model.sv"
 CONVERSION_BENCH = "model/dsm_model_tb.sv"
 CALIBRATION_BENCH = "model/dsm_calibrate_tb.sv"
+PREDICTION_BENCH = "model/dsm_predict_tb.sv"
 CONTROLLER_SOURCES = ["rtl/dsm_cal.sv", "rtl/dsm_top.sv"]
 BOLTZMANN = 1.380649e-23
 
@@ -45,6 +46,7 @@ PARAMETERS = [
     Parameter("DAC_GAIN", "V/V", 0.5, "output step a cycle per volt of DAC charge"),
     Parameter("INPUT_GAIN", "V/V", 0.5, "output step a cycle per volt of input"),
     Parameter("LEAK", "1/cycle", 0.0, "share of the output lost a cycle"),
+    Parameter("SQUARE_PER_V", "1/V", 0.0, "output gained a cycle per V^2 of output"),
     Parameter("SETTLING_ERROR", "1", 0.0, "share of a step still to come at the strobe"),
     Parameter("CLIP_HIGH_V", "V", 0.8, "highest differential output"),
     Parameter("CLIP_LOW_V", "V", -0.8, "lowest differential output"),
@@ -99,14 +101,22 @@ def trim_v(values, code):
 
 # Fits
 
+@dataclass(frozen=True)
+class UpdateFit:
+    leak: float
+    square_per_v: float
+    dac_gain: float
+    charges: dict
+    error_v: float
+
+
 def fit_update(before, after, bits, inputs):
-    """Leak, DAC gain and each input level's charge from settled outputs across one cycle.
+    """Leak, square term, DAC gain and each input level's charge from settled outputs.
 
     before and after hold the settled differential output at the start and end of each fitted
     cycle, bits the DAC bit of the cycle (bit 1 subtracts full scale) and inputs a label of the
     input level the cycle saw. The update fitted is
-    after = (1 - leak) before + charge[input] - dac_gain full_scale (2 bit - 1).
-    Returns leak, dac_gain, {input: charge in V} and the worst fit error in V.
+    after = (1 - leak) before + square before^2 + charge[input] - dac_gain full_scale (2 bit - 1).
     """
     before = np.asarray(before, dtype=float)
     after = np.asarray(after, dtype=float)
@@ -121,20 +131,21 @@ def fit_update(before, after, bits, inputs):
     if not (np.all(np.isfinite(before)) and np.all(np.isfinite(after))):
         raise MeasureError("non-finite output sample")
 
-    # least squares on the old output, the DAC sign and one constant an input level
+    # least squares on the old output, its square, the DAC sign and one constant an input level
     levels = sorted(set(inputs), key=inputs.index)
-    columns = [before, -(2 * bits.astype(float) - 1)]
+    columns = [before, before ** 2, -(2 * bits.astype(float) - 1)]
     columns += [np.array([1.0 if label == level else 0.0 for label in inputs]) for level in levels]
     design = np.column_stack(columns)
     if before.size < design.shape[1] + 2 or np.linalg.matrix_rank(design) < design.shape[1]:
-        raise MeasureError("the fitted cycles do not separate leak, DAC gain and charge")
+        raise MeasureError("the fitted cycles do not separate leak, square term, DAC gain "
+                           "and charge")
     solution, *_ = np.linalg.lstsq(design, after, rcond=None)
-    carry, step = solution[0], solution[1]
+    carry, square, step = solution[:3]
     if not step > 0:
         raise MeasureError(f"the DAC step {step:.4g} V is not positive")
     error = float(np.max(np.abs(design @ solution - after)))
-    charges = {level: float(value) for level, value in zip(levels, solution[2:])}
-    return float(1 - carry), float(step / FULL_SCALE_V), charges, error
+    charges = {level: float(value) for level, value in zip(levels, solution[3:])}
+    return UpdateFit(float(1 - carry), float(square), float(step / FULL_SCALE_V), charges, error)
 
 
 def fit_settling(before, after, strobe, bits):
@@ -291,3 +302,71 @@ def run_calibration(bench, root, run_dir, values, seed=1):
         raise BenchError(f"missing model file {', '.join(missing)}")
     text = run_icarus(bench, run_dir, sources, "dsm_calibrate_tb.model", values, seed)
     return read_calibration(text)
+
+
+PREDICTED = re.compile(r"^predicted (\d+) (\S+)$")
+
+
+def read_predictions(text, expected):
+    """Settled outputs in V that the prediction bench printed, one a cycle."""
+    values, done = [], None
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or "$finish" in line:
+            continue
+        if match := PREDICTED.match(line):
+            if int(match[1]) != len(values):
+                raise MeasureError(f"prediction {match[1]} out of order")
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise MeasureError(f"prediction {match[1]} reads {match[2]!r}") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"prediction {match[1]} is {value}")
+            values.append(value)
+        elif match := DONE.match(line):
+            done = int(match[1])
+        else:
+            raise MeasureError(f"unreadable prediction line {line[:60]!r}")
+    if done is None:
+        raise MeasureError("the prediction bench did not finish")
+    if done != expected or len(values) != expected:
+        raise MeasureError(f"{len(values)} predictions of {expected}")
+    return np.array(values)
+
+
+def run_prediction(bench, root, run_dir, values, before, bits, inputs):
+    """The model's settled output at the end of each cycle, from the settled output at its
+    start, its DAC bit and its differential input."""
+    before = np.asarray(before, dtype=float)
+    bits = np.asarray(bits)
+    inputs = np.asarray(inputs, dtype=float)
+    if not before.shape == bits.shape == inputs.shape or before.ndim != 1 or before.size == 0:
+        raise MeasureError("prediction needs equal one-dimensional arrays of outputs, bits "
+                           "and inputs")
+    if not np.all(np.isin(bits, (0, 1))):
+        raise MeasureError("DAC bits must be 0 or 1")
+    if not (np.all(np.isfinite(before)) and np.all(np.isfinite(inputs))):
+        raise MeasureError("non-finite output or input")
+    lines = [f"{output:.12e} {int(bit)} {level:.12e}"
+             for output, bit, level in zip(before, bits, inputs)]
+    Path(run_dir, "cycles.txt").write_text("\n".join(lines) + "\n")
+    sources = [Path(root).resolve() / name for name in (MODEL_SOURCE, PREDICTION_BENCH)]
+    missing = [str(path) for path in sources if not path.is_file()]
+    if missing:
+        raise BenchError(f"missing model file {', '.join(missing)}")
+    text = run_icarus(bench, run_dir, sources, "dsm_predict_tb.model", values)
+    return read_predictions(text, before.size)
+
+
+def prediction_error(after, predicted):
+    """Largest |predicted - after| in V, and the index of the cycle where it falls."""
+    after = np.asarray(after, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if after.shape != predicted.shape or after.ndim != 1 or after.size == 0:
+        raise MeasureError(f"{predicted.size} predictions for {after.size} settled outputs")
+    if not (np.all(np.isfinite(after)) and np.all(np.isfinite(predicted))):
+        raise MeasureError("non-finite output or prediction")
+    errors = np.abs(predicted - after)
+    worst = int(np.argmax(errors))
+    return float(errors[worst]), worst

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dsm import deck, model
+from dsm import deck, model, model_bench
 from dsm.deck import BenchError, edge, log
 from dsm.measure import (FULL_SCALE_V, WINDOW_CYCLES, MeasureError, average_power_mw,
                          read_wrdata, rising_edges, sample_at, sample_bits, window_counts,
@@ -20,12 +20,8 @@ RESET_CYCLES = 2
 TRIM_CODE = 32
 SAMPLE_BEFORE_EDGE = 10e-9
 
-# The model is fitted on the settled output late in phase 1 and on the output at the strobe,
-# from the cycles after the summing nodes' common mode has settled.
-STROBE_BEFORE_EDGE = 5e-9
-SETTLED_AFTER_EDGE = 200e-9
-FIT_START = 8
-MODEL_SEED = 1
+# the outputs' common mode is read at the end of phase 2
+PHASE2_END_BEFORE_EDGE = 5e-9
 
 # KLU and a 20 ns step cap: the windows' counts equal those of the 5 ns run at 35% less CPU
 SOLVER_OPTIONS = ("klu",)
@@ -38,7 +34,9 @@ LOG_NAME = "ngspice.log"
 SUPPLIES = [("v(vdd)", "i(vvdd)"), ("v(vref_drive)", "i(vvref)"),
             ("v(bias_supply)", "i(vbias)")]
 OUTPUTS = ["v(xmodulator.out_p)", "v(xmodulator.out_n)"]
-VECTORS = ["v(clk)", "v(bs)"] + OUTPUTS + [name for pair in SUPPLIES for name in pair]
+REFERENCE = "v(vref)"
+VECTORS = (["v(clk)", "v(bs)"] + OUTPUTS + [REFERENCE]
+           + [name for pair in SUPPLIES for name in pair])
 
 
 def read_settings(environ):
@@ -101,6 +99,12 @@ def analyse(data_path, vdd, xin):
         time, volts = vectors[voltage]
         power += average_power_mw(time, volts, vectors[current][1], start, stop)
 
+    # compare the outputs' common mode with vref at the macro's pin over the windows
+    ends = edges[LEAD_IN + 1:CYCLES + 1] - PHASE2_END_BEFORE_EDGE
+    common_mode = common_mode_error(sample_at(*vectors[OUTPUTS[0]], ends),
+                                    sample_at(*vectors[OUTPUTS[1]], ends),
+                                    sample_at(*vectors[REFERENCE], ends))
+
     return {
         "window_error": window_error(counts, xin),
         "ones": ones,
@@ -108,63 +112,51 @@ def analyse(data_path, vdd, xin):
         "power_mw": power,
         "counts": [int(count) for count in counts],
         "decisions": decisions,
-        "outputs": differential_outputs(vectors, edges),
+        "out_cm_error_v": common_mode,
     }
 
 
-def differential_outputs(vectors, edges):
-    """Differential output at each edge's strobe and settled late in the phase 1 that follows."""
-    def differential(instants):
-        return (sample_at(*vectors[OUTPUTS[0]], instants)
-                - sample_at(*vectors[OUTPUTS[1]], instants))
-    strobe = differential(edges[:CYCLES] - STROBE_BEFORE_EDGE)
-    settled = differential(edges[:CYCLES] + SETTLED_AFTER_EDGE)
-    return strobe, settled
+def common_mode_error(out_p, out_n, vref):
+    """Largest |(out_p + out_n)/2 - vref| over the samples, in V."""
+    out_p, out_n, vref = (np.asarray(values, dtype=float) for values in (out_p, out_n, vref))
+    if not out_p.shape == out_n.shape == vref.shape or out_p.ndim != 1 or out_p.size == 0:
+        raise MeasureError("common mode needs equal one-dimensional arrays of out_p, out_n "
+                           "and vref")
+    errors = (out_p + out_n) / 2 - vref
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("non-finite output or reference sample")
+    return float(np.max(np.abs(errors)))
 
 
-def fit_model(settings, figures):
-    """The model's parameters from this run: leak, gain, offset and settling from its cycles."""
-    values, sources = model.design_values(settings.temp)
-    strobe, settled = figures["outputs"]
-    decisions = figures["decisions"]
-    cycles = np.arange(FIT_START, CYCLES - 1)
-    leak, gain, charges, error = model.fit_update(
-        settled[cycles], settled[cycles + 1], decisions[cycles], ["input"] * cycles.size)
-    differential = settings.xin * FULL_SCALE_V
-    source = f"fitted on cycles {FIT_START} to {CYCLES - 1} of this run"
-    values.update({
-        "LEAK": leak,
-        "DAC_GAIN": gain,
-        "INPUT_GAIN": gain,
-        "OFFSET_V": charges["input"] / gain - differential,
-    })
-    for name in ("LEAK", "DAC_GAIN", "OFFSET_V"):
-        sources[name] = source
-
-    # at small inputs every step follows the bit, and the settling error keeps its design value
-    try:
-        values["SETTLING_ERROR"] = model.fit_settling(settled[cycles], settled[cycles + 1],
-                                                      strobe[cycles + 1], decisions[cycles])[0]
-        sources["SETTLING_ERROR"] = source
-    except MeasureError as reason:
-        sources["SETTLING_ERROR"] = f"design value, not fitted: {reason}"
-    sources["INPUT_GAIN"] = "DAC_GAIN, since Cs and Cdac are equal by design"
-
-    # the clip is fitted by the model bench; here the supply bounds the differential output
-    swing = f"the output spans {settled.min():.3f} V to {settled.max():.3f} V in this run"
-    values["CLIP_HIGH_V"], values["CLIP_LOW_V"] = settings.vdd, -settings.vdd
-    sources["CLIP_HIGH_V"] = sources["CLIP_LOW_V"] = f"the supply, not reached ({swing})"
-    return values, sources, error
+def freeze_model(settings, root):
+    """The model fitted on a driven-integrator transient of this run, never on the macro's."""
+    values, sources, errors = model_bench.fit_run(BENCH, settings, root)
+    note = "frozen before the macro's transient"
+    sources = {name: f"{source}, {note}" for name, source in sources.items()}
+    model.write_fit(settings.run_dir / "fit.json", values, sources)
+    log(BENCH, f"model frozen: leak {values['LEAK']:.3g}, square {values['SQUARE_PER_V']:.3g}/V, "
+               f"DAC gain {values['DAC_GAIN']:.5f}, input gain {values['INPUT_GAIN']:.5f}, "
+               f"offset {values['OFFSET_V'] * 1e3:.3f} mV, worst fit error "
+               f"{errors['fit_error_mv']:.3f} mV")
+    return values
 
 
-def model_counts(settings, root, values):
-    """Ones in the bench's windows, from the model at the same input and reset."""
+def model_bits(settings, root, values):
+    """Decisions of the model at the same input and reset, from the first cycle after reset."""
     run = CYCLES - RESET_CYCLES
     _, bits = model.run_conversions(BENCH, root, settings.run_dir, values,
                                     [(settings.xin * FULL_SCALE_V, RESET_CYCLES, run, True)])
+    return bits[0]
 
-    # the model records from the first edge after the reset
-    return window_counts(bits[0], LEAD_IN - RESET_CYCLES)
+
+def first_difference(macro, model_decisions):
+    """First cycle where the two bitstreams differ, or None."""
+    macro = np.asarray(macro)
+    model_decisions = np.asarray(model_decisions)
+    if macro.shape != model_decisions.shape:
+        raise MeasureError(f"{model_decisions.size} model decisions for {macro.size} cycles")
+    differing = np.nonzero(macro != model_decisions)[0]
+    return int(differing[0]) if differing.size else None
 
 
 def main(environ=None, root=None):
@@ -175,20 +167,20 @@ def main(environ=None, root=None):
         log(BENCH, f"corner {settings.corner}, vdd {settings.vdd} V, {settings.temp} C, "
                    f"vcm {settings.vcm} V, xin {settings.xin}, seed {settings.seed or 'none'}")
         circuits = deck.project_files(root, CIRCUITS)
+        values = freeze_model(settings, root)
+
+        # run the macro
         path = write_deck(settings, circuits)
         log(BENCH, f"deck written to {path}")
         deck.run_ngspice(BENCH, settings.run_dir, DECK_NAME, DATA_NAME, LOG_NAME)
         log(BENCH, f"reading {DATA_NAME}")
         figures = analyse(settings.run_dir / DATA_NAME, settings.vdd, settings.xin)
 
-        # fit the model on this run and run it over the same windows
-        values, sources, fit_error = fit_model(settings, figures)
-        model.write_fit(settings.run_dir / "fit.json", values, sources)
-        log(BENCH, f"model fitted: leak {values['LEAK']:.3g}, gain {values['DAC_GAIN']:.5f}, "
-                   f"offset {values['OFFSET_V'] * 1e3:.3f} mV, settling error "
-                   f"{values['SETTLING_ERROR']:.3g}, worst fit error {fit_error * 1e3:.3f} mV")
-        counts = model_counts(settings, root, values)
+        # run the frozen model over the same windows
+        decisions = model_bits(settings, root, values)
+        counts = window_counts(decisions, LEAD_IN - RESET_CYCLES)
         difference = np.max(np.abs(counts - np.array(figures["counts"])))
+        differing = first_difference(figures["decisions"][RESET_CYCLES:], decisions)
         lines = [
             deck.figure_line("window_error", figures["window_error"], 2),
             deck.figure_line("ones", figures["ones"]),
@@ -196,12 +188,16 @@ def main(environ=None, root=None):
             deck.figure_line("power_mw", figures["power_mw"], 4),
             deck.figure_line("model_difference", int(difference)),
             deck.figure_line("model_ones", int(counts.sum())),
+            deck.figure_line("out_cm_error_mv", figures["out_cm_error_v"] * 1e3, 2),
         ]
+        lines += model_bench.parameter_lines(values, "model_")
     except (BenchError, MeasureError) as error:
         log(BENCH, f"failed: {error}")
         return 1
 
     log(BENCH, f"ones per window {figures['counts']}, model {[int(c) for c in counts]}")
+    log(BENCH, "the model's bitstream equals the macro's" if differing is None else
+        f"the model's bitstream first differs from the macro's {differing} cycles after reset")
     print("\n".join(lines), flush=True)
     return 0
 

@@ -4,11 +4,12 @@
 // that ends there, with the inputs as they stood during that cycle, and then strobes the
 // comparator, so bs changes after the edge and is sampled on the next one, as on the macro.
 module dsm_model #(
-    // fitted at the run's corner, see dsm/model_fit.py
+    // fitted at the run's corner by dsm/model_bench.py
     parameter real FULL_SCALE_V = 0.9,         // vref Cdac/Cs, design value
     parameter real DAC_GAIN = 0.5,             // V/V, output step a cycle per volt of DAC charge
     parameter real INPUT_GAIN = 0.5,           // V/V, output step a cycle per volt of input
     parameter real LEAK = 0.0,                 // 1/cycle, share of the output lost a cycle
+    parameter real SQUARE_PER_V = 0.0,         // 1/V, output gained a cycle per V^2 of output
     parameter real SETTLING_ERROR = 0.0,       // share of a step still to come at the strobe
     parameter real CLIP_HIGH_V = 0.8,          // V, highest differential output
     parameter real CLIP_LOW_V = -0.8,          // V, lowest differential output
@@ -35,7 +36,6 @@ module dsm_model #(
 
     real u;
     real u_before;
-    real charge_v;
     real seen;
     integer noise_seed;
 
@@ -43,6 +43,20 @@ module dsm_model #(
     function automatic real trim_v(input logic [5:0] code);
         trim_v = WEIGHT0_V * code[0] + WEIGHT1_V * code[1] + WEIGHT2_V * code[2]
                + WEIGHT3_V * code[3] + WEIGHT4_V * code[4] + WEIGHT5_V * (code[5] - 1.0);
+    endfunction
+
+    // Settled output after one phase 2, clipped at the output swing
+    function automatic real next_output(input real previous, input logic bit_in,
+                                        input logic short_in, input logic [5:0] code,
+                                        input real input_v, input real noise_v);
+        real charge;
+        real result;
+        charge = (short_in ? OFFSET_SHORT_V : input_v + OFFSET_V) + trim_v(code) + noise_v;
+        result = (1.0 - LEAK) * previous + SQUARE_PER_V * previous * previous
+               + INPUT_GAIN * charge - DAC_GAIN * FULL_SCALE_V * (bit_in ? 1.0 : -1.0);
+        if (result > CLIP_HIGH_V) result = CLIP_HIGH_V;
+        if (result < CLIP_LOW_V) result = CLIP_LOW_V;
+        next_output = result;
     endfunction
 
     // Gaussian sample by Box-Muller
@@ -66,16 +80,11 @@ module dsm_model #(
         // Finish phase 2 of the cycle that ends here
         if (rst) begin
             u = RESET_RESIDUE * u;
+            if (u > CLIP_HIGH_V) u = CLIP_HIGH_V;
+            if (u < CLIP_LOW_V) u = CLIP_LOW_V;
         end else begin
-            charge_v = (short ? OFFSET_SHORT_V : vin + OFFSET_V) + trim_v(trim)
-                     + NOISE_RMS_V * gaussian();
-            u = (1.0 - LEAK) * u + INPUT_GAIN * charge_v
-              - DAC_GAIN * FULL_SCALE_V * (bs ? 1.0 : -1.0);
+            u = next_output(u, bs, short, trim, vin, NOISE_RMS_V * gaussian());
         end
-
-        // Clip at the output swing
-        if (u > CLIP_HIGH_V) u = CLIP_HIGH_V;
-        if (u < CLIP_LOW_V) u = CLIP_LOW_V;
 
         // Strobe the comparator
         seen = u - SETTLING_ERROR * (u - u_before);

@@ -284,7 +284,7 @@ def plot_density(modulator_runs, model_run, path):
     density_axis.plot(level, transistor, "o", color="tab:red", markersize=4,
                       label=f"transistors ({kind}), {cycles} cycles")
     density_axis.plot(level, model_same, "x", color="tab:blue", markersize=5,
-                      label="model fitted on each transistor run")
+                      label="model frozen before each transistor run")
     error_axis.plot(level, (transistor - ideal) * WINDOW_CYCLES, "o", color="tab:red",
                     markersize=4)
     error_axis.plot(level, (model_same - ideal) * WINDOW_CYCLES, "x", color="tab:blue",

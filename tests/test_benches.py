@@ -402,6 +402,7 @@ def modulator_data(path, counts, vdd=VDD, break_cycle=None, xin=0.5):
         "v(bs)": cycle_points(bs, 5e-9),
         "v(xmodulator.out_p)": cycle_points([0.9 + value / 2 for value in outputs], 400e-9),
         "v(xmodulator.out_n)": cycle_points([0.9 - value / 2 for value in outputs], 400e-9),
+        "v(vref)": step_points([(0, 0.9)]),
         "v(vdd)": step_points([(0, vdd)]),
         "i(vvdd)": step_points([(0, -1e-3), (edge(31) + 100e-9, -100e-6),
                                 (edge(cycles) + 10e-9, -5e-3)]),
@@ -469,19 +470,7 @@ def test_modulator_analysis(tmp_path, counts):
     assert figures["density"] == pytest.approx(288 / 384)
     assert figures["power_mw"] == pytest.approx(1.8 * 0.1 + 0.9 * 0.012 + 1.8 * 0.01, rel=1e-6)
     assert list(figures["decisions"][modulator_bench.LEAD_IN:][:128]) == window_bits(counts[0])
-
-
-def test_modulator_model_fit(tmp_path):
-    path = modulator_data(tmp_path / "modulator.dat", [99, 92, 97])
-    figures = modulator_bench.analyse(path, VDD, 0.5)
-    settings = deck.Settings(tmp_path, path, path, "tt", VDD, 27.0, "", 0.9, 0.5)
-    values, sources, error = modulator_bench.fit_model(settings, figures)
-    assert values["DAC_GAIN"] == pytest.approx(OUTPUT_GAIN, rel=1e-6)
-    assert values["LEAK"] == pytest.approx(OUTPUT_LEAK, rel=1e-6)
-    assert values["OFFSET_V"] == pytest.approx(OUTPUT_OFFSET_V, abs=1e-7)
-    assert abs(values["SETTLING_ERROR"]) < 1e-6
-    assert error < 1e-6
-    assert "fitted" in sources["LEAK"]
+    assert figures["out_cm_error_v"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_modulator_analysis_rejects(tmp_path):
@@ -491,23 +480,6 @@ def test_modulator_analysis_rejects(tmp_path):
     path = modulator_data(tmp_path / "low.dat", [96, 96, 96])
     with pytest.raises(MeasureError, match="SIGNOFF_VDD"):
         modulator_bench.analyse(path, 1.62, 0)
-
-
-def test_modulator_run(project, fake_ngspice, capsys):
-    root, environ = project
-    data = modulator_data(Path(environ["SIGNOFF_DIR"]).parent / "source.dat", [99, 92, 97])
-    fake_ngspice.setenv("FAKE_NGSPICE_DATA", str(data))
-    assert modulator_bench.main(environ, root) == 0
-    output = capsys.readouterr()
-    lines = output.out.splitlines()
-    assert lines[:4] == [
-        "window_error = 4.00", "ones = 288", "density = 0.75000", "power_mw = 0.2088"]
-    assert re.fullmatch(r"model_difference = \d+", lines[4])
-    assert re.fullmatch(r"model_ones = \d+", lines[5])
-    assert (Path(environ["SIGNOFF_DIR"]) / "fit.json").is_file()
-    assert "ngspice done" in output.err
-    run_dir = Path(environ["SIGNOFF_DIR"])
-    assert (run_dir / "modulator.sp").is_file() and (run_dir / "ngspice.log").is_file()
 
 
 @pytest.mark.parametrize("setting, value, message", [

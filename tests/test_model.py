@@ -9,27 +9,41 @@ from dsm import model, model_bench
 from dsm.measure import FULL_SCALE_V, MeasureError
 
 
-def integrate(bits, charges, leak, gain, start=0.0, clip=(-10.0, 10.0)):
+def integrate(bits, charges, leak, gain, start=0.0, clip=(-10.0, 10.0), square=0.0):
     """Settled outputs of an integrator driven by bits, the ideal of fit_update."""
     outputs = [start]
     for bit, charge in zip(bits, charges):
-        value = (1 - leak) * outputs[-1] + charge - gain * FULL_SCALE_V * (2 * bit - 1)
+        value = ((1 - leak) * outputs[-1] + square * outputs[-1] ** 2 + charge
+                 - gain * FULL_SCALE_V * (2 * bit - 1))
         outputs.append(min(max(value, clip[0]), clip[1]))
     return np.array(outputs)
 
 
 # Update fit
 
-def test_fit_update_known_answer():
+@pytest.mark.parametrize("square", [0.02, -0.02, 0.0])
+def test_fit_update_known_answer(square):
+    print(f"leak, square term {square}/V, DAC gain and two charges from an ideal integrator")
     bits = np.array([1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 0])
     charges = [0.15] * 6 + [-0.12] * 6
     labels = ["up"] * 6 + ["down"] * 6
-    outputs = integrate(bits, charges, leak=2e-3, gain=0.49)
-    leak, gain, fitted, error = model.fit_update(outputs[:-1], outputs[1:], bits, labels)
-    assert leak == pytest.approx(2e-3, abs=1e-9)
-    assert gain == pytest.approx(0.49, rel=1e-9)
-    assert fitted == pytest.approx({"up": 0.15, "down": -0.12}, abs=1e-9)
-    assert error < 1e-9
+    outputs = integrate(bits, charges, leak=2e-3, gain=0.49, square=square)
+    fit = model.fit_update(outputs[:-1], outputs[1:], bits, labels)
+    assert fit.leak == pytest.approx(2e-3, abs=1e-9)
+    assert fit.square_per_v == pytest.approx(square, abs=1e-9)
+    assert fit.dac_gain == pytest.approx(0.49, rel=1e-9)
+    assert fit.charges == pytest.approx({"up": 0.15, "down": -0.12}, abs=1e-9)
+    assert fit.error_v < 1e-9
+
+
+def test_fit_update_square_term_is_not_leak():
+    print("a square term fitted without its column would show as a fit error")
+    bits = np.array([1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 0])
+    charges = [0.15] * 6 + [-0.12] * 6
+    outputs = integrate(bits, charges, leak=0.0, gain=0.5, square=0.05)
+    fit = model.fit_update(outputs[:-1], outputs[1:], bits, ["up"] * 6 + ["down"] * 6)
+    assert fit.leak == pytest.approx(0.0, abs=1e-9)
+    assert fit.square_per_v == pytest.approx(0.05, rel=1e-6)
 
 
 def test_fit_update_bit_sign():
@@ -38,6 +52,16 @@ def test_fit_update_bit_sign():
     outputs = integrate(1 - bits, [0.1] * 8, leak=0.0, gain=0.5)
     with pytest.raises(MeasureError, match="not positive"):
         model.fit_update(outputs[:-1], outputs[1:], bits, ["x"] * 8)
+
+
+def test_fit_update_too_few_cycles():
+    print("four unknowns of one input level need six cycles or more")
+    bits = np.array([1, 0, 1, 1, 0, 0])
+    outputs = integrate(bits, [0.1] * 6, leak=1e-3, gain=0.5, square=0.01)
+    fit = model.fit_update(outputs[:-1], outputs[1:], bits, ["x"] * 6)
+    assert fit.square_per_v == pytest.approx(0.01, rel=1e-6)
+    with pytest.raises(MeasureError, match="separate"):
+        model.fit_update(outputs[:-2], outputs[1:-1], bits[:-1], ["x"] * 5)
 
 
 @pytest.mark.parametrize("before, after, bits, labels, message", [
@@ -177,17 +201,18 @@ def test_conversion_plan_spreads_one_lsb():
 
 # Fit transient
 
-def test_fit_parameters_from_an_ideal_transient():
+def ideal_fit_transient(square=0.0):
+    """Strobe and settled outputs of the fit transient on an ideal integrator."""
     reset, bits, levels = model_bench.schedule()
-    gain, input_gain, leak, offset, clip = 0.502, 0.497, 5e-4, 3e-3, (-0.78, 0.81)
     outputs = [0.0]
     for cycle, (cleared, bit, level) in enumerate(zip(reset, bits, levels)):
         if cleared:
             outputs.append(0.001 * outputs[-1])
             continue
-        charge = input_gain * (model_bench.INPUT_LEVELS_V[level] + offset)
-        value = (1 - leak) * outputs[-1] + charge - gain * FULL_SCALE_V * (2 * bit - 1)
-        outputs.append(min(max(value, clip[0]), clip[1]))
+        charge = IDEAL["input_gain"] * (model_bench.INPUT_LEVELS_V[level] + IDEAL["offset"])
+        value = ((1 - IDEAL["leak"]) * outputs[-1] + square * outputs[-1] ** 2 + charge
+                 - IDEAL["gain"] * FULL_SCALE_V * (2 * bit - 1))
+        outputs.append(min(max(value, IDEAL["clip"][0]), IDEAL["clip"][1]))
     settled = np.array(outputs)
     strobe = settled.copy()
     strobe[1:] -= 2e-4 * np.diff(settled)
@@ -195,13 +220,24 @@ def test_fit_parameters_from_an_ideal_transient():
     for cycle, cleared in enumerate(reset):
         if cleared:
             settled[cycle] = 0.001 * strobe[cycle]
+    return strobe, settled
+
+
+IDEAL = {"gain": 0.502, "input_gain": 0.497, "leak": 5e-4, "offset": 3e-3, "clip": (-0.78, 0.81)}
+
+
+@pytest.mark.parametrize("square", [0.0, 0.01])
+def test_fit_parameters_from_an_ideal_transient(square):
+    print(f"every fitted parameter of an ideal fit transient, square term {square}/V")
+    strobe, settled = ideal_fit_transient(square)
     values, _, errors = model_bench.fit_parameters(strobe, settled, 27)
-    assert values["DAC_GAIN"] == pytest.approx(gain, rel=1e-6)
-    assert values["INPUT_GAIN"] == pytest.approx(input_gain, rel=1e-6)
-    assert values["LEAK"] == pytest.approx(leak, abs=1e-7)
-    assert values["OFFSET_V"] == pytest.approx(offset, abs=1e-7)
-    assert values["CLIP_HIGH_V"] == pytest.approx(clip[1])
-    assert values["CLIP_LOW_V"] == pytest.approx(clip[0])
+    assert values["DAC_GAIN"] == pytest.approx(IDEAL["gain"], rel=1e-6)
+    assert values["INPUT_GAIN"] == pytest.approx(IDEAL["input_gain"], rel=1e-6)
+    assert values["LEAK"] == pytest.approx(IDEAL["leak"], abs=1e-7)
+    assert values["SQUARE_PER_V"] == pytest.approx(square, abs=1e-6)
+    assert values["OFFSET_V"] == pytest.approx(IDEAL["offset"], abs=1e-7)
+    assert values["CLIP_HIGH_V"] == pytest.approx(IDEAL["clip"][1])
+    assert values["CLIP_LOW_V"] == pytest.approx(IDEAL["clip"][0])
     assert values["SETTLING_ERROR"] == pytest.approx(2e-4, rel=1e-3)
     assert values["RESET_RESIDUE"] == pytest.approx(0.001)
     assert errors["clip_error_mv"] < 1e-6

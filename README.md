@@ -154,14 +154,20 @@ successive approximation from the ones of bs over 4096 cycles a bit, with the in
 keeps the nearer of the final code and its upper neighbour. dsm_top adds the reset synchroniser
 and passes a `clear` pulse after calibration to `rst` for 2 cycles; the first conversion bit is
 valid on the third clk edge after the one that samples `clear`. The real-number model updates the
-integrator once a cycle with its gain, leak, settling error, clipping, reset, offset, trim
-weights and noise, and each bench that uses it fits those parameters in its own transistor run
-(`doc/datasheet.rst`, Model).
+integrator once a cycle with its gains, leak, a term in the output's square, settling error,
+clipping, reset, offset, trim weights and noise, and each bench that uses it fits those parameters
+in its own transistor run (`doc/datasheet.rst`, Model). The modulator bench freezes its model from
+a driven-integrator transient before it runs the macro, so the model that it compares with the
+macro is never fitted on the compared run. The model bench checks the frozen model cycle by cycle:
+on a second, short integrator transient at 0.3137 of full scale, `model/dsm_model.sv` predicts each
+settled output from the one before, the DAC bit and the input. The model and modulator benches
+give the model the `.noise` estimate of their own corner as its noise, while the calibration bench
+still gives it the kT/C part alone.
 
 Leaf cells are xschem schematics in `xschem/`. The trim, switch, clock and comparator schematics
 are typed out by the scripts in `scripts/` (`make schematics`), and the op-amp schematic is written
 by hand. The cells above them are hand-written SPICE in `spice/`, and the layout scripts in
-`layout/` are written by hand. The logic (`rtl/`), its testbench (`tb/`), the model and its two
+`layout/` are written by hand. The logic (`rtl/`), its testbench (`tb/`), the model and its three
 testbenches (`model/`) and the flow's configuration (`flow/`) are written by hand too. `doc/design_notes.rst` keeps the failures met during design,
 `doc/design_review.rst` the reviews of the plan and of the first cut, and `doc/crossings.rst` the
 crossings of the ranges.
@@ -264,6 +270,15 @@ thread a ngspice run:
 | clockgen | 3 | 9 s to 12 s | | deck and log file times |
 | comparator | 3 | 29 s to 30 s | | deck and log file times |
 | modulator.toml: two planted faults | 2 | 86 s together | | signoff's report |
+
+The table predates the frozen model and the one-step prediction. Measured since with
+`signoff sim ... -j 1`, the modulator bench at xin = 0.3137 took 394 s of CPU at tt when it ran
+alone (42 s for the fit transient, 3 s for the noise deck, 346 s for the macro), and 424 s at tt
+and 459 s at slow_cold when the two ran side by side. The model bench took 111 s at tt, 128 s at
+slow_cold and 112 s at fast_hot (its prediction transient 56 s to 63 s of that). The twelve
+modulator runs (four inputs at three corners) should therefore take about 80 to 90 CPU-minutes
+against the 84 planned, and the model fault, which reruns the model bench at each corner, about
+6 CPU-minutes. The modulator bench was not run at fast_hot.
 
 The modulator, calibration and model benches print ngspice's CPU time. The other benches print
 none, so their figure is the time from the run folder's first file to the end of its log; with
