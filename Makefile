@@ -7,7 +7,7 @@ XSCHEM_HOME := build/xschem_home
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SCRIPTS := layout/core.tcl layout/opamp.tcl layout/caparray.tcl layout/trim.tcl
 
-.PHONY: all netlists schematics layout picture wiring test modulator signoff crossings sensitivity logic flow datasheet clean
+.PHONY: all netlists schematics layout picture wiring test modulator signoff crossings overload sensitivity logic flow datasheet clean
 
 all: netlists layout
 
@@ -74,6 +74,10 @@ clean:
 # Crossings of the ranges, outside CI; CASES="name ..." runs some of them
 crossings: netlists layout
 	python3 crossings/run_crossings.py $(CASES)
+
+# Overload to +-0.9 V and recovery at tt, outside CI
+overload: netlists layout
+	signoff sim crossings/overload.toml overload --corner tt -j 1 --out build/overload
 
 # Model sensitivity to each fitted parameter, outside CI
 SENSITIVITY_CORNERS := tt slow_cold fast_hot

@@ -41,8 +41,14 @@ rshort 0 short 1k
 xmod vdd 0 vin_p vin_n vref ibias clk trim5 trim4 trim3 trim2 trim1 trim0 short rst bs modulator
 cbs bs 0 20f
 
-* Summing nodes start at 0 (start = 0) or at the full supply (start = 1)
-.ic v(xmod.xintegrator.sum_p)={start*vdd} v(xmod.xintegrator.sum_n)={start*vdd}
+* Hold the summing nodes at vss (start = 0) or at the supply (start = 1) through the ramp
+* The bench-only hold follows the supply, so no switch junction on the summing nodes forward-biases
+* before it opens at 1 us, the instant from which the cycles count.
+bhold hold 0 v = {start}*v(vdd)
+vrelease release 0 pwl(0 1 1u 1 1.001u 0)
+shold_p hold xmod.xintegrator.sum_p release 0 hold_switch
+shold_n hold xmod.xintegrator.sum_n release 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
 .tran 1n 41u 0 5n
 .save v(xmod.xintegrator.sum_p) v(xmod.xintegrator.sum_n) v(xmod.xintegrator.vb) v(xmod.out_p) v(xmod.out_n) v(vref) v(clk) v(vdd)
@@ -53,6 +59,8 @@ set wr_vecnames
 let sum_cm = (v(xmod.xintegrator.sum_p) + v(xmod.xintegrator.sum_n))/2 - v(xmod.xintegrator.vb)
 let out_cm = (v(xmod.out_p) + v(xmod.out_n))/2 - v(vref)
 let out_dm = v(xmod.out_p) - v(xmod.out_n)
-wrdata startup.txt sum_cm out_cm out_dm
+let sum_level = (v(xmod.xintegrator.sum_p) + v(xmod.xintegrator.sum_n))/2
+let supply = v(vdd)
+wrdata startup.txt sum_cm out_cm out_dm sum_level supply
 .endc
 .end

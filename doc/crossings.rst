@@ -248,6 +248,10 @@ in each 128-cycle window differ from the ideal count by 0.67 at most (the quanti
 Each of its eight runs took 399 s to 481 s of CPU. ``model_agreement`` and the residual-offset rows
 print nothing yet (the model and the controller are not built).
 
+The start-up figures above were read with the earlier start-up deck, which set the summing nodes
+by ``.ic`` while the supply was still at 0 V. The deck now holds them at the named rail until the
+end of the supply ramp, and the crossings have not been run again with it.
+
 Misses and thin margins
 -----------------------
 
@@ -269,3 +273,61 @@ Misses and thin margins
 - The common-mode loop's phase margin is 51.1 deg at ff cold (limit 45 deg) and the clock gap
   2.55 ns there (limit 2 ns): met, with the least margin of the crossings.
 - The reset error rises from 0.0009% at slow_cold to 0.063% to 0.085% at 125 C (limit 0.1%).
+
+Overload
+--------
+
+``make overload`` drives the whole modulator past its input range at tt, through
+``crossings/overload.toml`` (which includes ``signoff/modulator.toml``) and the command bench
+``dsm/overload_bench.py``, into ``build/overload/``. After a 2-cycle reset and 32 cycles at
++0.6 V differential, the input steps to +0.9 V for 64 cycles, returns to +0.6 V for 192 cycles,
+steps to +0.9 V for another 64 cycles and returns to +0.6 V through a 2-cycle clear (rst) and
+128 cycles. The same sequence then runs at the negative inputs after 16 cycles at -0.6 V, 948
+cycles in all. Each input step falls in the middle of phase 2, and the trim code is 32.
+
+Three rows judge the run. The saturation row counts the ones short of the ideal in each 64-cycle
+overload. The recovery row gives the cycles after the return to ±0.6 V from which every 128-cycle
+window is within 3 counts of ideal, read over the windows that start in the first 64 cycles; a
+loop that is still outside the bound at cycle 64 reads 65. The clear row compares the 128-cycle
+count after the clear with ideal.
+
+The figures below come from the run of ``make overload`` on this tree (commit 5f82dee with the
+overload bench, its configuration and the held start-up deck added), with the drawn and extracted
+core and the other cells as schematics. The ngspice run took 742 s of CPU.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (limit)
+     - Positive
+     - Negative
+     - Unit
+   * - overload_saturation, ones short of ideal in each overload (<= 3)
+     - 0 and 0
+     - 0 and 0
+     - counts
+   * - Ones in each overload (ideal 64 and 0)
+     - 64 and 64
+     - 0 and 0
+     - ones
+   * - overload_recovery (<= 64)
+     - 0
+     - 0
+     - cycles
+   * - Ones in the window that starts 64 cycles after the return (ideal 106.67 and 21.33)
+     - 106
+     - 21
+     - ones
+   * - overload_clear, count after the clear against ideal (<= 3)
+     - 0.33
+     - 0.67
+     - counts
+   * - Largest differential output over the sequence
+     - 0.978
+     - 0.864
+     - V
+
+The bitstream saturates in every overload, and every 128-cycle window from the return on is
+within 0.67 counts of ideal (the quantisation of 2/3 in 128 cycles) in both directions, so the loop
+does not latch and needs no clear to recover. The run was made at tt only.

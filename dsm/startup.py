@@ -1,4 +1,4 @@
-"""Cycles from the end of the supply ramp until the integrator is at its operating point."""
+"""Cycles from the release of the summing nodes until the integrator is at its operating point."""
 
 import os
 import sys
@@ -10,7 +10,8 @@ from .measure import MeasureError, read_wrdata, sample_at
 
 PERIOD = 500e-9
 FIRST_EDGE = 10e-9
-RAMP_END = 1e-6
+# The deck holds the summing nodes at the named rail until the supply ramp ends, and releases them then
+RELEASE = 1e-6
 SAMPLE_BEFORE_EDGE = 5e-9
 FINAL_CYCLES = 16
 
@@ -22,16 +23,44 @@ OUT_TOLERANCE = 10e-3
 SUM_BOUND = 50e-3
 OUT_BOUND = 100e-3
 SWING_BOUND = 0.8
+RELEASE_BOUND = 50e-3
+VECTORS = ["sum_cm", "out_cm", "out_dm", "sum_level", "supply"]
 
 
 def cycle_samples(time, values):
-    """One sample a cycle, just before each clock edge after the ramp; cycle 0 is the first edge after it."""
-    first = int(np.ceil((RAMP_END - FIRST_EDGE) / PERIOD))
+    """One sample a cycle, just before each clock edge after the release; cycle 0 is the first edge after it."""
+    first = int(np.ceil((RELEASE - FIRST_EDGE) / PERIOD))
     last = int(np.floor((time[-1] - FIRST_EDGE + SAMPLE_BEFORE_EDGE) / PERIOD))
     if last - first < FINAL_CYCLES + 2:
-        raise MeasureError(f"the run holds only {max(0, last - first)} cycles after the ramp")
+        raise MeasureError(f"the run holds only {max(0, last - first)} cycles after the release")
     instants = FIRST_EDGE + PERIOD * np.arange(first, last + 1) - SAMPLE_BEFORE_EDGE
     return {name: sample_at(time, value, instants) for name, value in values.items()}
+
+
+def read_start(environ):
+    """The rail that the summing nodes start from: 0 for vss, 1 for the supply."""
+    text = environ.get("SIGNOFF_START", "").strip()
+    try:
+        start = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_START={text!r} is not 0 or 1") from None
+    if start not in (0, 1):
+        raise MeasureError(f"SIGNOFF_START={text!r} is not 0 or 1")
+    return int(start)
+
+
+def release_level(time, sum_level, supply, start):
+    """Common mode of the summing nodes at the release, and its distance from the named rail."""
+    level, rail = sample_at(time, sum_level, RELEASE)[0], start * sample_at(time, supply, RELEASE)[0]
+    return level, abs(level - rail)
+
+
+def check_release(level, error, start):
+    """A run whose summing nodes miss the named rail at the release does not start from it."""
+    if error > RELEASE_BOUND:
+        rail = "the supply" if start else "vss"
+        raise MeasureError(f"the summing nodes are at {level:.4f} V at the release, {1000 * error:.1f} mV "
+                           f"from {rail}, past {1000 * RELEASE_BOUND:.0f} mV")
 
 
 def settled_cycle(sum_cm, out_cm, out_dm):
@@ -54,8 +83,11 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"startup: reading {folder / 'startup.txt'}", file=sys.stderr)
     try:
-        data = read_wrdata(folder / "startup.txt", ["sum_cm", "out_cm", "out_dm"])
+        start = read_start(os.environ)
+        data = read_wrdata(folder / "startup.txt", VECTORS)
         time = data["sum_cm"][0]
+        level, error = release_level(time, data["sum_level"][1], data["supply"][1], start)
+        check_release(level, error, start)
         samples = cycle_samples(time, {name: value for name, (_, value) in data.items()})
         cycle = settled_cycle(samples["sum_cm"], samples["out_cm"], samples["out_dm"])
     except MeasureError as error:
@@ -65,6 +97,8 @@ def main():
         # Report the whole run, which fails the row, and say why.
         cycle = len(samples["sum_cm"])
         print("startup: not settled within the run", file=sys.stderr)
+    print(f"release_cm_v = {level:.4f}")
+    print(f"release_cm_error_mv = {1000 * error:.4g}")
     print(f"cycles = {cycle}")
     print(f"final_sum_offset_mv = {1000 * np.mean(samples['sum_cm'][-FINAL_CYCLES:]):.4g}")
     print(f"final_out_offset_mv = {1000 * np.mean(samples['out_cm'][-FINAL_CYCLES:]):.4g}")

@@ -242,8 +242,10 @@ Two commands do all the set-up and then the work:
 of its sensitive nets, and `make crossings` runs the crossings of the ranges (outside CI, about
 35 minutes on 8 cores; `CASES="name ..."` runs some of them) into `build/crossings/`.
 `make logic` runs the calibration logic's testbench on the model in Icarus, `make flow` the stock
-OpenROAD flow on dsm_cal (into `build/flow/`), `make sensitivity` the model's sensitivity run and
-`make datasheet` the datasheet's runs and curves (both outside CI). `make signoff` runs the whole
+OpenROAD flow on dsm_cal (into `build/flow/`), `make overload` the whole modulator's overload
+and recovery at tt (into `build/overload/`, recorded in `doc/crossings.rst`), `make sensitivity`
+the model's sensitivity run and `make datasheet` the datasheet's runs and curves (the last three
+outside CI). `make signoff` runs the whole
 sign-off, and `.ci/run` is what CI runs: it installs make from
 Debian's packages when it is missing, checks the tools, installs numpy and pytest into a virtual
 environment under build/ when the Python on PATH lacks them, builds the netlists and the layout,
