@@ -1,6 +1,7 @@
 """Cycles from the release of the summing nodes until the integrator is at its operating point."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -37,15 +38,25 @@ def cycle_samples(time, values):
     return {name: sample_at(time, value, instants) for name, value in values.items()}
 
 
-def read_start(environ):
-    """The rail that the summing nodes start from: 0 for vss, 1 for the supply."""
+def read_start(environ, deck_text=None):
+    """The rail that the summing nodes start from: 0 for vss, 1 for the supply.
+
+    signoff names the rail in SIGNOFF_START for the runs that set it. A mismatch sample runs the
+    deck at its own default, which the run's deck then gives as its last start parameter.
+    """
     text = environ.get("SIGNOFF_START", "").strip()
+    if not text and deck_text is not None:
+        found = re.findall(r"(?im)^\.param\b.*?\bstart\s*=\s*(\S+)", deck_text)
+        text = found[-1] if found else ""
+        source = "the deck's start parameter"
+    else:
+        source = "SIGNOFF_START"
     try:
         start = float(text)
     except ValueError:
-        raise MeasureError(f"SIGNOFF_START={text!r} is not 0 or 1") from None
+        raise MeasureError(f"{source}={text!r} is not 0 or 1") from None
     if start not in (0, 1):
-        raise MeasureError(f"SIGNOFF_START={text!r} is not 0 or 1")
+        raise MeasureError(f"{source}={text!r} is not 0 or 1")
     return int(start)
 
 
@@ -83,7 +94,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"startup: reading {folder / 'startup.txt'}", file=sys.stderr)
     try:
-        start = read_start(os.environ)
+        deck = folder / "run.sp"
+        start = read_start(os.environ, deck.read_text() if deck.is_file() else None)
         data = read_wrdata(folder / "startup.txt", VECTORS)
         time = data["sum_cm"][0]
         level, error = release_level(time, data["sum_level"][1], data["supply"][1], start)

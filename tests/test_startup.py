@@ -150,6 +150,26 @@ def test_unnamed_rail_fails(environ):
         startup.read_start(environ)
 
 
+@pytest.mark.parametrize("deck, start", [(".param vdd=1.8 vcm=0.9 start=0\n", 0),
+                                         (".param vdd=1.98\n.param vdd=1.8 vcm=0.9 start=1\n", 1),
+                                         (".param start=1\n.param vcm=0.6 start=0\n", 0)])
+def test_start_from_deck(deck, start):
+    print(f"a mismatch sample's deck names rail {start}")
+    assert startup.read_start({}, deck) == start
+
+
+def test_environment_named_rail_comes_first():
+    print("SIGNOFF_START=1 over a deck default of 0")
+    assert startup.read_start({"SIGNOFF_START": "1"}, ".param start=0\n") == 1
+
+
+@pytest.mark.parametrize("deck", ["", ".param vdd=1.8 vcm=0.9\n", ".param start=half\n", ".param start=2\n"])
+def test_deck_without_rail_fails(deck):
+    print(f"deck {deck!r} names no rail")
+    with pytest.raises(MeasureError):
+        startup.read_start({}, deck)
+
+
 # Whole script on a written run
 
 def write_run(path, start, entry, offset=3e-3):
