@@ -398,10 +398,12 @@ from them, then runs the macro and the frozen model over the same windows, so th
 fitted on the run it is compared with. Besides the specification's inputs of -0.5, 0 and 0.5 of
 full scale, whose bits repeat in short cycles, the ``model_agreement_irregular`` row compares them
 at 0.3137. The bench also prints the worst distance of the outputs' common mode from vref at the end
-of phase 2 over the windows (``out_cm_error_mv``) as a figure that no row judges yet.
+of phase 2 over the windows (``out_cm_error_mv``), which the ``output_common_mode`` row bounds.
 
 The calibration bench takes the open and shorted offsets, the integrator gain and the six trim
 weights from the sample's own transient and keeps the other parameters at their design values.
+It reads the voltage across Cint settled in phase 1, where the DAC bit's feedthrough and settling
+tail that the strobe still sees are gone, so its integrator gain is the model bench's DAC gain.
 
 INL is measured by the model bench on 1024-cycle incremental conversions with a 2-cycle reset at
 41 levels from -0.6 V to +0.6 V (30 mV apart). Each level is converted at 16 offsets spread over

@@ -14,12 +14,11 @@ from dsm.measure import (MeasureError, drift_fit, read_wrdata, rising_edges, sam
 BENCH = "calibration"
 
 # Reset is held this many cycles before the first segment, because the summing nodes' common
-# mode takes several cycles to settle from the operating point at slow_cold.
-LEAD_IN = 8
-RESET_CYCLES = 1
-SETTLE_CYCLES = 0
-DRIFT_CYCLES = 4
-SEGMENT_CYCLES = RESET_CYCLES + SETTLE_CYCLES + DRIFT_CYCLES
+# mode starts from ngspice's operating point (0.2 V against 1.45 V at fast_hot) and the DAC and
+# trim capacitors take it about a third of the way back a cycle. After 12 cycles it is within
+# 10 mV, and the offsets read within 0.03 mV of those of segments six cycles long that start later.
+LEAD_IN = 12
+DRIFT_CYCLES = 2
 BITS = 6
 MID_CODE = 32
 
@@ -27,21 +26,36 @@ MID_CODE = 32
 # from code 0, so that each bit's weight is measured on its own.
 SEGMENTS = ([(0, MID_CODE), (1, MID_CODE), (1, MID_CODE - 1), (1, 0), (1, 63)]
             + [(1, 1 << bit) for bit in range(BITS - 1)])
-CYCLES = LEAD_IN + len(SEGMENTS) * SEGMENT_CYCLES
-SAMPLE_BEFORE_EDGE = 5e-9
+CYCLES = LEAD_IN + len(SEGMENTS) * DRIFT_CYCLES
+
+# The integrator is read settled in phase 1, where the bit's feedthrough and the settling tail
+# that the strobe still sees are gone. A segment's last value is read early in the phase 1 that
+# follows it, the integrator is cleared within the same phase 1, and the next segment's first
+# value is read late in it, so no cycle is spent on the reset. What is read is the voltage
+# across Cint (out - sum on each side), because after the reset the output common mode is still
+# recovering and the pair's mismatch carries that into the output difference, while Cint's
+# charge holds.
+HELD_READ = 90e-9
+RESET_START = 110e-9
+RESET_STOP = 160e-9
+START_READ = 230e-9
+BIT_BEFORE_EDGE = 5e-9
 
 # Solve to reltol 3e-4, because at the default 1e-3 the Newton tolerance on nodes near 1 V leaves
 # charge errors of 0.05 mV to 0.1 mV input-referred in a segment, a tenth of a trim step. The
-# 50 ns step cap only spans the settled ends of the phases: against 20 ns it moved no figure of
-# an extracted slow_cold sample by more than 0.004 mV and took 102 s of CPU against 123 s.
-SOLVER_OPTIONS = ("reltol=3e-4", "klu")
+# truncation error is allowed twice its default (trtol 14): the reads come from settled phases,
+# and against trtol 7 it moved no figure of an extracted sample at slow_cold or fast_hot by more
+# than 0.005 mV while taking 29% fewer time points. The 50 ns step cap only spans the settled ends
+# of the phases.
+SOLVER_OPTIONS = ("reltol=3e-4", "trtol=14", "klu")
 MAX_STEP = "50n"
 COMPARATOR_LOAD_SIDE_UM = 2
 CIRCUITS = ["spice/integrator.spice"]
 DECK_NAME = "calibration.sp"
 DATA_NAME = "calibration.dat"
 LOG_NAME = "ngspice.log"
-VECTORS = ["v(clk)", "v(bit)", "v(out_p)", "v(out_n)", "v(vdd)"]
+VECTORS = ["v(clk)", "v(bit)", "v(out_p)", "v(out_n)", "v(xintegrator.sum_p)",
+           "v(xintegrator.sum_n)", "v(vdd)"]
 OFFSET_FIGURES = (["offset_mv", "offset_short_mv", "trim_low_mv", "trim_high_mv", "mid_step_mv",
                    "carry_step_max_mv"] + [f"weight{bit}_mv" for bit in range(BITS)])
 
@@ -50,32 +64,46 @@ def read_settings(environ):
     return deck.read_settings(environ)
 
 
-def first_free_cycle(segment):
-    """First cycle after the reset of a segment."""
-    return LEAD_IN + segment * SEGMENT_CYCLES + RESET_CYCLES
+def first_cycle(segment):
+    return LEAD_IN + segment * DRIFT_CYCLES
 
 
-def measured_cycles(segment):
-    start = first_free_cycle(segment) + SETTLE_CYCLES
+def segment_cycles(segment):
+    start = first_cycle(segment)
     return list(range(start, start + DRIFT_CYCLES))
 
 
-def schedule():
-    """Per-cycle levels of rst, short, trim code and DAC bit, each applied after the edge."""
-    reset, short, code, bit = [], [], [], []
-    for cycle in range(CYCLES):
-        segment = max(0, (cycle - LEAD_IN) // SEGMENT_CYCLES)
-        offset = cycle - LEAD_IN - segment * SEGMENT_CYCLES
-        reset.append(int(offset < RESET_CYCLES))
+def bit_plan():
+    """DAC bit of each cycle, applied after its edge; bit 0 first in every segment.
 
-        # change mode and code in the last reset cycle, so a full cycle of reset follows
-        active = segment if offset >= RESET_CYCLES - 1 or segment == 0 else segment - 1
-        short.append(SEGMENTS[active][0])
-        code.append(SEGMENTS[active][1])
+    The bit rests through the lead-in, since every change costs the solver time steps.
+    """
+    return [1 if cycle < LEAD_IN else (cycle - LEAD_IN) % 2 for cycle in range(CYCLES)]
 
-        # bit 0 first after every reset, which drives out_p - out_n up
-        bit.append((cycle - first_free_cycle(segment)) % 2)
-    return reset, short, code, bit
+
+def reset_levels():
+    """rst high through the lead-in, then a pulse in the phase 1 that starts each segment."""
+    levels = [(0, 1), (edge(LEAD_IN) + RESET_STOP, 0)]
+    for segment in range(1, len(SEGMENTS)):
+        start = edge(first_cycle(segment))
+        levels += [(start + RESET_START, 1), (start + RESET_STOP, 0)]
+    return levels
+
+
+def segment_levels(index):
+    """Mode (index 0) or trim code (index 1) of each segment, changed as its reset starts."""
+    levels = [(0, SEGMENTS[0][index])]
+    for segment in range(1, len(SEGMENTS)):
+        if SEGMENTS[segment][index] != SEGMENTS[segment - 1][index]:
+            levels.append((edge(first_cycle(segment)) + RESET_START, SEGMENTS[segment][index]))
+    return levels
+
+
+def read_instants(edges, segment):
+    """Instants of a segment's outputs: its start, then after each of its cycles."""
+    cycles = segment_cycles(segment)
+    return np.concatenate(([edges[cycles[0]] + START_READ],
+                           edges[np.array(cycles) + 1] + HELD_READ))
 
 
 def cycle_levels(values):
@@ -87,8 +115,7 @@ def cycle_levels(values):
 
 
 def deck_text(settings, circuits):
-    reset, short, code, bit = schedule()
-    stop = edge(CYCLES) + 2 * deck.LOGIC_DELAY
+    stop = edge(CYCLES) + HELD_READ + 2 * deck.LOGIC_DELAY
 
     lines = ["* Integrator offset and trim, transistor level"]
     lines += deck.include_lines([settings.header, settings.netlist, *circuits])
@@ -98,12 +125,13 @@ def deck_text(settings, circuits):
     lines += ["", "* Clock"] + deck.clock_lines()
 
     lines += ["", "* Reset, mode, trim code and DAC bit"]
-    lines += deck.logic_lines("rst", cycle_levels(reset))
-    lines += deck.logic_lines("short", cycle_levels(short))
+    lines += deck.logic_lines("rst", reset_levels())
+    lines += deck.logic_lines("short", segment_levels(0))
+    codes = segment_levels(1)
     for index, bit_number in enumerate(range(5, -1, -1)):
-        levels = [deck.trim_bits(value)[index] for value in code]
-        lines += deck.logic_lines(f"trim{bit_number}", cycle_levels(levels))
-    lines += deck.logic_lines("bit", cycle_levels(bit))
+        levels = [(instant, deck.trim_bits(code)[index]) for instant, code in codes]
+        lines += deck.logic_lines(f"trim{bit_number}", levels)
+    lines += deck.logic_lines("bit", cycle_levels(bit_plan()))
 
     lines += deck.driven_integrator_lines(COMPARATOR_LOAD_SIDE_UM)
 
@@ -117,24 +145,28 @@ def write_deck(settings, circuits):
     return path
 
 
+def integrator_voltage(vectors, instants):
+    """Differential voltage across Cint at the given instants."""
+    sides = [sample_at(*vectors[f"v(out_{side})"], instants)
+             - sample_at(*vectors[f"v(xintegrator.sum_{side})"], instants) for side in "pn"]
+    return sides[0] - sides[1]
+
+
 def analyse(data_path, vdd):
     vectors = read_wrdata(data_path, VECTORS)
     deck.check_supply(vectors["v(vdd)"][1], vdd)
     edges = rising_edges(*vectors["v(clk)"], vdd)
     deck.check_clock(edges, CYCLES + 1)
 
-    # fit each segment at the end of its phases 2
-    _, _, _, planned = schedule()
+    # fit each segment on its settled phase-1 values
+    planned = bit_plan()
     offsets, gains = [], []
     for segment in range(len(SEGMENTS)):
-        cycles = measured_cycles(segment)
-        instants = edges[np.array(cycles) + 1] - SAMPLE_BEFORE_EDGE
-        bits = sample_bits(*vectors["v(bit)"], instants, vdd)
+        cycles = segment_cycles(segment)
+        bits = sample_bits(*vectors["v(bit)"], edges[np.array(cycles) + 1] - BIT_BEFORE_EDGE, vdd)
         if list(bits) != [planned[cycle] for cycle in cycles]:
             raise MeasureError(f"DAC bit {list(bits)} of segment {segment + 1} is off its plan")
-        out_p = sample_at(*vectors["v(out_p)"], instants)
-        out_n = sample_at(*vectors["v(out_n)"], instants)
-        offset, gain = drift_fit(out_p - out_n, bits)
+        offset, gain = drift_fit(integrator_voltage(vectors, read_instants(edges, segment)), bits)
         offsets.append(offset)
         gains.append(gain)
 
@@ -184,7 +216,12 @@ def model_values(settings, figures):
 
 def calibrate(settings, root, figures):
     """Run dsm_top's calibration on this sample's model; the residual offset in mV."""
+    # The model bench imports this module, so its noise run is taken here, not at the top.
+    from dsm.model_bench import noise_run
+
     values, sources = model_values(settings, figures)
+    values["NOISE_RMS_V"], sources["NOISE_RMS_V"] = noise_run(BENCH, settings, root)
+    log(BENCH, f"noise {values['NOISE_RMS_V'] * 1e6:.1f} uV rms, {sources['NOISE_RMS_V']}")
     model.write_fit(settings.run_dir / "fit.json", values, sources)
     seed = model.seed_number(settings.seed)
     code, cycles = model.run_calibration(BENCH, root, settings.run_dir, values, seed)

@@ -183,16 +183,17 @@ def average_power_mw(time, voltage, current, start, stop):
 def drift_fit(samples, bits, full_scale=FULL_SCALE_V):
     """Input-referred offset in mV and integrator gain from an integrator driven by a known DAC bit.
 
-    samples holds the differential output at the end of each phase 2, one a cycle, and bits the
-    DAC bit of the same cycles; bit 0 adds full scale, bit 1 subtracts it. The output is fitted as
-    c + g vos k - g full_scale sum(2 bit - 1), so the DAC step measures the gain g in the same run.
+    samples holds the settled differential output before the first cycle and after each cycle,
+    read in phase 1, and bits the DAC bit of each cycle; bit 0 adds full scale, bit 1 subtracts
+    it. The output is fitted as c + g vos k - g full_scale sum(2 bit - 1), so the DAC step
+    measures the gain g in the same run.
     """
     samples = np.asarray(samples, dtype=float)
     bits = np.asarray(bits)
-    if samples.ndim != 1 or samples.size < 4:
-        raise MeasureError(f"drift fit needs 4 samples or more, got {samples.size}")
-    if bits.shape != samples.shape:
-        raise MeasureError(f"{bits.size} DAC bits for {samples.size} samples")
+    if samples.ndim != 1 or samples.size < 3:
+        raise MeasureError(f"drift fit needs 3 samples or more, got {samples.size}")
+    if bits.ndim != 1 or bits.size != samples.size - 1:
+        raise MeasureError(f"{bits.size} DAC bits for {samples.size} samples, expected one fewer")
     if not np.all(np.isin(bits, (0, 1))):
         raise MeasureError("DAC bits must be 0 or 1")
     if not np.all(np.isfinite(samples)):
@@ -202,7 +203,7 @@ def drift_fit(samples, bits, full_scale=FULL_SCALE_V):
 
     # least squares on cycle, constant and the DAC's running sum
     cycles = np.arange(samples.size, dtype=float)
-    dac = -np.cumsum(2 * bits.astype(float) - 1)
+    dac = np.concatenate(([0.0], -np.cumsum(2 * bits.astype(float) - 1)))
     design = np.column_stack((cycles, np.ones(samples.size), dac))
     if np.linalg.matrix_rank(design) < 3:
         raise MeasureError("the DAC bits do not separate the gain from the drift")

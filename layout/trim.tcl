@@ -160,7 +160,7 @@ proc trim::units {} {
 proc trim::divider {} {
     set xc 62.85
     set yc 46.91
-    device XR $xc $yc sky130_fd_pr__res_high_po_1p41 l 11 nx 36 ;# divider row: 34 equal units, a dummy at each end
+    device XR $xc $yc sky130_fd_pr__res_high_po_1p41 l 11 nx 36 ;# divider row: 34 units, a dummy at each end
     set x0 [expr {$xc - 33.075}]
     set top [expr {$yc + 6.5}]
     set bottom [expr {$yc - 6.5}]
@@ -200,6 +200,11 @@ proc trim::divider {} {
     rect metal4 34.8 40.0 105.75 41.2
     via [expr {$x0 + 1.89 * 33.5}] 40.25 1 4
     via 105.5 40.9 2 4
+
+    # Short unit one across its body
+    # The chain then starts at unit two, so vt = vref/33 centres the trim step in its window,
+    # while unit one stays in the row and keeps its neighbour's surroundings alike.
+    rect metal1 [expr {$x0 + 1.59}] $bottom [expr {$x0 + 2.19}] $top
 
     # Land vref on unit one
     via [expr {$x0 + 1.89}] [expr {$top + 0.3}] 1 2

@@ -9,7 +9,7 @@ OUTPUT = ROOT / "xschem" / "trim.sch"
 BITS = 6
 SIDES = ("p", "n")
 UNIT_SIZE = 2
-DIVIDER_UNITS = 34
+DIVIDER_UNITS = 33
 DIVIDER_WIDTH = "1p41"
 DIVIDER_LENGTH = 11
 VT_DECOUPLING = 5
@@ -115,7 +115,8 @@ def build():
 
     # Draw the divider from vref down to vt and vss
     x0 = 300
-    sheet.text("identical res_high_po units, vt = vref/34, 8.5 to 10.2 uA at 0.9 V", x0, -140)
+    sheet.text(f"identical res_high_po units, vt = vref/{DIVIDER_UNITS}, 8.8 to 10.5 uA at 0.9 V",
+               x0, -140)
     sheet.text(f"W=1.41 L={DIVIDER_LENGTH}: 0.65% sigma a unit, so about 0.65% on vt",
                x0, -120)
     nodes = ["vref"] + [f"div{index}" for index in range(DIVIDER_UNITS - 1, 1, -1)] + ["vt", "vss"]

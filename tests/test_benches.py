@@ -1,5 +1,6 @@
 """Command bench tests, without a circuit."""
 
+import json
 import os
 import re
 import shutil
@@ -13,7 +14,7 @@ import pytest
 
 from dsm import calibration_bench, deck, modulator_bench
 from dsm.deck import BenchError, edge
-from dsm.measure import FULL_SCALE_V, MeasureError
+from dsm.measure import FULL_SCALE_V, MeasureError, drift_fit, read_wrdata, sample_at
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -200,25 +201,35 @@ def calibration_deck(root, environ):
 
 CODES = [32, 32, 31, 0, 63, 1, 2, 4, 8, 16]
 SHORTS = [0, 1, 1, 1, 1, 1, 1, 1, 1, 1]
-CYCLES = 58
+CYCLES = 32
+HELD_READ = 90e-9
+RESET_START = 110e-9
+RESET_STOP = 160e-9
+START_READ = 230e-9
+
+
+def segment_of(cycle):
+    """Segment and position of a cycle after the lead-in, 2 cycles a segment."""
+    return divmod(cycle - 12, 2)
 
 
 def expected_plan():
-    """Levels per cycle: 8 lead-in cycles in reset, then 10 segments of 1 + 4 cycles."""
-    plan = {"rst": [], "measured": []}
+    """12 lead-in cycles in reset, then the segments, each cleared in its first phase 1."""
+    plan = {"rst": [], "cleared": [], "measured": []}
     for cycle in range(CYCLES):
-        segment, position = divmod(cycle - 8, 5)
-        plan["rst"].append(int(cycle < 8 or position < 1))
-        if cycle >= 8 and position >= 1:
-            plan["measured"].append((cycle, segment, CODES[segment], SHORTS[segment],
-                                     (position - 1) % 2))
+        plan["rst"].append(int(cycle < 12))
+        plan["cleared"].append(int(cycle <= 12 or segment_of(cycle)[1] == 0))
+        if cycle >= 12:
+            segment, position = segment_of(cycle)
+            plan["measured"].append((cycle, segment, CODES[segment], SHORTS[segment], position))
     return plan
 
 
 def test_calibration_deck(project):
     root, environ = project
     text = calibration_deck(root, environ)
-    common_deck_checks(text, root, environ, ["integrator.spice"], ["reltol=3e-4", "klu"])
+    common_deck_checks(text, root, environ, ["integrator.spice"],
+                       ["reltol=3e-4", "trtol=14", "klu"])
 
     clock_ports = instance_ports(text, "xclockgen", "clockgen")
     integrator_ports = instance_ports(text, "xintegrator", "integrator")
@@ -230,11 +241,18 @@ def test_calibration_deck(project):
     assert not [line for line in statements(text) if line.split()[-1:] == ["comparator"]]
     assert level_at(text, "Vinp", 0) == level_at(text, "Vinn", 0) == pytest.approx(0.9)
 
-    # reset, mode, code and bit per cycle
+    # reset for whole cycles in the lead-in, then within the phase 1 that starts each segment
     plan = expected_plan()
     rst = [round(level_at(text, "Vrst", middle(cycle)) / VDD) for cycle in range(CYCLES)]
     assert rst == plan["rst"]
-    assert len(plan["measured"]) == 40
+    cleared = [round(level_at(text, "Vrst", edge(cycle) + 135e-9) / VDD) for cycle in range(CYCLES)]
+    assert cleared == plan["cleared"]
+    for cycle in range(14, CYCLES, 2):
+        for instant in (HELD_READ, START_READ):
+            assert level_at(text, "Vrst", edge(cycle) + instant) == 0
+
+    # mode, code and bit per cycle
+    assert len(plan["measured"]) == 20
     for cycle, segment, code, short, bit in plan["measured"]:
         bits = [round(level_at(text, f"Vtrim{index}", middle(cycle)) / VDD)
                 for index in range(5, -1, -1)]
@@ -242,7 +260,7 @@ def test_calibration_deck(project):
         assert round(level_at(text, "Vshort", middle(cycle)) / VDD) == short
         assert round(level_at(text, "Vbit", middle(cycle)) / VDD) == bit
     # 50 ns moved no figure of an extracted slow_cold sample by more than 0.004 mV against 20 ns
-    assert tran_stop(text, cap_ns=50) >= edge(CYCLES) + 10e-9
+    assert tran_stop(text, cap_ns=50) >= edge(CYCLES) + HELD_READ + 10e-9
 
 
 def test_calibration_changes_only_in_reset(project):
@@ -255,11 +273,12 @@ def test_calibration_changes_only_in_reset(project):
     # one change of mode and eight of code, each an edge of two breakpoints
     assert len(changes) == 2 * 9
     for instant in changes:
-        for later in (deck.EDGE_TIME, 10e-9, 470e-9):
+        for later in (deck.EDGE_TIME, 10e-9, 40e-9):
             assert level_at(text, "Vrst", instant + later) == pytest.approx(VDD)
 
-    # the bit moves 20 ns after each rising edge
+    # the bit rests through the lead-in, then moves 20 ns after each rising edge
     bit_times = source_wave(text, "Vbit")[0][1::2]
+    assert len(bit_times) == CYCLES - 12
     assert np.allclose((bit_times - deck.CLOCK_DELAY) % deck.CLOCK_PERIOD, 20e-9)
 
 
@@ -429,29 +448,65 @@ def code_offset(code):
 SEGMENT_OFFSETS_MV = [5.3] + [code_offset(code) for code in CODES[1:]]
 
 
-def calibration_data(path, offsets_mv=SEGMENT_OFFSETS_MV, invert_bit=False, gain=0.5):
-    """Integrator outputs with a known drift a segment; reset cycles hold a stray level."""
+# Levels of the synthetic integrator: a stray output while reset, a residue left by it, the
+# op-amp's own input offset, the extra input difference while the output common mode recovers
+# from a reset, and the bit's feedthrough and settling tail that only the strobe sees
+STRAY_V = 0.3
+RESIDUE_V = 4e-3
+PAIR_OFFSET_V = 1.5e-3
+RECOVERY_V = 0.8e-3
+BIT_SIGN_V = 2e-3
+
+
+def held_points(events, transition=1e-9):
+    """Breakpoints of a level that moves to each event's value over one transition."""
+    time, volts = [0.0], [events[0][1]]
+    for instant, value in events[1:]:
+        time += [instant, instant + transition]
+        volts += [volts[-1], value]
+    return time, volts
+
+
+def calibration_data(path, offsets_mv=SEGMENT_OFFSETS_MV, invert_bit=False, gain=0.5,
+                     bit_sign=BIT_SIGN_V):
+    """Integrator with a known drift a segment, read across Cint and at its output."""
     cycles = calibration_bench.CYCLES
-    stop = edge(cycles) + 2 * deck.LOGIC_DELAY
-    plan = expected_plan()
-    bits = [(cycle - 9 - 5 * max(0, (cycle - 8) // 5)) % 2 for cycle in range(cycles)]
-    output, outputs = 0.0, []
-    for cycle in range(cycles):
-        segment = (cycle - 8) // 5
-        if plan["rst"][cycle]:
-            output = 0.3
-            outputs.append(output)
-            output = 0.0
-            continue
-        output += gain * (offsets_mv[segment] / 1e3 - FULL_SCALE_V * (2 * bits[cycle] - 1))
-        outputs.append(output)
+    stop = edge(cycles) + HELD_READ + 2 * deck.LOGIC_DELAY
+    bits = [1 if cycle < 12 else segment_of(cycle)[1] for cycle in range(cycles)]
+
+    # Cint's voltage and the summing-node difference, event by event
+    charge, across, summing = RESIDUE_V, [(0.0, STRAY_V)], [(0.0, 0.0)]
+
+    def clear(start):
+        across.append((start + RESET_START + 2e-9, STRAY_V - PAIR_OFFSET_V))
+        summing.append((start + RESET_START + 2e-9, 0.0))
+        across.append((start + RESET_STOP + 2e-9, RESIDUE_V))
+        summing.append((start + RESET_STOP + 2e-9, PAIR_OFFSET_V + RECOVERY_V))
+
+    clear(edge(12))
+    for cycle in range(12, cycles):
+        segment = segment_of(cycle)[0]
+        sign = 2 * bits[cycle] - 1
+        charge += gain * (offsets_mv[segment] / 1e3 - FULL_SCALE_V * sign)
+        across.append((edge(cycle) + 300e-9, charge + bit_sign * sign))
+        summing.append((edge(cycle) + 300e-9, PAIR_OFFSET_V))
+        across.append((edge(cycle + 1) + 40e-9, charge))
+        if cycle + 1 < cycles and segment_of(cycle + 1)[1] == 0:
+            clear(edge(cycle + 1))
+            charge = RESIDUE_V
+
+    sum_time, sum_volts = held_points(summing)
+    out_time, out_volts = held_points(across)
+    out_volts = np.array(out_volts) + np.interp(out_time, sum_time, sum_volts)
     if invert_bit:
         bits = [1 - bit for bit in bits]
     signals = {
         "v(clk)": clock_points(cycles),
         "v(bit)": cycle_points([bit * VDD for bit in bits], 20e-9),
-        "v(out_p)": cycle_points([0.9 + value / 2 for value in outputs], 300e-9, 40e-9),
-        "v(out_n)": cycle_points([0.9 - value / 2 for value in outputs], 300e-9, 40e-9),
+        "v(out_p)": (out_time, 0.9 + out_volts / 2),
+        "v(out_n)": (out_time, 0.9 - out_volts / 2),
+        "v(xintegrator.sum_p)": (sum_time, 0.6 + np.array(sum_volts) / 2),
+        "v(xintegrator.sum_n)": (sum_time, 0.6 - np.array(sum_volts) / 2),
         "v(vdd)": step_points([(0, VDD)]),
     }
     assert list(signals) == calibration_bench.VECTORS
@@ -525,6 +580,26 @@ def test_calibration_gain_is_measured(tmp_path):
     assert figures["mid_step_mv"] == pytest.approx(28.3 - sum(WEIGHTS_MV[:5]), abs=1e-6)
 
 
+@pytest.mark.parametrize("bit_sign", [2e-3, -2e-3])
+def test_calibration_gain_free_of_bit_sign_term(tmp_path, bit_sign):
+    print(f"a {bit_sign * 1e3:+.0f} mV term in step with the bit at the strobe leaves the gain")
+    path = calibration_data(tmp_path / "calibration.dat", bit_sign=bit_sign)
+    figures = calibration_bench.analyse(path, VDD)
+    assert figures["integrator_gain"] == pytest.approx(0.5, abs=1e-9)
+    assert figures["offset_mv"] == pytest.approx(5.3, abs=1e-6)
+    assert figures["trim_high_mv"] == pytest.approx(sum(WEIGHTS_MV) - 28.3, abs=1e-6)
+
+    # the same drift fit on the strobe reads takes the term into the DAC step
+    vectors = read_wrdata(path, calibration_bench.VECTORS)
+    cycles = np.array(calibration_bench.segment_cycles(0))
+    instants = np.concatenate(([edge(12) + START_READ], edge(cycles + 1) - 5e-9))
+    strobe = (sample_at(*vectors["v(out_p)"], instants) - sample_at(*vectors["v(out_n)"], instants)
+              - (sample_at(*vectors["v(xintegrator.sum_p)"], instants)
+                 - sample_at(*vectors["v(xintegrator.sum_n)"], instants)))
+    _, gain = drift_fit(strobe, [0, 1])
+    assert abs(gain / 0.5 - 1) > 0.005
+
+
 @pytest.mark.parametrize("weights, worst", [
     ([0.9, 1.8, 3.5, 7.1, 14.6, 28.3], 1.3),
     ([0.9, 1.0, 1.1, 3.4, 6.8, 13.5], -0.8),
@@ -551,13 +626,26 @@ def test_calibration_run(project, fake_ngspice, capsys):
     root, environ = project
     data = calibration_data(Path(environ["SIGNOFF_DIR"]).parent / "source.dat")
     fake_ngspice.setenv("FAKE_NGSPICE_DATA", str(data))
+
+    # The noise deck's own reading is tested with the model bench; here its figure only passes on
+    noise_calls = []
+
+    def noise_run(bench, settings, root):
+        noise_calls.append(bench)
+        return 412e-6, "estimate from .noise (stand-in)"
+
+    fake_ngspice.setattr("dsm.model_bench.noise_run", noise_run)
     assert calibration_bench.main(environ, root) == 0
+    assert noise_calls == ["calibration"]
+    fit = json.loads((Path(environ["SIGNOFF_DIR"]) / "fit.json").read_text())
+    print(f"model noise {fit['NOISE_RMS_V']}")
+    assert fit["NOISE_RMS_V"]["value"] == pytest.approx(412e-6)
     lines = capsys.readouterr().out.splitlines()
     assert lines[:6] == [
         "offset_mv = 5.3000", "offset_short_mv = 4.1000", "trim_low_mv = -28.3000",
         "trim_high_mv = 27.9000", "mid_step_mv = 0.4000", "carry_step_max_mv = 1.3000"]
     assert lines[6:12] == [f"weight{bit}_mv = {weight:.4f}" for bit, weight in enumerate(WEIGHTS_MV)]
-    assert lines[12:15] == ["integrator_gain = 0.50000", "gain_spread = 0.00000", "drift_cycles = 4"]
+    assert lines[12:15] == ["integrator_gain = 0.50000", "gain_spread = 0.00000", "drift_cycles = 2"]
 
     # code 27 leaves 0.2 mV shorted, and its neighbours 0.7 mV and 1.0 mV
     assert lines[15:18] == ["residual_mv = 1.4000", "residual_short_mv = 0.2000", "final_code = 27"]

@@ -180,10 +180,10 @@ def test_power_rejects_bad_interval():
 # Drift offset
 
 def integrator_samples(offset, gain=0.5, cycles=8, first_bit=0, start=0.02, bits=None):
-    """Output after each phase 2 with an alternating DAC bit; bit 0 adds full scale."""
+    """Settled output before the first cycle and after each; bit 0 adds full scale."""
     if bits is None:
         bits = [(first_bit + cycle) % 2 for cycle in range(cycles)]
-    output, samples = start, []
+    output, samples = start, [start]
     for bit in bits:
         output += gain * (offset - measure.FULL_SCALE_V * (2 * bit - 1))
         samples.append(output)
@@ -222,15 +222,23 @@ def test_drift_fit_any_bit_pattern():
     assert gain == pytest.approx(0.45, abs=1e-12)
 
 
+def test_drift_fit_two_cycles():
+    print("two cycles of opposite bits give offset and gain exactly")
+    samples, bits = integrator_samples(0.0021, gain=0.497, cycles=2)
+    offset, gain = measure.drift_fit(samples, bits)
+    assert offset == pytest.approx(2.1, abs=1e-9)
+    assert gain == pytest.approx(0.497, abs=1e-12)
+
+
 def test_drift_fit_rejects():
     print("short, non-finite, mismatched and constant inputs fail")
-    with pytest.raises(MeasureError, match="4 samples"):
-        measure.drift_fit([0.1, 0.2, 0.3], [0, 1, 0])
+    with pytest.raises(MeasureError, match="3 samples"):
+        measure.drift_fit([0.1, 0.2], [0])
     with pytest.raises(MeasureError, match="non-finite"):
-        measure.drift_fit([0.1, np.nan, 0.3, 0.4], [0, 1, 0, 1])
+        measure.drift_fit([0.1, np.nan, 0.3, 0.4], [0, 1, 0])
     with pytest.raises(MeasureError, match="DAC bits for"):
-        measure.drift_fit([0.1, 0.2, 0.3, 0.4], [0, 1, 0])
+        measure.drift_fit([0.1, 0.2, 0.3, 0.4], [0, 1, 0, 1])
     with pytest.raises(MeasureError, match="0 or 1"):
-        measure.drift_fit([0.1, 0.2, 0.3, 0.4], [0, 2, 0, 1])
+        measure.drift_fit([0.1, 0.2, 0.3, 0.4], [0, 2, 0])
     with pytest.raises(MeasureError, match="separate"):
-        measure.drift_fit([0.1, 0.2, 0.3, 0.4], [0, 0, 0, 0])
+        measure.drift_fit([0.1, 0.2, 0.3, 0.4], [0, 0, 0])

@@ -98,9 +98,9 @@ def test_fit_settling():
 def test_trim_against_mid_scale():
     values, _ = model.design_values(27)
     assert model.trim_v(values, 32) == 0
-    assert model.trim_v(values, 33) == pytest.approx(0.888e-3)
-    assert model.trim_v(values, 31) == pytest.approx(-0.888e-3)
-    assert model.trim_v(values, 0) == pytest.approx(-32 * 0.888e-3)
+    assert model.trim_v(values, 33) == pytest.approx(0.915e-3)
+    assert model.trim_v(values, 31) == pytest.approx(-0.915e-3)
+    assert model.trim_v(values, 0) == pytest.approx(-32 * 0.915e-3)
     with pytest.raises(MeasureError):
         model.trim_v(values, 64)
 

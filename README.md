@@ -131,23 +131,29 @@ as `noise_budget` in `signoff/pending`.
 
 The integrator is a bottom-plate switched-capacitor integrator. Cs and Cdac are 60 units of
 2 x 2 um a side and Cint is 120, all of the trim array's unit, so the integrator gain is 0.5 at
-every capacitor corner (0.502 to 0.503 measured on the extracted core, see Results). In phase 1
-the top plates of Cs, Cdac and the trim array are reset to `vb` while the input is sampled. In
-phase 2 they join the summing nodes, the Cs bottom plates are shorted, and the DAC drives vref or
-vss by the last decision. Full scale is 0.9 V differential, and the ideal ones density is
-(1 + vd/0.9 V)/2.
+every capacitor corner (0.4963 to 0.4979 read by the calibration bench on the extracted core over
+30 samples at slow_cold and fast_hot, and within 0.03% of the model bench's fit at each corner
+without mismatch). In phase 1 the top plates of Cs, Cdac and the trim array are reset to `vb`
+while the input is sampled. In phase 2 they join the summing nodes, the Cs bottom plates are
+shorted, and the DAC drives vref or vss by the last decision. Full scale is 0.9 V differential,
+and the ideal ones density is (1 + vd/0.9 V)/2.
 
 The op-amp is a two-stage Miller design with a low-threshold PMOS pair (W = 48 um, L = 1.25 um)
 sized for offset, because every capacitor reset to `vb` multiplies the op-amp's own offset by
 (Cs + Cdac + Ctrim)/Cs = 3.06 at the input. `vb` is the gate level of a replica of one input device
 at its own current, taken 0.25 V below vdd by a res_high_po head resistor that stands for the
-tail's headroom. It is 0.65 V at slow_cold, 1.0 V at tt and 1.41 V at fast_hot. The output common
-mode is held at vref by two degenerated sense pairs that act on the whole first-stage load. In
-reset, the summing nodes, the outputs and the first-stage outputs are each shorted together.
+tail's headroom. It is 0.65 V at slow_cold, 1.0 V at tt and 1.41 V at fast_hot. Two 1 MOhm
+xhigh_po resistors, each bypassed by 50 fF, average the outputs, and two sense pairs compare the
+average with vref and set the whole first-stage load through a PMOS mirror, so the sense stays
+linear over the integrator's swing. The first-stage loads are long (two fingers of L = 4.29 um)
+so that their noise falls against the pair's, and the Miller capacitors are 1 pF. In reset, the
+summing nodes, the outputs and the first-stage outputs are each shorted together.
 
 The trim array holds 63 units of 2 x 2 um a side, each its own instance, in binary groups. In
-phase 2 a selected group moves its bottom plates from vss to vt = vref/34, made by 34 equal
+phase 2 a selected group moves its bottom plates from vss to vt = vref/33, made by 33 equal
 res_high_po units. Side n follows the code and side p its complement, for a step of about 0.9 mV.
+The ratio centres the step between its two bounds: the shift to code 63 needs 25 mV from 31 steps
+and the step from code 31 to 32 may reach 1 mV.
 
 The calibration controller dsm_cal waits 128 cycles after reset, then finds the trim code by
 successive approximation from the ones of bs over 4096 cycles a bit, with the input shorted, and
@@ -160,9 +166,8 @@ in its own transistor run (`doc/datasheet.rst`, Model). The modulator bench free
 a driven-integrator transient before it runs the macro, so the model that it compares with the
 macro is never fitted on the compared run. The model bench checks the frozen model cycle by cycle:
 on a second, short integrator transient at 0.3137 of full scale, `model/dsm_model.sv` predicts each
-settled output from the one before, the DAC bit and the input. The model and modulator benches
-give the model the `.noise` estimate of their own corner as its noise, while the calibration bench
-still gives it the kT/C part alone.
+settled output from the one before, the DAC bit and the input. The model, modulator and
+calibration benches give the model the `.noise` estimate of their own run as its noise.
 
 Leaf cells are xschem schematics in `xschem/`. The trim, switch, clock and comparator schematics
 are typed out by the scripts in `scripts/` (`make schematics`), and the op-amp schematic is written
@@ -191,11 +196,13 @@ core covers 42,646 um2 (`core.area_um2` of the CI run named under Results, 222 u
   sit in one row under the buses.
 - Op-amp (bottom left): the input pair and the vb replica in one common-centroid group with
   dummies, the pseudo-resistor pairs and the Miller capacitors with their nulling resistors
-  mirrored about the same axis.
+  mirrored about the same axis. The averaging resistors of the common-mode sense (one snake of
+  16 segments each) and their bypass capacitors sit in a strip along the bottom edge.
 - Trim array (bottom right): both sides' bit groups share one centroid, with a dummy at the
   mirror site of bit 0; each side's top-plate rows run over their own units under a grounded
   mesh, and each bit's p-side and n-side switches are mirrored so that their gate lines match.
-  The 34 divider units stand in one row with a dummy at each end, with 1 pF of decoupling on vt.
+  The divider row holds 34 units with a dummy at each end, and the unit at the vref end is
+  shorted, so 33 units divide. vt has 1 pF of decoupling.
 - Channel: metal2 stubs run straight from each region's pins to metal3 tracks. The summing nodes
   and vb lie between grounded tracks in a middle zone that carries no switching line; rst and
   rstb, the only switching lines that pass it, cross on metal4 over a grounded metal3 shield.
