@@ -61,6 +61,9 @@ xdac vdd 0 vref bit cd_bot_p cd_bot_n ph1d ph1db ph2d ph2db dac
 xcomp vdd 0 out_p out_n strobe bs comparator
 cbs bs 0 20f
 
+
+* Operating point by gmin stepping, as in the command benches
+.options noopiter
 .tran 1n 9900n 0 2n
 .save v(out_p) v(out_n) v(ph2d) v(clk) v(vdd)
 

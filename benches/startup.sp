@@ -50,6 +50,9 @@ shold_p hold xmod.xintegrator.sum_p release 0 hold_switch
 shold_n hold xmod.xintegrator.sum_n release 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
+
+* Operating point by gmin stepping, as in the command benches
+.options noopiter
 .tran 1n 41u 0 5n
 .save v(xmod.xintegrator.sum_p) v(xmod.xintegrator.sum_n) v(xmod.xintegrator.vb) v(xmod.out_p) v(xmod.out_n) v(vref) v(clk) v(vdd)
 

@@ -209,7 +209,11 @@ def include_lines(paths):
 
 
 def control_lines(data_name, vectors, stop, max_step, options=()):
-    return [f".options {option}" for option in options] + [
+    # The plain Newton start can throw the averaging node of the common-mode sense so far that the
+    # xhigh_po model's voltage term overflows ("out of range for ^"); gmin stepping from the
+    # start finds the same operating point without it.
+    return ["* Operating point by gmin stepping", ".options noopiter"] + [
+        f".options {option}" for option in options] + [
         f".tran 1n {number(stop)} 0 {max_step}",
         "",
         ".control",

@@ -124,7 +124,7 @@ def common_deck_checks(text, root, environ, circuits, options=()):
         str(root / "spice" / name) for name in circuits]
     assert all(Path(path).is_absolute() for path in includes)
     assert [line for line in lines if line.lower().startswith(".option")] == [
-        f".options {option}" for option in options]
+        ".options noopiter"] + [f".options {option}" for option in options]
 
     # sources
     assert element(text, "Vvdd") == "Vvdd vdd 0 {vdd}"
