@@ -72,6 +72,9 @@ lservo_n sum_n servo_n 1e12
 eservo_p servo_p 0 vol='v(vb) + 0.5*(v(out_p) - v(out_n))'
 eservo_n servo_n 0 vol='v(vb) - 0.5*(v(out_p) - v(out_n))'
 
+* Operating point by gmin stepping, as in the transient benches
+.options noopiter
+
 .control
 set wr_singlescale
 set wr_vecnames
