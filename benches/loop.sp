@@ -72,8 +72,9 @@ lservo_n sum_n servo_n 1e12
 eservo_p servo_p 0 vol='v(vb) + 0.5*(v(out_p) - v(out_n))'
 eservo_n servo_n 0 vol='v(vb) - 0.5*(v(out_p) - v(out_n))'
 
-* Operating point by gmin stepping, as in the transient benches
+* Operating point by gmin stepping, the averaging node of the extracted core starting at vref
 .options noopiter
+.nodeset v(xcore.xopamp_vcms)=0.9
 
 .control
 set wr_singlescale

@@ -85,8 +85,9 @@ etrim trim 0 vol='63*v(ttop) + v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3) + 16*v(t4) + 
 eph1 phase1 0 vol='(60*(v(cs_p) - v(cs_n)) + 60*(v(cd_p) - v(cd_n)) + v(trim))/120'
 eph2 phase2 0 vol='v(out_p) - v(sum_p) - v(out_n) + v(sum_n)'
 
-* Operating point by gmin stepping, as in the transient benches
+* Operating point by gmin stepping, the averaging node of the extracted core starting at vref
 .options noopiter
+.nodeset v(xcore.xopamp_vcms)=0.9
 
 .control
 set wr_singlescale

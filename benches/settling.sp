@@ -62,8 +62,9 @@ xcomp vdd 0 out_p out_n strobe bs comparator
 cbs bs 0 20f
 
 
-* Operating point by gmin stepping, as in the command benches
+* Operating point by gmin stepping, the averaging node of the extracted core starting at vref
 .options noopiter
+.nodeset v(xint.xcore.xopamp_vcms)=0.9
 .tran 1n 9900n 0 2n
 .save v(out_p) v(out_n) v(ph2d) v(clk) v(vdd)
 

@@ -51,8 +51,9 @@ shold_n hold xmod.xintegrator.sum_n release 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
 
-* Operating point by gmin stepping, as in the command benches
+* Operating point by gmin stepping, the averaging node of the extracted core starting at vref
 .options noopiter
+.nodeset v(xmod.xintegrator.xcore.xopamp_vcms)=0.9
 .tran 1n 41u 0 5n
 .save v(xmod.xintegrator.sum_p) v(xmod.xintegrator.sum_n) v(xmod.xintegrator.vb) v(xmod.out_p) v(xmod.out_n) v(vref) v(clk) v(vdd)
 

@@ -208,11 +208,12 @@ def include_lines(paths):
     return [f".include {path}" for path in paths]
 
 
-def control_lines(data_name, vectors, stop, max_step, options=()):
-    # The plain Newton start can throw the averaging node of the common-mode sense so far that the
-    # xhigh_po model's voltage term overflows ("out of range for ^"); gmin stepping from the
-    # start finds the same operating point without it.
-    return ["* Operating point by gmin stepping", ".options noopiter"] + [
+def control_lines(data_name, vectors, stop, max_step, options=(), core="xintegrator.xcore"):
+    # A Newton step can throw the averaging node of the common-mode sense so far that the xhigh_po
+    # model's voltage term overflows ("out of range for ^"). The operating point is therefore
+    # found by gmin stepping, from that node at vref (the extracted core's net name).
+    return ["* Operating point by gmin stepping, the averaging node starting at vref",
+            ".options noopiter", f".nodeset v({core}.xopamp_vcms)=0.9"] + [
         f".options {option}" for option in options] + [
         f".tran 1n {number(stop)} 0 {max_step}",
         "",
@@ -236,7 +237,7 @@ def simulation_errors(text):
         stripped = line.strip()
         lowered = stripped.lower()
         if (lowered.startswith("error") or "timestep too small" in lowered
-                or "simulation(s) aborted" in lowered):
+                or "simulation(s) aborted" in lowered or "on non-existent node" in lowered):
             errors.append(stripped)
     return errors
 

@@ -68,7 +68,8 @@ def deck_text(settings, circuits):
                  "trim0 short rst bs modulator")
     lines.append(deck.load_line("Cbs", "bs", BS_LOAD_SIDE_UM))
 
-    lines += [""] + deck.control_lines(DATA_NAME, VECTORS, stop, MAX_STEP, SOLVER_OPTIONS)
+    lines += [""] + deck.control_lines(DATA_NAME, VECTORS, stop, MAX_STEP, SOLVER_OPTIONS,
+                                       core="xmodulator.xintegrator.xcore")
     return "\n".join(lines) + "\n"
 
 

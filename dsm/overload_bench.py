@@ -137,7 +137,8 @@ def deck_text(settings, circuits):
     lines.append(deck.load_line("Cbs", "bs", modulator_bench.BS_LOAD_SIDE_UM))
 
     lines += [""] + deck.control_lines(DATA_NAME, VECTORS, stop, modulator_bench.MAX_STEP,
-                                       modulator_bench.SOLVER_OPTIONS)
+                                       modulator_bench.SOLVER_OPTIONS,
+                                       core="xmodulator.xintegrator.xcore")
     return "\n".join(lines) + "\n"
 
 

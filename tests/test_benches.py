@@ -660,6 +660,14 @@ def test_simulation_errors(name, errors):
     assert len(deck.simulation_errors((CASES / name).read_text())) == errors
 
 
+def test_misnamed_nodeset_is_an_error():
+    text = ("Warning : Nodeset on non-existent node - xcore.nokit_vcms, ignored\n"
+            "   Please check line .nodeset v(xcore.nokit_vcms)=0.9\n")
+    print("a nodeset that names no node of the netlist fails the run")
+    assert len(deck.simulation_errors(text)) == 1
+    assert not deck.simulation_errors("Note: Starting dynamic gmin stepping\n")
+
+
 def test_trim_bits():
     assert deck.trim_bits(32) == [1, 0, 0, 0, 0, 0]
     assert deck.trim_bits(31) == [0, 1, 1, 1, 1, 1]
