@@ -291,9 +291,8 @@ window is within 3 counts of ideal, read over the windows that start in the firs
 loop that is still outside the bound at cycle 64 reads 65. The clear row compares the 128-cycle
 count after the clear with ideal.
 
-The figures below come from the run of ``make overload`` on this tree (commit 5f82dee with the
-overload bench, its configuration and the held start-up deck added), with the drawn and extracted
-core and the other cells as schematics. The ngspice run took 742 s of CPU.
+The figures below come from the run of ``make overload`` on commit ebde14d, with the drawn and
+extracted core and the other cells as schematics. The ngspice run took 830 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -304,11 +303,11 @@ core and the other cells as schematics. The ngspice run took 742 s of CPU.
      - Negative
      - Unit
    * - overload_saturation, ones short of ideal in each overload (<= 3)
-     - 0 and 0
+     - 1 and 0
      - 0 and 0
      - counts
    * - Ones in each overload (ideal 64 and 0)
-     - 64 and 64
+     - 63 and 64
      - 0 and 0
      - ones
    * - overload_recovery (<= 64)
@@ -316,18 +315,19 @@ core and the other cells as schematics. The ngspice run took 742 s of CPU.
      - 0
      - cycles
    * - Ones in the window that starts 64 cycles after the return (ideal 106.67 and 21.33)
-     - 106
+     - 107
      - 21
      - ones
    * - overload_clear, count after the clear against ideal (<= 3)
-     - 0.33
+     - 0.67
      - 0.67
      - counts
    * - Largest differential output over the sequence
-     - 0.978
-     - 0.864
+     - 0.950
+     - 0.851
      - V
 
-The bitstream saturates in every overload, and every 128-cycle window from the return on is
-within 0.67 counts of ideal (the quantisation of 2/3 in 128 cycles) in both directions, so the loop
-does not latch and needs no clear to recover. The run was made at tt only.
+The bitstream saturates in every overload (the first positive overload holds one low decision in
+its 64 cycles), and every 128-cycle window from the return on is within 0.67 counts
+of ideal (the quantisation of 2/3 in 128 cycles) in both directions, so the loop does not latch and
+needs no clear to recover. The run was made at tt only.

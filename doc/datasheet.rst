@@ -19,7 +19,7 @@ Every figure below names its source: "model" is the real-number model ``model/ds
 with parameters fitted in the same bench, "extracted" is the macro with its core as drawn and
 extracted (capacitance only) and the other leaf cells as schematics, and "schematic" means that no
 drawn block takes part. Unless stated otherwise, figures come from one run of ``.ci/run`` on a
-clean clone of commit 0ffc1f1 (see Results).
+clean clone of commit ebde14d (see Results).
 
 Ports
 -----
@@ -133,167 +133,212 @@ vd = 0.9 V (2 ones/N - 1); with N = 1024 one count is 1.76 mV (10 bits over ±0.
 Results
 -------
 
-The table holds every row of the specification with its worst figure over the corners, inputs
-and samples that the row lists. It comes from ``.ci/run`` on a clean clone of commit 0ffc1f1 with
-an empty HOME: ``signoff run signoff/core.toml`` ended ``SIGNOFF PASS`` and
-``signoff run signoff/modulator.toml`` ended ``SIGNOFF OPEN`` (every row met except
-``startup_ss_hot``, which stands in ``signoff/pending``). Mismatch rows use 30 fixed seeds.
+The table holds every row of the specification and of the project, with its worst figure over the
+corners, inputs and samples that the row lists and its margin against the limit. It comes from
+``.ci/run`` on a clean clone of commit ebde14d with an empty HOME: ``signoff run signoff/core.toml``
+and ``signoff run signoff/modulator.toml`` both ended ``SIGNOFF PASS``. Mismatch rows use 30 fixed
+seeds.
 
-.. list-table:: Rows of the specification
+.. list-table:: Rows of the specification and the project
    :header-rows: 1
-   :widths: 36 16 14 20 14
+   :widths: 32 14 12 10 18 14
 
    * - Row
      - Limit
      - Worst
+     - Margin
      - Where
      - Source
    * - DC loop gain, worse switch state
      - at least 60 dB
-     - 67.68 dB
+     - 65.75 dB
+     - 9.6%
      - fast_hot
      - extracted
    * - Loop phase margin, worse switch state
      - at least 55 deg
-     - 74.74 deg
+     - 85.22 deg
+     - 55%
      - fast_hot
      - extracted
-   * - Common-mode loop phase margin
+   * - Common-mode loop phase margin, worse switch state
      - at least 45 deg
-     - 61.09 deg
+     - 61.90 deg
+     - 38%
      - fast_hot
      - extracted
    * - Integrator error 200 ns after a full-scale step, up and down
      - at most 0.1 %
-     - 0.009166 %
-     - slow_cold
+     - 0.04396 %
+     - 56%
+     - tt
      - extracted
-   * - Cycles from the supply ramp to the operating point, from either rail
+   * - Cycles from the end of the supply ramp to the operating point, from either rail
      - at most 64 cycles
      - 15 cycles
+     - 77%
      - slow_cold, from vdd
      - extracted
-   * - The same at ss, 125 C and 1.62 V
+   * - The same at ss, 125 C and 1.62 V (``startup_ss_hot``)
      - at most 64 cycles
-     - not read
-     - slow_cold, temp = 125
-     - extracted; unmet, in signoff/pending
+     - 16 cycles
+     - 75%
+     - slow_cold, temp = 125, from vss
+     - extracted
    * - Ones in each 128-cycle window against ideal, tt, xin = -0.5, 0, 0.5
      - at most 3 counts
      - 0 counts
+     - 100%
      - tt, every input
      - extracted
    * - The same at every corner
      - at most 3 counts
      - 0 counts
+     - 100%
      - every corner and input
      - extracted
-   * - Model against transistors, ones in each 128-cycle window
+   * - Frozen model against transistors, ones in each 128-cycle window
      - at most 2 counts
      - 0 counts
+     - 100%
      - every corner and input
      - model and extracted
+   * - The same at 0.3137 of full scale (``model_agreement_irregular``)
+     - at most 2 counts
+     - 1 count
+     - 50%
+     - slow_cold
+     - model and extracted
+   * - One-step prediction of the settled output by the frozen model (``model_prediction``)
+     - at most 0.5 mV
+     - 0.0986 mV
+     - 80%
+     - fast_hot
+     - model and extracted
+   * - Outputs' common mode from vref at the end of phase 2 (``output_common_mode``)
+     - at most 50 mV
+     - 12.46 mV
+     - 75%
+     - slow_cold, xin = -0.5
+     - extracted
    * - Total power, tt, 27 C
      - at most 0.8 mW
-     - 0.2858 mW
+     - 0.2869 mW
+     - 64%
      - tt, xin = 0
      - extracted
    * - Offset at code 32, 30 samples
      - within ±20 mV
-     - 16.94 mV
-     - fast_hot, sample 30
+     - 17.67 mV
+     - 12%
+     - fast_hot, sample 27
      - extracted
    * - Shift from code 32 to code 0, 30 samples
      - at most -25 mV
-     - -27.31 mV
-     - fast_hot, sample 25
+     - -28.42 mV
+     - 14%
+     - fast_hot, sample 19
      - extracted
    * - Shift from code 32 to code 63, 30 samples
      - at least 25 mV
-     - 26.54 mV
-     - fast_hot, sample 25
+     - 27.64 mV
+     - 11%
+     - slow_cold, sample 19
      - extracted
    * - Step from code 31 to code 32, 30 samples
      - 0.01 to 1 mV
-     - 0.8364 mV
-     - slow_cold, sample 23
+     - 0.8751 mV
+     - 12%
+     - slow_cold, sample 6
      - extracted
    * - Residual offset after calibration, 30 samples
      - at most 1.5 mV
-     - 0.6328 mV
-     - fast_hot, sample 1
+     - 0.680 mV
+     - 55%
+     - fast_hot, sample 24
      - model
    * - INL of a 1024-cycle incremental conversion at 10 bits over ±0.6 V
      - at most 2 LSB
-     - 0.0781 LSB
-     - slow_cold
+     - 0.0625 LSB
+     - 97%
+     - tt
      - model
    * - Failed checks of the logic bench and reset test
      - 0 failures
      - 0 failures
+     -
      - no corner
      - Icarus, model
    * - Routing violations of dsm_cal
      - 0 violations
      - 0 violations
+     -
      - the flow's own run
      - flow
    * - Setup slack, slow corner, 5% derate
      - at least 0 ns
      - 289.3 ns
+     -
      - ss, 100 C, 1.60 V
      - flow
    * - Hold slack, slow corner, 5% derate
      - at least 0 ns
      - 0.2291 ns
+     -
      - ss, 100 C, 1.60 V
      - flow
    * - Setup slack, fast corner, 5% derate
      - at least 0 ns
      - 296.7 ns
+     -
      - ff, -40 C, 1.95 V
      - flow
    * - Hold slack, fast corner, 5% derate
      - at least 0 ns
      - 0.1323 ns
+     -
      - ff, -40 C, 1.95 V
      - flow
    * - Mid-rail switch on-resistance over 0.3 V to 1.5 V
      - at most 5 kOhm
      - 3.886 kOhm
+     - 22%
      - slow_cold
      - schematic
    * - Error in the first phase 2 after a 2-cycle reset
      - at most 0.1 %
-     - 0.02095 %
-     - slow_cold
+     - 0.07822 %
+     - 22%
+     - fast_hot
      - extracted
    * - Clock non-overlap gap
      - at least 2 ns
      - 3.207 ns
+     - 60%
      - fast_hot
      - schematic
    * - Phase 2 length
      - at least 230 ns
      - 240.4 ns
+     - 4.5%
      - slow_cold
      - schematic
    * - Comparator wrong decisions at ±1 mV and ±0.4 V
      - 0 decisions
      - 0 decisions
+     -
      - tt
      - schematic
    * - bs after the rising clock edge
      - 1 to 200 ns
      - 6.128 ns
+     - 513% over 1 ns
      - fast_hot
      - schematic
 
-The stretch rows are met as well: the residual offset of at most 1 mV (0.63 mV) and the INL of at
-most 1 LSB (0.078 LSB). Both planted faults of ``signoff/modulator.toml`` were caught in the same
-run: the final comparison of k and k + 1 dropped from dsm_cal (8 failures of the logic bench) and
-the output reset switch left out of the core's schematic and layout (reset error 37%, against
-0.1%; the model bench's reset residue rises from 0.0014 to 0.075 at slow_cold in a scratch run).
+The stretch rows are met as well: the residual offset of at most 1 mV (0.68 mV) and the INL of at
+most 1 LSB (0.0625 LSB). The five planted faults of the two configurations were caught in the same
+run (README, Results).
 
 The calibration logic takes 510 standard cells of sky130hd with the taps and 3,900 um2 of cells
 (flow bench of the same run), and the flow routes it with no violation.
@@ -324,52 +369,50 @@ code 32, and n is seeded Gaussian noise. The benches fit the parameters at their
      - fast_hot
      - Source
    * - DAC gain k_dac (V/V)
-     - 0.49706
-     - 0.49748
-     - 0.49645
-     - transient steps inside ±0.7 V
+     - 0.49703
+     - 0.49750
+     - 0.49639
+     - fit transient, steps inside ±0.7 V
    * - Input gain k_in (V/V)
-     - 0.49697
-     - 0.49740
-     - 0.49637
+     - 0.49705
+     - 0.49749
+     - 0.49639
      - the same, two input levels
    * - Leak (1/cycle)
-     - 0.000218
-     - 0.000321
-     - 0.000176
+     - 0.000228
+     - 0.000204
+     - 0.000208
      - the same
    * - Square term q (1/V)
-     - -0.0000137
-     - 0.0000820
-     - 0.0001767
-     - the same, from model bench runs with the square term (one a corner)
+     - -0.0000712
+     - -0.0000864
+     - 0.0001383
+     - the same
    * - Settling error e
-     - -0.00268
-     - -0.00223
-     - -0.00325
+     - -0.00265
+     - -0.00221
+     - -0.00321
      - output at the strobe against late in phase 1
    * - Clip high, low (V)
-     - 1.244, -1.219
-     - 1.204, -1.201
-     - 1.376, -1.373
+     - 1.791, -1.790
+     - 1.612, -1.611
+     - 1.818, -1.765
      - transient driven past the swing both ways
    * - Reset residue
-     - 0.00029
-     - 0.00143
-     - 0.00033
+     - 0.00021
+     - 0.00093
+     - 0.00025
      - output after a one-cycle reset over the output before it
    * - Offset, input open (mV)
-     - 0.634
-     - 0.588
-     - 0.617
+     - 0.604
+     - 0.594
+     - 0.567
      - the two input levels
    * - Noise n (uV rms)
-     - 303
-     - 267
-     - 349
-     - kT/C of Cs, Cdac and Ctrim at the corner's temperature (op-amp left out); the model and
-       modulator benches now take the ``.noise`` estimate below (539.5 uV in a model bench run at
-       tt)
+     - 395
+     - 320
+     - 505
+     - ``.noise`` estimate of the run's integrator in both switch states (see Noise)
 
 The model bench (``dsm/model_bench.py``) drives the integrator, the DAC and the clock generator in
 one transistor transient of 29 cycles with its DAC bit forced: the input at +0.3 V differential
@@ -378,7 +421,7 @@ down into the other clip.
 It fits leak, the square term q, gains, offset and settling on the cycles inside ±0.7 V (worst
 fit error 0.063 mV) and takes the clip levels from the extremes. The square term shows a loop gain
 that falls toward one end of the swing, which the leak alone would average away. The op-amp clips
-near ±1.2 V differential, well past the ±0.75 V that a ±0.6 V input reaches, so the clip sets no
+near ±1.6 V (slow_cold) to ±1.8 V differential, well past the ±0.75 V that a ±0.6 V input reaches, so the clip sets no
 INL. The comparator offset is not fitted (0 V), because the comparator bench decides right at
 ±1 mV.
 
@@ -418,7 +461,8 @@ moves each fitted parameter to the lowest and highest value that the corners fit
 comparator offset to ±1 mV). For each case it reruns the INL conversions and the calibration on
 the model at nine offsets from -20 mV to +20 mV. The table comes from
 ``scripts/sensitivity.py`` on the model bench's fits of the ``.ci/run`` of commit add262f, whose
-model bench figures equal those of commit 0ffc1f1 at every corner. No parameter moves the worst
+model bench figures equal those of commit 0ffc1f1 at every corner. These runs predate the
+op-amp's new common-mode loop and loads (commit 46867a9) and have not been repeated. No parameter moves the worst
 residual (0.56 mV), and the INL stays between 0.048 LSB and 0.062 LSB, so neither row hangs on
 a parameter within its corner spread.
 
@@ -514,37 +558,39 @@ gain of 0.5 and adds the two states in power.
      - kT/C part
    * - tt
      - 175 uV
-     - 510 uV
-     - 539 uV
-     - 85 uV
+     - 354 uV
+     - 395 uV
+     - 45 uV
      - 303 uV
    * - slow_cold
      - 143 uV
-     - 406 uV
-     - 431 uV
-     - 74 uV
+     - 286 uV
+     - 320 uV
+     - 40 uV
      - 267 uV
    * - fast_hot
      - 218 uV
-     - 672 uV
-     - 706 uV
-     - 110 uV
+     - 455 uV
+     - 505 uV
+     - 65 uV
      - 349 uV
 
 The kT/C part is 4kT (Cs + Cdac + Ctrim)/Cs^2 at the corner's temperature. The figures come from
-the noise bench of ``make datasheet`` on commit 0ffc1f1, one run a corner (5 s of ngspice CPU
-each).
+``signoff sim datasheet/runs.toml noise`` on commit ebde14d, one run a corner (the noise bench of
+``make datasheet``, about 5 s of ngspice CPU each).
 
-The estimate misses the architecture's budget of 450 uV at tt and fast_hot. Over half of the
-phase-2 noise comes from the op-amp's first-stage NMOS loads and a fifth from the input pair; the
-phase-1 noise is nearly all switch noise, and reads 0.76 to 0.88 of kT/C because the kit's switch
-model gives less than 4kT gds in triode. The estimate leaves out the op-amp noise folded by
-sampling beyond a static ``.noise``, flicker noise below 1 kHz (listed apart, 74 uV to 110 uV),
-the noise of charge injection and clock jitter, the comparator, and the source, reference and
-bias, whose bench resistors are noiseless. The model and modulator benches run the same noise deck
-at their own corner and give the model its total as NOISE_RMS_V, and print it with its source
-(``noise_uv``, ``model_noise_uv``). The calibration bench still gives the model the kT/C part
-alone.
+The estimate meets the architecture's budget of 450 uV at tt and slow_cold and misses it at
+fast_hot by 55 uV (``noise_budget`` in ``signoff/pending``). The first-stage loads are long
+(L = 4.29 um) so that their transconductance is low against the pair's, and the Miller
+capacitors of 1 pF narrow the noise band; at fast_hot the second-stage sinks and the pair now
+give most of phase 2's noise (``doc/design_notes.rst``, "Noise of the first-stage loads", with
+the three attempts). The phase-1 noise is nearly all switch noise, and reads 0.76 to 0.88 of
+kT/C because the kit's switch model gives less than 4kT gds in triode. The estimate leaves out
+the op-amp noise folded by sampling beyond a static ``.noise``, flicker noise below 1 kHz (listed
+apart, 40 uV to 65 uV), the noise of charge injection and clock jitter, the comparator, and the
+source, reference and bias, whose bench resistors are noiseless. The model, modulator and
+calibration benches run the same noise deck on their own run's netlist and give the model its
+total as NOISE_RMS_V, and print it with its source (``noise_uv``, ``model_noise_uv``).
 
 Area and power
 --------------
@@ -557,7 +603,7 @@ Area and power
      - Area
      - Source
    * - Core (op-amp, capacitor array, trim array)
-     - 42,646 um2
+     - 46,198 um2
      - drawn, ``core.area_um2`` of ``signoff run signoff/core.toml``
    * - Sampler, DAC, comparator, clock generator
      - about 3,100 um2
@@ -567,10 +613,10 @@ Area and power
      - the flow's die for dsm_cal at 35% utilisation (a run of the flow bench outside CI on the
        same RTL), 3,900 um2 of cells
    * - Total
-     - about 56,000 um2
+     - about 60,000 um2
      - estimate
 
-Total power from vdd, vref and ibias is 0.286 mW at tt with a zero input (extracted).
+Total power from vdd, vref and ibias is 0.287 mW at tt with a zero input (extracted).
 
 Curves
 ------
@@ -599,6 +645,8 @@ Curves
    The drawn core.
 
 The curves are written by ``scripts/datasheet_plots.py`` from the runs of ``make datasheet``,
-whose commands were run on commit 0ffc1f1 (build/datasheet/). At -0.25 of full scale the model
+whose commands were run on commit 0ffc1f1 (build/datasheet/). They predate the op-amp's new
+common-mode loop, loads and Miller capacitors (commit 46867a9) and have not been rerun, so the
+loop-gain curve shows the former op-amp. At -0.25 of full scale the model
 gives 145 ones in 384 cycles against the transistors' 143; at -0.5, 0, 0.25 and 0.5 they agree to
 the count.

@@ -49,7 +49,8 @@ Plan review
      - high
      - The reset shorts sum_p to sum_n, out_p to out_n and the op-amp's first-stage outputs, so the
        common mode and the pair's bias are kept.
-     - ``reset_recovery`` at slow_cold (settling bench); the model bench fits the reset residue.
+     - ``reset_recovery`` at every corner (settling bench, see D3); the model bench fits the reset
+       residue.
      - covered
    * - 5
      - gmin outweighs the pseudo-resistors, so a plain .op starves the pair.
@@ -67,7 +68,8 @@ Plan review
    * - 7
      - A trim step centred at 0.906 mV passes 1 mV for about one seed in seven.
      - medium
-     - vt = vref/34 from 34 equal res_high_po units 1.41 um wide, every trim unit its own instance.
+     - vt from equal res_high_po units 1.41 um wide, every trim unit its own instance; vref/34 at
+       first, vref/33 since D7.
      - ``trim_mid_step``, ``trim_low``, ``trim_high`` over 30 samples.
      - covered
    * - 8
@@ -81,9 +83,9 @@ Plan review
      - The noise budget counted Cs alone.
      - medium
      - Budget of 450 uV rms from Cs, Cdac and the trim array, with the op-amp.
-     - The .noise estimate of the extracted core in both switch states (``make datasheet``): 539,
-       431 and 706 uV at tt, slow_cold and fast_hot against 450 uV. Phase 2 is dominated by the
-       op-amp's first-stage NMOS loads.
+     - The .noise estimate of the extracted core in both switch states (``signoff sim
+       datasheet/runs.toml noise`` on commit ebde14d): 395, 320 and 505 uV at tt, slow_cold and
+       fast_hot against 450 uV (see D6).
      - unmet
    * - 10
      - With the Cs bottom plates floating in phase 2, Cs does not restore the summing nodes' common mode.
@@ -240,4 +242,124 @@ the first reading, L rows from the second.
        weights and the largest step at any carry.
      - ``calibration`` bench (weight0_mv to weight5_mv, carry_step_max_mv); ``residual_offset``
        on the model with the six measured weights.
+     - covered
+
+Review of the built specification
+---------------------------------
+
+The project at commit 7a7e428 was read as a design review, with a clean-clone ``.ci/run`` beside
+it, one loop run at ss, 125 C and 1.62 V, and two short start-up transients at tt. D rows are its
+findings; P2 and P3 come from the review of the plan beyond the specification, and bear on the
+model check and the cost of CI. Figures named "extracted" come from ``signoff sim`` on the drawn
+core of the commit that made the fix; the final ``.ci/run`` (commit ebde14d) is in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - The modulator bench fitted the model on the same transistor run that ``model_agreement``
+       then compared it with, so the row could not fail; its inputs (0, +-0.5) gave short bit
+       patterns.
+     - high
+     - The model bench fits the model on its own driven-integrator transient in the same command
+       bench, and the modulator bench compares the frozen model with the macro. A project row runs
+       the comparison at 0.3137 of full scale, whose bits repeat in no short cycle.
+     - ``model_agreement`` and ``model_agreement_irregular`` at every corner.
+     - covered
+   * - P2
+     - A 2% error in the model's gain moves a 128-cycle count by 0.4 to 0.64, so no count row can
+       catch it.
+     - high
+     - A one-step prediction: the SystemVerilog model (``model/dsm_predict_tb.sv`` in Icarus) takes
+       each cycle's settled output, bit and input of a transistor run other than the fit and
+       predicts the next settled output. The fit takes a term in the output's square.
+     - ``model_prediction`` (at most 0.5 mV) at every corner; the planted fault
+       ``tests/faults/model_input_gain_high.patch`` (input gain 2% high) reads 2.85 mV at tt.
+     - covered
+   * - D2
+     - The calibration bench's integrator gain read about 1% high, because the drift fit took the
+       term in step with the DAC bit into the DAC step.
+     - medium
+     - The bench reads the voltage across Cint late in phase 1, where the bit's feedthrough and
+       settling tail have gone, as the model bench does.
+     - ``tests/test_benches.py``: a waveform with a +-2 mV bit-sign term at the strobe returns the
+       true gain. Without mismatch the bench reads 0.49715, 0.49762 and 0.49652 at tt, slow_cold
+       and fast_hot against the model bench's 0.49706, 0.49748 and 0.49645 (within 0.03%; both
+       by ``signoff sim`` on commit 5f82dee with this bench, before the op-amp changed).
+     - covered
+   * - D3
+     - ``reset_recovery`` ran at slow_cold only, where the reset error is smallest.
+     - medium
+     - The row runs at every corner.
+     - ``reset_recovery`` at tt, slow_cold and fast_hot.
+     - covered
+   * - D4
+     - The start-up deck set the summing nodes by ``.ic`` while the supply was at 0 V, so the PMOS
+       switch wells forward-biased and the count began wherever the ramp left the nodes.
+     - medium
+     - A bench-only switch holds both summing nodes at the named rail and opens at the end of the
+       supply ramp; the script reads their common mode at that instant and fails a run more than
+       50 mV from the rail.
+     - ``startup`` at every corner from both rails, with ``release_cm_error_mv`` printed;
+       ``tests/test_startup.py``.
+     - covered
+   * - D5
+     - The common-mode loop left the outputs 150 mV to 190 mV below vref at ss, 125 C, 1.62 V and
+       at ff, 125 C with high passives, and the degenerated sense was not linear over the swing
+       (0.735 V to 0.867 V at tt, xin = 0.5).
+     - high
+     - The outputs are averaged by two 1 MOhm resistors with 50 fF across each, and both sense
+       pairs compare the average with vref on one tail each; the CMFB mirror is L = 1 um
+       (``doc/design_notes.rst``, "Common-mode loop without gain at the hot crossings").
+     - ``output_common_mode`` (at most 50 mV, end of phase 2, every corner and input): 12.5 mV at
+       worst in the final ``.ci/run``; ``startup_ss_hot`` (16 cycles); ``cmfb_phase_margin`` in
+       both switch states; the crossings in ``doc/crossings.rst``.
+     - covered
+   * - D6
+     - The ``.noise`` estimate was 539, 431 and 706 uV against 450 uV, and the model took kT/C
+       alone.
+     - medium
+     - The first-stage loads are two fingers of L = 4.29 um and the Miller capacitors 1 pF
+       (three attempts in ``doc/design_notes.rst``, "Noise of the first-stage loads"). The model's
+       noise is the ``.noise`` estimate of its corner, which the model bench prints with its
+       source.
+     - ``make datasheet`` noise, extracted: 395, 320 and 505 uV at tt, slow_cold and fast_hot.
+     - unmet at fast_hot (``noise_budget``)
+   * - D7
+     - The trim rows kept 6.2% and 9.3% of margin on the extracted core.
+     - medium
+     - vt = vref/33 (33 of the row's 34 units divide; the unit at the vref end is shorted), which
+       centres the step between the code-63 shift and the 1 mV step bound after D2.
+     - ``trim_low``, ``trim_high`` and ``trim_mid_step`` over 30 samples at slow_cold and fast_hot
+       in the final ``.ci/run`` (README, Results): -28.42 mV, 27.64 mV and 0.8751 mV at worst, margins of 14%, 11% and 12%.
+     - covered
+   * - D8
+     - CI took 36 minutes, 165 of its 256 CPU-minutes in 90 calibration runs of 109 s (median).
+     - medium
+     - The calibration transient is 32 cycles (segments of two cycles, the reset inside phase 1)
+       against 58, with the same reltol.
+     - The final ``.ci/run`` (README, Costs): a calibration run takes 34 s to 51 s of CPU a sample (median 41 s, 90 runs), against 109 s before.
+     - covered
+   * - P3
+     - The added runs (a fourth input, frozen-model transients, a model fault) would take CI past
+       45 minutes.
+     - high
+     - The shorter calibration transient pays for the added runs; each new bench's cost was
+       measured at one corner before it entered CI (model bench 111 s to 128 s, modulator runs
+       with their frozen-model transient about 420 s, start-up 125 s to 150 s a run).
+     - The final ``.ci/run`` (README, Costs): 33 minutes 12 seconds and 193 CPU-minutes, within the 60 minutes allowed; past the 30 minutes aimed at, so ``cpu_budget`` stays in ``signoff/pending``.
+     - covered; 30-minute aim unmet
+   * - D9
+     - Every deck named one machine's kit path in its ``.lib`` line.
+     - low
+     - The decks reach the kit through ``$PDK_ROOT``.
+     - ``tests/test_decks.py``: no deck names an absolute path, and every ``.lib`` line goes through
+       ``$PDK_ROOT``.
      - covered

@@ -59,81 +59,81 @@ The digital top level (`rtl/dsm_top.sv`) has these ports.
 
 ## Results
 
-Every figure below was made by one run of `.ci/run` on a clean clone of commit 0ffc1f1, on
-2026-12-24, with an empty HOME. It ended `SIGNOFF PASS` for `signoff/core.toml` and
-`SIGNOFF OPEN` for `signoff/modulator.toml`: every row is met except `startup_ss_hot`, which
-stands in `signoff/pending`. Each figure is the worst over the corners, inputs and samples that
-the row lists. "Extracted" means that the core is the drawn layout as extracted (C only) and the
-sampler, DAC, comparator and clock generator are schematics, "schematic" that no drawn block takes
-part, and "model" that the figure comes from the real-number model fitted in the same bench.
-`doc/datasheet.rst` holds the same table with the model's fitted parameters, the noise estimate,
-the area and the curves.
+Every figure below was made by one run of `.ci/run` on a clean clone of commit ebde14d, on
+2026-12-25, with an empty HOME. It ended `SIGNOFF PASS` for both `signoff/core.toml` and
+`signoff/modulator.toml`, and took 33 minutes 12 seconds and 193 CPU-minutes on 8 cores. Each
+figure is the worst over the corners, inputs and samples that the row lists, and the margin is
+its distance from the limit as a share of the limit. "Extracted" means that the core is the drawn
+layout as extracted (C only) and the sampler, DAC, comparator and clock generator are schematics,
+"schematic" that no drawn block takes part, and "model" that the figure comes from the
+real-number model. `doc/datasheet.rst` holds the model's parameters, the noise estimate, the area
+and the curves.
 
-| Row | Limit | Worst | Where | Source |
-|---|---|---|---|---|
-| DC loop gain, worse switch state | at least 60 dB | 67.68 dB | fast_hot | extracted |
-| Loop phase margin, worse switch state | at least 55 deg | 74.74 deg | fast_hot | extracted |
-| Common-mode loop phase margin | at least 45 deg | 61.09 deg | fast_hot | extracted |
-| Integrator error 200 ns after a full-scale step, up and down | at most 0.1 % | 0.009166 % | slow_cold | extracted |
-| Cycles from the supply ramp to the operating point, from either rail | at most 64 cycles | 15 cycles | slow_cold, from vdd | extracted |
-| The same at ss, 125 C and 1.62 V | at most 64 cycles | not read | slow_cold, temp = 125 | extracted; unmet, in signoff/pending |
-| Ones in each 128-cycle window against ideal, tt, xin = -0.5, 0, 0.5 | at most 3 counts | 0 counts | tt, every input | extracted |
-| The same at every corner | at most 3 counts | 0 counts | every corner and input | extracted |
-| Model against transistors, ones in each 128-cycle window | at most 2 counts | 0 counts | every corner and input | model and extracted |
-| Total power, tt, 27 C | at most 0.8 mW | 0.2858 mW | tt, xin = 0 | extracted |
-| Offset at code 32, 30 samples | within ±20 mV | 16.94 mV | fast_hot, sample 30 | extracted |
-| Shift from code 32 to code 0, 30 samples | at most -25 mV | -27.31 mV | fast_hot, sample 25 | extracted |
-| Shift from code 32 to code 63, 30 samples | at least 25 mV | 26.54 mV | fast_hot, sample 25 | extracted |
-| Step from code 31 to code 32, 30 samples | 0.01 to 1 mV | 0.8364 mV | slow_cold, sample 23 | extracted |
-| Residual offset after calibration, 30 samples | at most 1.5 mV | 0.6328 mV | fast_hot, sample 1 | model |
-| INL of a 1024-cycle incremental conversion at 10 bits over ±0.6 V | at most 2 LSB | 0.0781 LSB | slow_cold | model |
-| Failed checks of the logic bench and reset test | 0 failures | 0 failures | no corner | Icarus, model |
-| Routing violations of dsm_cal | 0 violations | 0 violations | the flow's own run | flow |
-| Setup slack, slow corner, 5% derate | at least 0 ns | 289.3 ns | ss, 100 C, 1.60 V | flow |
-| Hold slack, slow corner, 5% derate | at least 0 ns | 0.2291 ns | ss, 100 C, 1.60 V | flow |
-| Setup slack, fast corner, 5% derate | at least 0 ns | 296.7 ns | ff, -40 C, 1.95 V | flow |
-| Hold slack, fast corner, 5% derate | at least 0 ns | 0.1323 ns | ff, -40 C, 1.95 V | flow |
-| Mid-rail switch on-resistance over 0.3 V to 1.5 V | at most 5 kOhm | 3.886 kOhm | slow_cold | schematic |
-| Error in the first phase 2 after a 2-cycle reset | at most 0.1 % | 0.02095 % | slow_cold | extracted |
-| Clock non-overlap gap | at least 2 ns | 3.207 ns | fast_hot | schematic |
-| Phase 2 length | at least 230 ns | 240.4 ns | slow_cold | schematic |
-| Comparator wrong decisions at ±1 mV and ±0.4 V | 0 decisions | 0 decisions | tt | schematic |
-| bs after the rising clock edge | 1 to 200 ns | 6.128 ns | fast_hot | schematic |
+| Row | Limit | Worst | Margin | Where | Source |
+|---|---|---|---|---|---|
+| DC loop gain, worse switch state | at least 60 dB | 65.75 dB | 9.6% | fast_hot | extracted |
+| Loop phase margin, worse switch state | at least 55 deg | 85.22 deg | 55% | fast_hot | extracted |
+| Common-mode loop phase margin, worse switch state | at least 45 deg | 61.90 deg | 38% | fast_hot | extracted |
+| Integrator error 200 ns after a full-scale step, up and down | at most 0.1 % | 0.04396 % | 56% | tt | extracted |
+| Cycles from the end of the supply ramp to the operating point, from either rail | at most 64 cycles | 15 cycles | 77% | slow_cold, from vdd | extracted |
+| The same at ss, 125 C and 1.62 V (`startup_ss_hot`) | at most 64 cycles | 16 cycles | 75% | slow_cold, temp = 125, from vss | extracted |
+| Ones in each 128-cycle window against ideal, tt, xin = -0.5, 0, 0.5 | at most 3 counts | 0 counts | 100% | tt, every input | extracted |
+| The same at every corner | at most 3 counts | 0 counts | 100% | every corner and input | extracted |
+| Frozen model against transistors, ones in each 128-cycle window | at most 2 counts | 0 counts | 100% | every corner and input | model and extracted |
+| The same at 0.3137 of full scale (`model_agreement_irregular`) | at most 2 counts | 1 count | 50% | slow_cold | model and extracted |
+| One-step prediction of the settled output by the frozen model (`model_prediction`) | at most 0.5 mV | 0.0986 mV | 80% | fast_hot | model and extracted |
+| Outputs' common mode from vref at the end of phase 2 (`output_common_mode`) | at most 50 mV | 12.46 mV | 75% | slow_cold, xin = -0.5 | extracted |
+| Total power, tt, 27 C | at most 0.8 mW | 0.2869 mW | 64% | tt, xin = 0 | extracted |
+| Offset at code 32, 30 samples | within ±20 mV | 17.67 mV | 12% | fast_hot, sample 27 | extracted |
+| Shift from code 32 to code 0, 30 samples | at most -25 mV | -28.42 mV | 14% | fast_hot, sample 19 | extracted |
+| Shift from code 32 to code 63, 30 samples | at least 25 mV | 27.64 mV | 11% | slow_cold, sample 19 | extracted |
+| Step from code 31 to code 32, 30 samples | 0.01 to 1 mV | 0.8751 mV | 12% | slow_cold, sample 6 | extracted |
+| Residual offset after calibration, 30 samples | at most 1.5 mV | 0.680 mV | 55% | fast_hot, sample 24 | model |
+| INL of a 1024-cycle incremental conversion at 10 bits over ±0.6 V | at most 2 LSB | 0.0625 LSB | 97% | tt | model |
+| Failed checks of the logic bench and reset test | 0 failures | 0 failures | | no corner | Icarus, model |
+| Routing violations of dsm_cal | 0 violations | 0 violations | | the flow's own run | flow |
+| Setup slack, slow corner, 5% derate | at least 0 ns | 289.3 ns | | ss, 100 C, 1.60 V | flow |
+| Hold slack, slow corner, 5% derate | at least 0 ns | 0.2291 ns | | ss, 100 C, 1.60 V | flow |
+| Setup slack, fast corner, 5% derate | at least 0 ns | 296.7 ns | | ff, -40 C, 1.95 V | flow |
+| Hold slack, fast corner, 5% derate | at least 0 ns | 0.1323 ns | | ff, -40 C, 1.95 V | flow |
+| Mid-rail switch on-resistance over 0.3 V to 1.5 V | at most 5 kOhm | 3.886 kOhm | 22% | slow_cold | schematic |
+| Error in the first phase 2 after a 2-cycle reset | at most 0.1 % | 0.07822 % | 22% | fast_hot | extracted |
+| Clock non-overlap gap | at least 2 ns | 3.207 ns | 60% | fast_hot | schematic |
+| Phase 2 length | at least 230 ns | 240.4 ns | 4.5% | slow_cold | schematic |
+| Comparator wrong decisions at ±1 mV and ±0.4 V | 0 decisions | 0 decisions | | tt | schematic |
+| bs after the rising clock edge | 1 to 200 ns | 6.128 ns | 513% over 1 ns | fast_hot | schematic |
 
-The stretch rows are met too: the residual offset after calibration reaches 0.63 mV against 1 mV
-and the INL 0.078 LSB against 1 LSB. The trim rows hold margins of 6.2% (the shift to code 63), 9.3%
-(the shift to code 0) and 16% (the step at 31 to 32) on the extracted core, and the offset before
-trim keeps 15%. The calibration bench also prints each bit's weight and the largest step at any
-carry, and reads the integrator gain from the DAC steps of its own transient: over the 30 samples
-at slow_cold and fast_hot the largest carry step is 0.859 mV to 0.913 mV, bit 0 0.858 mV to
-0.887 mV and bit 5 27.31 mV to 28.10 mV. The model that calibrates each sample takes its offsets,
-integrator gain and six weights from the same transient.
+The stretch rows are met too: the residual offset after calibration reaches 0.68 mV against 1 mV
+and the INL 0.0625 LSB against 1 LSB. The thinnest margins are the phase-2 length (4.5%), the
+loop gain (9.6%) and the trim rows (11% to 14%). The calibration bench reads the integrator gain
+from the voltage across Cint late in phase 1: over the 30 samples its median is 0.49717,
+0.49764 and 0.49651 at tt, slow_cold and fast_hot, within 0.03% of the model bench's DAC gain
+(0.49703, 0.49750 and 0.49639) at each corner.
 
-The planted faults of `signoff/modulator.toml` were caught in the same run: the final comparison
-of codes k and k + 1 dropped from dsm_cal (`tests/faults/final_neighbour_dropped.patch`, 8
-failures of the logic bench) and the output reset switch left out of the core's schematic and
-layout (`tests/faults/output_reset_left_out.patch`, reset error 37% against 0.1%).
+The planted faults were caught in the same run: a Cint column of the p side typed as an n column
+(`tests/faults/cint_column_swapped.patch`, LVS), the Miller capacitor of one op-amp branch left out
+of schematic and layout (`tests/faults/miller_cap_left_out.patch`, extracted phase margin -14.9 deg
+to -1.9 deg), the final comparison of codes k and k + 1 dropped from dsm_cal
+(`tests/faults/final_neighbour_dropped.patch`, 8 failures of the logic bench), the output reset
+switch left out of the core (`tests/faults/output_reset_left_out.patch`, reset error 16% to 47%),
+and the model's input gain 2% high (`tests/faults/model_input_gain_high.patch`, one-step
+prediction error 2.82 mV to 2.91 mV against 0.5 mV).
 
-On the schematic (the `.ci/run` of commit 974d121, before the core was drawn and its capacitors
-re-unitised) the loop gain was 69.1 dB, the phase margin 81.6 deg and the reset error 0.0009%; the
-drawn core's wiring costs 1.4 dB of loop gain and 7 deg of margin at fast_hot. The crossings of
-the ranges (each block at the other ends of supply, temperature, passives and common mode, and the
-whole modulator at ±0.6 V) are in `doc/crossings.rst`: every row held except start-up at ss,
-125 C and 1.62 V and at ff, 125 C, 1.98 V with high passives, where the outputs end 150 mV to
-190 mV below vref.
+The crossings of the ranges (each block at the other ends of supply, temperature, passives and
+common mode, the whole modulator at ±0.6 V, and the overload run) are in `doc/crossings.rst`.
 
 The input-referred noise is an estimate from `.noise`, because ngspice has no periodic noise
-analysis and its devices are silent in a transient: 539 uV, 431 uV and 706 uV rms a sample at tt,
-slow_cold and fast_hot (`make datasheet`), against the architecture's 450 uV. The miss is listed
-as `noise_budget` in `signoff/pending`.
+analysis and its devices are silent in a transient: 395 uV, 320 uV and 505 uV rms a sample at tt,
+slow_cold and fast_hot (`signoff sim datasheet/runs.toml noise` on commit ebde14d), against the
+architecture's 450 uV. The miss at fast_hot is listed as `noise_budget` in `signoff/pending`. The
+model, modulator and calibration benches give the model the same estimate of their own run.
 
 ## Design
 
 The integrator is a bottom-plate switched-capacitor integrator. Cs and Cdac are 60 units of
 2 x 2 um a side and Cint is 120, all of the trim array's unit, so the integrator gain is 0.5 at
-every capacitor corner (0.4963 to 0.4979 read by the calibration bench on the extracted core over
-30 samples at slow_cold and fast_hot, and within 0.03% of the model bench's fit at each corner
-without mismatch). In phase 1 the top plates of Cs, Cdac and the trim array are reset to `vb`
+every capacitor corner (0.4962 to 0.4979 read by the calibration bench on the extracted core over
+30 samples at each corner, see Results). In phase 1 the top plates of Cs, Cdac and the trim array are reset to `vb`
 while the input is sampled. In phase 2 they join the summing nodes, the Cs bottom plates are
 shorted, and the DAC drives vref or vss by the last decision. Full scale is 0.9 V differential,
 and the ideal ones density is (1 + vd/0.9 V)/2.
@@ -184,7 +184,7 @@ crossings of the ranges.
 The core (`spice/core.spice`, cell `core`) is drawn by four Magic Tcl scripts in `layout/`, one a
 region, which place the kit's own device generators and draw the wires; `make layout` writes
 `build/layout/core.gds`, and `make picture` writes the picture above from it with KLayout. The
-core covers 42,646 um2 (`core.area_um2` of the CI run named under Results, 222 um by 192 um), of which the capacitor array takes
+core covers 46,198 um2 (`core.area_um2` of the CI run named under Results, 222 um by 208 um), of which the capacitor array takes
 172 um by 96.5 um.
 
 - Capacitor array (top): the 480 units of Cs, Cdac and Cint of both sides in one array of 32
@@ -260,40 +260,32 @@ runs the tests, runs `signoff run` on `signoff/core.toml` and then `signoff/modu
 prints `signoff/pending`. While designing, run one bench at one corner, for example
 `signoff sim signoff/modulator.toml settling --corner slow_cold`.
 
-Cost of each bench and check, from the same run of `.ci/run` (commit 0ffc1f1) on 8 cores, one
+Cost of each bench and check, from the same run of `.ci/run` (commit ebde14d) on 8 cores, one
 thread a ngspice run:
 
 | Bench or check | Runs in a sign-off | Time a run | Plan | How it was read |
 |---|---|---|---|---|
-| core.toml: DRC, LVS, extraction and the loop rows | 1 each, loop 3 | 14 s for the loop rows | | signoff's report |
-| core.toml: two planted faults | 2 | 51 s together | | signoff's report |
-| loop | 3 | 6 s to 10 s | 30 s | deck and log file times |
-| settling | 3 | 38 s to 42 s | 60 s | deck and log file times |
-| startup (with startup_ss_hot) | 8 | 135 s to 167 s | 150 s | deck and log file times |
-| modulator, with the model's fit and run | 9 | 326 s to 391 s CPU, median 358 s | 6 min | the bench's own CPU line |
-| calibration, with dsm_top on the model | 90 | 89 s to 144 s CPU, median 109 s | 45 s | the bench's own CPU line |
-| model (fit transient, 656 conversions) | 3 | 62 s to 72 s CPU | 3 min | the bench's own CPU line |
-| logic | 1 | 14 s | 30 s | folder and log file times |
-| flow | 1 | 152 s | 6 min | folder and log file times |
-| switch | 1 | 8 s | | deck and log file times |
-| clockgen | 3 | 9 s to 12 s | | deck and log file times |
-| comparator | 3 | 29 s to 30 s | | deck and log file times |
-| modulator.toml: two planted faults | 2 | 86 s together | | signoff's report |
+| core.toml: DRC, LVS, extraction and the loop rows | 1 each, loop 3 | 12 s for the loop rows | | signoff's report |
+| core.toml: two planted faults | 2 | 47 s together | | signoff's report |
+| loop | 3 | 6 s to 9 s | 30 s | deck and log file times |
+| settling | 3 | 56 s to 58 s | 60 s | deck and log file times |
+| startup (with startup_ss_hot) | 8 | 113 s to 184 s | 150 s | deck and log file times |
+| modulator, with its frozen-model transient and noise deck | 12 | 367 s to 471 s CPU, median 428 s | 7 min | the bench's own CPU lines |
+| calibration, with its noise deck and dsm_top on the model | 90 | 34 s to 51 s CPU, median 41 s | 60 s | the bench's own CPU lines |
+| model (fit and prediction transients, noise deck, 656 conversions) | 3 | 128 s to 129 s CPU | 3 min | the bench's own CPU lines |
+| logic | 1 | 14 s CPU | 30 s | the bench's own CPU line |
+| flow | 1 | 158 s CPU | 6 min | the bench's own CPU line |
+| switch | 1 | 7 s | | deck and log file times |
+| clockgen | 3 | 7 s to 8 s | | deck and log file times |
+| comparator | 3 | 26 s to 29 s | | deck and log file times |
+| modulator.toml: three planted faults | 3 | 213 s together | | signoff's report |
 
-The table predates the frozen model and the one-step prediction. Measured since with
-`signoff sim ... -j 1`, the modulator bench at xin = 0.3137 took 394 s of CPU at tt when it ran
-alone (42 s for the fit transient, 3 s for the noise deck, 346 s for the macro), and 424 s at tt
-and 459 s at slow_cold when the two ran side by side. The model bench took 111 s at tt, 128 s at
-slow_cold and 112 s at fast_hot (its prediction transient 56 s to 63 s of that). The twelve
-modulator runs (four inputs at three corners) should therefore take about 80 to 90 CPU-minutes
-against the 84 planned, and the model fault, which reruns the model bench at each corner, about
-6 CPU-minutes. The modulator bench was not run at fast_hot.
-
-The modulator, calibration and model benches print ngspice's CPU time. The other benches print
-none, so their figure is the time from the run folder's first file to the end of its log; with
-eight runs at once on eight cores it is close to the CPU time, and it includes the few seconds that
-loading the kit's models takes. The modulator configuration's spec check took 1982 s, and the
-whole `.ci/run` 36 minutes 31 seconds and 256 CPU-minutes, against the 30 minutes aimed at. The
-calibration runs are about 165 of those CPU-minutes: the extracted core takes about twice the
-schematic's CPU, because it writes each transistor finger as its own device (294 transistors
-against 202, `doc/design_notes.rst`). `signoff/pending` lists this as `cpu_budget`.
+The modulator, calibration, model, logic and flow benches print their CPU time. The other benches
+print none, so their figure is the time from the run folder's first file to the end of its log;
+with eight runs at once on eight cores it is close to the CPU time, and it includes the few seconds
+that loading the kit's models takes. The modulator configuration's spec check took 1670 s, and
+the whole `.ci/run` 33 minutes 12 seconds and 193 CPU-minutes (user and system time of the run,
+from `/usr/bin/time`), within the 60 minutes allowed but past the 30 minutes aimed at, so
+`signoff/pending` keeps `cpu_budget`. The modulator runs are 85 of those CPU-minutes and the
+calibration runs 62. Every drawn leaf that joins the extracted runs will add to both: the extracted
+core writes each transistor finger as its own device (`doc/design_notes.rst`).
