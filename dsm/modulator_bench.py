@@ -63,14 +63,18 @@ def deck_text(settings, circuits):
     for bit, level in zip(range(5, -1, -1), deck.trim_bits(TRIM_CODE)):
         lines += deck.logic_lines(f"trim{bit}", [(0, level)])
 
-    lines += ["", "* Macro"]
+    lines += macro_lines(DATA_NAME, VECTORS, stop)
+    return "\n".join(lines) + "\n"
+
+
+def macro_lines(data_name, vectors, stop):
+    """The macro with its bs load, and the transient that records the vectors."""
+    lines = ["", "* Macro"]
     lines.append("xmodulator vdd 0 vin_p vin_n vref ibias clk trim5 trim4 trim3 trim2 trim1 "
                  "trim0 short rst bs modulator")
     lines.append(deck.load_line("Cbs", "bs", BS_LOAD_SIDE_UM))
-
-    lines += [""] + deck.control_lines(DATA_NAME, VECTORS, stop, MAX_STEP, SOLVER_OPTIONS,
-                                       core="xmodulator.xintegrator.xcore")
-    return "\n".join(lines) + "\n"
+    return lines + [""] + deck.control_lines(data_name, vectors, stop, MAX_STEP, SOLVER_OPTIONS,
+                                             core="xmodulator.xintegrator.xcore")
 
 
 def write_deck(settings, circuits):

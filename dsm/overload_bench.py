@@ -131,14 +131,7 @@ def deck_text(settings, circuits):
     for bit, level in zip(range(5, -1, -1), deck.trim_bits(modulator_bench.TRIM_CODE)):
         lines += deck.logic_lines(f"trim{bit}", [(0, level)])
 
-    lines += ["", "* Macro"]
-    lines.append("xmodulator vdd 0 vin_p vin_n vref ibias clk trim5 trim4 trim3 trim2 trim1 "
-                 "trim0 short rst bs modulator")
-    lines.append(deck.load_line("Cbs", "bs", modulator_bench.BS_LOAD_SIDE_UM))
-
-    lines += [""] + deck.control_lines(DATA_NAME, VECTORS, stop, modulator_bench.MAX_STEP,
-                                       modulator_bench.SOLVER_OPTIONS,
-                                       core="xmodulator.xintegrator.xcore")
+    lines += modulator_bench.macro_lines(DATA_NAME, VECTORS, stop)
     return "\n".join(lines) + "\n"
 
 
