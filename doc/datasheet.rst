@@ -624,7 +624,7 @@ Curves
 .. figure:: ones_density.png
 
    Ones density against input at tt: the model's 1024-cycle conversions and transistor runs of
-   the macro (extracted) with the model fitted on each.
+   the macro (extracted) against the model frozen from its own driven-integrator transient.
 
 .. figure:: inl.png
 
@@ -645,8 +645,6 @@ Curves
    The drawn core.
 
 The curves are written by ``scripts/datasheet_plots.py`` from the runs of ``make datasheet``,
-whose commands were run on commit 0ffc1f1 (build/datasheet/). They predate the op-amp's new
-common-mode loop, loads and Miller capacitors (commit 46867a9) and have not been rerun, so the
-loop-gain curve shows the former op-amp. At -0.25 of full scale the model
-gives 145 ones in 384 cycles against the transistors' 143; at -0.5, 0, 0.25 and 0.5 they agree to
-the count.
+whose commands were run on commit ebde14d (build/datasheet/). At -0.25 of full scale the frozen
+model gives 145 ones in 384 cycles against the transistors' 144; at -0.5, 0, 0.25 and 0.5 they
+agree to the count.
