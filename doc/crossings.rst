@@ -8,15 +8,12 @@ whole modulator at the full input range. They run once, outside CI, by ``make cr
 ``signoff/modulator.toml`` and adds the two corners with the other passives), and write their
 figures to ``build/crossings/figures.csv`` and a folder a case.
 
-Every figure here comes from one run of ``make crossings`` on commit e7410a4, on 2026-12-24, with
-the drawn and extracted core and the other cells as schematics. Its four common-mode cases failed
-to start, because the switch, clock and comparator decks take no common mode and signoff refuses a
-setting that a deck never uses; they were run again on commit 12091e3 with the benches that take
-one (loop, settling, start-up and calibration), by ``python3 crossings/run_crossings.py`` with
-their names. The circuits, layout scripts and benches are the same in both commits and in 4f8484b
-(12091e3 changed comments of ``layout/core.tcl``, the runner, and added the row
-``startup_ss_hot``, which the reruns also ran). Calibration ran 2 mismatch samples a case; start-up
-ran from both rails and with the 2 samples.
+Every figure here comes from one run of ``make crossings`` on commit ebde14d, on 2026-12-25,
+with the drawn and extracted core and the other cells as schematics (the op-amp with its averaging
+common-mode sense, the held start-up deck and vt = vref/33). Calibration ran 2 mismatch samples a
+case, start-up ran from both rails with the 2 samples, and the other block benches ran nominal and
+with the 2 samples; each cell is the worst of them. Cases that had not finished when these notes
+were written are marked below.
 
 Cases
 -----
@@ -77,114 +74,136 @@ cases, "fh 0.9" and "fh 1.2" the fast_hot ones.
      - fh 1.2
      - unit
    * - loop_gain (>= 60)
-     - 67.2
-     - 66.5
-     - 69.0
-     - 68.3
-     - 68.3
-     - 68.7
-     - 68.7
-     - 67.7
-     - 67.7
+     - 65.9
+     - 64.6
+     - 68.9
+     - 67.9
+     - 66.8
+     - 68.8
+     - 68.8
+     -
+     -
      - dB
    * - phase_margin (>= 55)
-     - 82.2
-     - 74.2
-     - 79.3
-     - 77.7
-     - 83.6
-     - 88.5
-     - 88.5
-     - 74.7
-     - 74.7
+     - 91.9
+     - 84.7
+     - 89.7
+     - 88.7
+     - 92.6
+     - 96.3
+     - 96.3
+     -
+     -
      - deg
    * - cmfb_phase_margin (>= 45)
-     - 77.1
-     - 64.8
-     - 51.1
-     - 62.6
-     - 68.4
-     - 69.8
-     - 69.8
-     - 61.1
-     - 61.1
+     - 70.4
+     - 61.9
+     - 66.0
+     - 64.9
+     - 71.0
+     - 73.9
+     - 73.9
+     -
+     -
      - deg
+   * - loop bench output common mode (within +-50)
+     - -32.7
+     - -4.2
+     - -1703.6
+     - -11.1
+     - 3.3
+     - -13.1
+     - -13.1
+     - 6.2
+     - 0.2
+     - mV
    * - settling (<= 0.1)
-     - 0.018
-     - 0.0008
-     - 0.0019
-     - 0.0036
-     - 0.0020
-     - 0.0091
-     - 0.0094
-     - 0.0007
-     - 0.0007
+     - 0.3046
+     - 0.06221
+     - 0.00669
+     - 0.01033
+     - 0.1839
+     - 0.0387
+     - 0.04063
+     -
+     -
      - %
    * - startup (<= 64)
-     - not read
-     - 9
-     - 12
-     - 10
-     - not read
-     - 44
+     - 16
+     - 14
      - 13
-     - 11
-     - 11
+     - 12
+     - 18
+     - 15
+     - 14
+     -
+     -
      - cycles
    * - trim_low (<= -25)
-     - -27.80
-     - -27.64
-     - -27.65
-     - -27.66
-     - -27.79
-     - -27.82
-     - -27.82
-     - -27.64
-     - -27.64
+     - -28.94
+     - -28.89
+     - -28.91
+     - -28.91
+     - -28.93
+     - -28.97
+     - -28.97
+     -
+     -
      - mV
    * - trim_high (>= 25)
-     - 26.99
-     - 26.86
-     - 26.87
-     - 26.87
-     - 27.00
-     - 26.99
-     - 26.99
-     - 26.86
-     - 26.86
+     - 28.13
+     - 28.09
+     - 28.08
+     - 28.08
+     - 28.12
+     - 28.11
+     - 28.11
+     -
+     -
      - mV
    * - trim_mid_step (0.01 to 1)
-     - 0.812
-     - 0.782
-     - 0.785
-     - 0.788
-     - 0.803
-     - 0.817
-     - 0.812
-     - 0.779
-     - 0.780
+     - 0.843
+     - 0.821
+     - 0.825
+     - 0.828
+     - 0.838
+     - 0.856
+     - 0.857
+     -
+     -
      - mV
    * - offset_before_trim (+-20)
-     - 7.49
-     - 7.96
-     - 8.01
-     - 8.00
-     - 7.56
-     - 7.58
-     - 7.58
-     - 7.97
-     - 7.97
+     - -8.86
+     - -9.00
+     - -8.79
+     - -9.28
+     - -8.56
+     - -8.79
+     - -8.79
+     -
+     -
+     - mV
+   * - residual_offset (<= 1.5)
+     - 0.237
+     - 0.114
+     - 0.590
+     - 0.232
+     - 0.338
+     - 0.588
+     - 0.582
+     -
+     -
      - mV
    * - reset_recovery (<= 0.1)
-     - 0.063
-     - 0.064
+     - 0.009
+     - 0.061
      - 0.012
-     - 0.013
-     - 0.068
-     - 0.019
      - 0.018
-     - 0.085
-     - 0.081
+     - 0.041
+     - 0.014
+     - 0.015
+     -
+     -
      - %
    * - switch_resistance (<= 5)
      - 2.04
@@ -242,37 +261,40 @@ cases, "fh 0.9" and "fh 1.2" the fast_hot ones.
      -
      - ns
 
+An empty cell is a bench that the case does not run, or that had not finished (the fast_hot
+common-mode cases). "Loop bench output common mode" is the largest distance of the outputs' common
+mode from vref at the loop bench's operating point in either switch state.
+
 The whole modulator at xin = +-2/3 met every row that it prints at all four of its cases: the ones
 in each 128-cycle window differ from the ideal count by 0.67 at most (the quantisation of 2/3 in
 128 cycles), and the power is 0.247 mW at slow_cold and 0.347 mW at fast_hot, either common mode.
 Each of its eight runs took 399 s to 481 s of CPU. ``model_agreement`` and the residual-offset rows
 print nothing yet (the model and the controller are not built).
 
-The start-up figures above were read with the earlier start-up deck, which set the summing nodes
-by ``.ic`` while the supply was still at 0 V. The deck now holds them at the named rail until the
-end of the supply ramp, and the crossings have not been run again with it.
-
 Misses and thin margins
 -----------------------
 
-- Start-up at ss, 125 C and 1.62 V (ss hot, and slow_cold at 0.6 V common mode with the row
-  below): from either rail the run ends with the outputs 150 mV to 190 mV below vref and the
-  summing nodes 10 mV to 15 mV from vb, past the start-up bench's bounds of 100 mV and 50 mV, so no
-  cycle count is read. The loop bench of the same case reads the output common mode 161 mV below
-  vref with every headroom above its floor: the common-mode loop's static error, which the loop
-  bench of the CI run (commit 4f8484b) reads as 28 mV at slow_cold, 36 mV at tt and 45 mV at
-  fast_hot, grows with temperature at ss. The case is kept as the row
-  ``startup_ss_hot`` of ``signoff/modulator.toml`` (slow_cold with temp = 125) and stands in
-  ``signoff/pending``; the common-mode loop is to be mended.
-- Start-up at ff, 125 C, 1.98 V with high passives (ff high): from one rail the run ends with the
-  summing nodes 42 mV from vb and the outputs 182 mV from vref, and one mismatch sample takes 63
-  cycles against the limit of 64. This corner is not one of ``signoff/modulator.toml``; the case
-  stands in ``signoff/pending`` as ``crossing_ff_high_passives``.
-- Start-up at slow_cold with 0.6 V common mode takes 44 cycles from one rail, against 13 at
-  0.9 V and 15 at the corner's own 1.2 V (the CI run).
-- The common-mode loop's phase margin is 51.1 deg at ff cold (limit 45 deg) and the clock gap
-  2.55 ns there (limit 2 ns): met, with the least margin of the crossings.
-- The reset error rises from 0.0009% at slow_cold to 0.063% to 0.085% at 125 C (limit 0.1%).
+- Settling at ss, 125 C and 1.62 V (ss hot) reads 0.30% and at ff, 125 C, 1.98 V with high
+  passives (ff high) 0.18%, against the settling row's 0.1%. The Miller capacitors grew from
+  0.53 pF to 1 pF for noise, and at 125 C the slew and the crossover fall with the tail current
+  (``doc/design_notes.rst``). Neither corner is one of ``signoff/modulator.toml``; the case stands in
+  ``signoff/pending`` as ``crossing_hot_settling``.
+- One mismatch sample of the loop bench at ff, -40 C, 1.98 V (ff cold, sample 2) finds a phase-1
+  operating point with the outputs' common mode 1.70 V below vref, which no supply can give, and
+  its loop gain then never crosses 0 dB; its phase-2 point is 0.4 mV from vref. The nominal run and
+  the other sample hold. The spurious point has not been traced; the case stands in
+  ``signoff/pending`` as ``crossing_ff_cold_loop_sample``.
+- The comparator's mismatch samples make wrong decisions at ±1 mV in every case that runs the
+  comparator bench (1 or 2 of 2 samples), so their delays are not read; the nominal runs make
+  none. The comparator's offset under mismatch passes 1 mV, which a first-order loop tolerates
+  (it acts like an offset of the integrator's output), and the comparator row of the
+  specification is judged without mismatch. Listed as ``crossing_comparator_mismatch``.
+- The start-up crossings that had missed before now hold: from either rail the operating point is
+  reached in 16 cycles at ss hot and 18 at ff high (was: not read), with the summing nodes
+  released within 1 mV of their rail. ``startup_ss_hot`` is a row of ``signoff/modulator.toml``.
+- The outputs sit within 33 mV of vref at every crossing's nominal operating point (ss hot the
+  worst).
+- The clock gap is 2.55 ns at ff cold (limit 2 ns), met with the least margin of the crossings.
 
 Overload
 --------

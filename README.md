@@ -120,7 +120,11 @@ and the model's input gain 2% high (`tests/faults/model_input_gain_high.patch`, 
 prediction error 2.82 mV to 2.91 mV against 0.5 mV).
 
 The crossings of the ranges (each block at the other ends of supply, temperature, passives and
-common mode, the whole modulator at ±0.6 V, and the overload run) are in `doc/crossings.rst`.
+common mode, the whole modulator at ±0.6 V, and the overload run) are in `doc/crossings.rst`. The
+outputs hold within 33 mV of vref and start-up holds at every crossing, but at ss, 125 C, 1.62 V
+and at ff, 125 C with high passives the settling error reads 0.30% and 0.18% against 0.1%, a cost
+of the larger Miller capacitors; these and two mismatch-sample findings stand in
+`signoff/pending`.
 
 The input-referred noise is an estimate from `.noise`, because ngspice has no periodic noise
 analysis and its devices are silent in a transient: 395 uV, 320 uV and 505 uV rms a sample at tt,
