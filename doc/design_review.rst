@@ -331,6 +331,8 @@ core of the commit that made the fix; the final ``.ci/run`` (commit ebde14d) is 
        noise is the ``.noise`` estimate of its corner, which the model bench prints with its
        source.
      - ``make datasheet`` noise, extracted: 395, 320 and 505 uV at tt, slow_cold and fast_hot.
+       The larger capacitors cost settling at two 125 C crossings (0.30% and 0.18% against 0.1%,
+       ``crossing_hot_settling``).
      - unmet at fast_hot (``noise_budget``)
    * - D7
      - The trim rows kept 6.2% and 9.3% of margin on the extracted core.
