@@ -81,8 +81,8 @@ cases, "fh 0.9" and "fh 1.2" the fast_hot ones.
      - 66.8
      - 68.8
      - 68.8
-     -
-     -
+     - 65.7
+     - 65.7
      - dB
    * - phase_margin (>= 55)
      - 91.9
@@ -92,8 +92,8 @@ cases, "fh 0.9" and "fh 1.2" the fast_hot ones.
      - 92.6
      - 96.3
      - 96.3
-     -
-     -
+     - 85.2
+     - 85.2
      - deg
    * - cmfb_phase_margin (>= 45)
      - 70.4
@@ -103,8 +103,8 @@ cases, "fh 0.9" and "fh 1.2" the fast_hot ones.
      - 71.0
      - 73.9
      - 73.9
-     -
-     -
+     - 61.9
+     - 61.9
      - deg
    * - loop bench output common mode (within +-50)
      - -32.7
@@ -115,7 +115,7 @@ cases, "fh 0.9" and "fh 1.2" the fast_hot ones.
      - -13.1
      - -13.1
      - 6.2
-     - 0.2
+     - 6.2
      - mV
    * - settling (<= 0.1)
      - 0.3046
@@ -125,8 +125,8 @@ cases, "fh 0.9" and "fh 1.2" the fast_hot ones.
      - 0.1839
      - 0.0387
      - 0.04063
-     -
-     -
+     - 0.04354
+     - 0.04363
      - %
    * - startup (<= 64)
      - 16
@@ -136,8 +136,8 @@ cases, "fh 0.9" and "fh 1.2" the fast_hot ones.
      - 18
      - 15
      - 14
-     -
-     -
+     - 14
+     - 14
      - cycles
    * - trim_low (<= -25)
      - -28.94
@@ -147,8 +147,8 @@ cases, "fh 0.9" and "fh 1.2" the fast_hot ones.
      - -28.93
      - -28.97
      - -28.97
-     -
-     -
+     - -28.89
+     - -28.89
      - mV
    * - trim_high (>= 25)
      - 28.13
@@ -158,8 +158,8 @@ cases, "fh 0.9" and "fh 1.2" the fast_hot ones.
      - 28.12
      - 28.11
      - 28.11
-     -
-     -
+     - 28.09
+     - 28.09
      - mV
    * - trim_mid_step (0.01 to 1)
      - 0.843
@@ -169,8 +169,8 @@ cases, "fh 0.9" and "fh 1.2" the fast_hot ones.
      - 0.838
      - 0.856
      - 0.857
-     -
-     -
+     - 0.816
+     - 0.816
      - mV
    * - offset_before_trim (+-20)
      - -8.86
@@ -180,8 +180,8 @@ cases, "fh 0.9" and "fh 1.2" the fast_hot ones.
      - -8.56
      - -8.79
      - -8.79
-     -
-     -
+     - -8.95
+     - -8.95
      - mV
    * - residual_offset (<= 1.5)
      - 0.237
@@ -191,8 +191,8 @@ cases, "fh 0.9" and "fh 1.2" the fast_hot ones.
      - 0.338
      - 0.588
      - 0.582
-     -
-     -
+     - 0.163
+     - 0.163
      - mV
    * - reset_recovery (<= 0.1)
      - 0.009
@@ -202,8 +202,8 @@ cases, "fh 0.9" and "fh 1.2" the fast_hot ones.
      - 0.041
      - 0.014
      - 0.015
-     -
-     -
+     - 0.058
+     - 0.077
      - %
    * - switch_resistance (<= 5)
      - 2.04
@@ -261,15 +261,17 @@ cases, "fh 0.9" and "fh 1.2" the fast_hot ones.
      -
      - ns
 
-An empty cell is a bench that the case does not run, or that had not finished (the fast_hot
-common-mode cases). "Loop bench output common mode" is the largest distance of the outputs' common
+An empty cell is a bench that the case does not run. "Loop bench output common mode" is the largest distance of the outputs' common
 mode from vref at the loop bench's operating point in either switch state.
 
-The whole modulator at xin = +-2/3 met every row that it prints at all four of its cases: the ones
-in each 128-cycle window differ from the ideal count by 0.67 at most (the quantisation of 2/3 in
-128 cycles), and the power is 0.247 mW at slow_cold and 0.347 mW at fast_hot, either common mode.
-Each of its eight runs took 399 s to 481 s of CPU. ``model_agreement`` and the residual-offset rows
-print nothing yet (the model and the controller are not built).
+The whole modulator at xin = +-2/3 at slow_cold and fast_hot (each at its own common mode) met
+every row that it prints: the ones in each 128-cycle window differ from the ideal count by 0.67
+at most (the quantisation of 2/3 in 128 cycles), the frozen model agrees within 1 count, the
+outputs' common mode stays within 12.6 mV of vref at slow_cold, and the power is 0.249 mW at
+slow_cold and 0.348 mW at fast_hot. At fast_hot the common-mode error read 0.81 mV and 0.59 mV,
+which signoff refused as lacking a unit prefix; the modulator bench now lists the figure as printed
+(commit 9cc9cee). The two cases at the other common-mode ends (slow_cold at 0.6 V, fast_hot at
+1.2 V) had not finished when these notes were written, and are not recorded here.
 
 Misses and thin margins
 -----------------------
