@@ -264,14 +264,13 @@ cases, "fh 0.9" and "fh 1.2" the fast_hot ones.
 An empty cell is a bench that the case does not run. "Loop bench output common mode" is the largest distance of the outputs' common
 mode from vref at the loop bench's operating point in either switch state.
 
-The whole modulator at xin = +-2/3 at slow_cold and fast_hot (each at its own common mode) met
-every row that it prints: the ones in each 128-cycle window differ from the ideal count by 0.67
-at most (the quantisation of 2/3 in 128 cycles), the frozen model agrees within 1 count, the
-outputs' common mode stays within 12.6 mV of vref at slow_cold, and the power is 0.249 mW at
-slow_cold and 0.348 mW at fast_hot. At fast_hot the common-mode error read 0.81 mV and 0.59 mV,
-which signoff refused as lacking a unit prefix; the modulator bench now lists the figure as printed
-(commit 9cc9cee). The two cases at the other common-mode ends (slow_cold at 0.6 V, fast_hot at
-1.2 V) had not finished when these notes were written, and are not recorded here.
+The whole modulator at xin = +-2/3 met every row that it prints at all four of its cases (slow_cold
+and fast_hot at their own common mode, slow_cold at 0.6 V and fast_hot at 1.2 V): the ones in each
+128-cycle window differ from the ideal count by 0.67 at most (the quantisation of 2/3 in 128
+cycles), the frozen model agrees within 1 count, the outputs' common mode stays within 12.6 mV of
+vref at slow_cold at either common mode, and the power is 0.249 mW at slow_cold and 0.348 mW at
+fast_hot. At fast_hot the common-mode error read 0.59 mV to 0.81 mV, which signoff refused as
+lacking a unit prefix; the modulator bench now lists the figure as printed (commit 9cc9cee).
 
 Misses and thin margins
 -----------------------
