@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dsm import deck, model
+from dsm import deck, model, noise_estimate
 from dsm.deck import BenchError, edge, log
 from dsm.measure import (MeasureError, drift_fit, read_wrdata, rising_edges, sample_at,
                          sample_bits)
@@ -216,11 +216,8 @@ def model_values(settings, figures):
 
 def calibrate(settings, root, figures):
     """Run dsm_top's calibration on this sample's model; the residual offset in mV."""
-    # The model bench imports this module, so its noise run is taken here, not at the top.
-    from dsm.model_bench import noise_run
-
     values, sources = model_values(settings, figures)
-    values["NOISE_RMS_V"], sources["NOISE_RMS_V"] = noise_run(BENCH, settings, root)
+    values["NOISE_RMS_V"], sources["NOISE_RMS_V"] = noise_estimate.run(BENCH, settings, root)
     log(BENCH, f"noise {values['NOISE_RMS_V'] * 1e6:.1f} uV rms, {sources['NOISE_RMS_V']}")
     model.write_fit(settings.run_dir / "fit.json", values, sources)
     seed = model.seed_number(settings.seed)

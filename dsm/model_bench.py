@@ -42,12 +42,6 @@ COMPARATOR_LOAD_SIDE_UM = 2
 CIRCUITS = ["spice/integrator.spice"]
 VECTORS = ["v(clk)", "v(bit)", "v(out_p)", "v(out_n)", "v(vdd)"]
 
-# Noise deck, run on this run's header and netlist in place of its own models and cells
-NOISE_DECK = "benches/noise.sp"
-NOISE_DECK_NAME = "noise.sp"
-NOISE_DATA_NAME = "noise_ph2.txt"
-NOISE_LOG_NAME = "noise.log"
-NOISE_DROPPED = (".lib", ".include", ".param")
 
 # Incremental conversions: each level is converted at evenly spread offsets across one LSB and
 # the codes averaged, so the quantisation of a single conversion drops out of the INL.
@@ -267,38 +261,9 @@ def fit_run(bench, settings, root):
     """Model parameters fitted on this run's own fit transient, with the noise from .noise."""
     data = run_transient(bench, settings, root, fit_transient())
     values, sources, errors = analyse(data, settings.vdd, settings.temp)
-    values["NOISE_RMS_V"], sources["NOISE_RMS_V"] = noise_run(bench, settings, root)
+    values["NOISE_RMS_V"], sources["NOISE_RMS_V"] = noise_estimate.run(bench, settings, root)
     log(bench, f"noise {values['NOISE_RMS_V'] * 1e6:.1f} uV rms, {sources['NOISE_RMS_V']}")
     return values, sources, errors
-
-
-# Noise
-
-def noise_deck_text(settings, root):
-    """The noise deck with this run's header and netlist in place of its models, cells and
-    parameters."""
-    path = Path(root).resolve() / NOISE_DECK
-    if not path.is_file():
-        raise BenchError(f"missing noise deck {path}")
-    lines = path.read_text().splitlines()
-    if not lines or not lines[0].startswith("*") or lines[-1].strip().lower() != ".end":
-        raise BenchError(f"{path} is not a deck with a title line and .end")
-    kept = [line for line in lines[1:]
-            if not line.split()[:1] or line.split()[0].lower() not in NOISE_DROPPED]
-    return "\n".join([lines[0], *deck.include_lines([settings.header, settings.netlist]),
-                      *kept]) + "\n"
-
-
-def noise_run(bench, settings, root):
-    """Input-referred noise a sample in V rms from the noise deck, and where it came from."""
-    (settings.run_dir / NOISE_DECK_NAME).write_text(noise_deck_text(settings, root))
-    deck.run_ngspice(bench, settings.run_dir, NOISE_DECK_NAME, NOISE_DATA_NAME, NOISE_LOG_NAME)
-    found, _ = noise_estimate.figures(settings.run_dir, settings.temp)
-    low, high = noise_estimate.BAND_HZ
-    source = (f"estimate from .noise of this run's integrator in both switch states, "
-              f"{low:g} Hz to {high:g} Hz ({NOISE_DECK}; kT/C alone is "
-              f"{found['ktc_budget_uv']:.1f} uV)")
-    return found["noise_uv"] * 1e-6, source
 
 
 # One-step prediction

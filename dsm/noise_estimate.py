@@ -1,4 +1,4 @@
-"""Input-referred noise estimate from the noise bench's spectra."""
+"""Input-referred noise estimate from the noise deck's spectra, and that deck run inside a command bench."""
 
 import math
 import os
@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import deck
+from .deck import BenchError
 from .measure import MeasureError, read_frequency_table
 
 STATES = ("ph1", "ph2")
@@ -25,6 +27,14 @@ SWEEP_HZ = (10.0, 10e9)
 SAMPLING_CAPACITANCE = 0.55e-12
 DAC_CAPACITANCE = 0.55e-12
 TRIM_CAPACITANCE = 0.58e-12
+
+
+# Noise deck that the command benches run on their run's header and netlist in place of its own models and cells
+DECK = "benches/noise.sp"
+DECK_NAME = "noise.sp"
+DATA_NAME = "noise_ph2.txt"
+LOG_NAME = "noise.log"
+DROPPED = (".lib", ".include", ".param")
 
 # Agreement asked of this integration with ngspice's own total over the sweep
 TOTAL_TOLERANCE = 0.01
@@ -166,6 +176,35 @@ def read_temperature(environ):
     if not -60 <= value <= 200:
         raise MeasureError(f"SIGNOFF_TEMP={value} is outside -60 to 200 C")
     return value
+
+
+# Noise deck of a command bench
+
+def deck_text(settings, root):
+    """The noise deck with this run's header and netlist in place of its models, cells and
+    parameters."""
+    path = Path(root).resolve() / DECK
+    if not path.is_file():
+        raise BenchError(f"missing noise deck {path}")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("*") or lines[-1].strip().lower() != ".end":
+        raise BenchError(f"{path} is not a deck with a title line and .end")
+    kept = [line for line in lines[1:]
+            if not line.split()[:1] or line.split()[0].lower() not in DROPPED]
+    return "\n".join([lines[0], *deck.include_lines([settings.header, settings.netlist]),
+                      *kept]) + "\n"
+
+
+def run(bench, settings, root):
+    """Input-referred noise a sample in V rms from the noise deck, and where it came from."""
+    (settings.run_dir / DECK_NAME).write_text(deck_text(settings, root))
+    deck.run_ngspice(bench, settings.run_dir, DECK_NAME, DATA_NAME, LOG_NAME)
+    found, _ = figures(settings.run_dir, settings.temp)
+    low, high = BAND_HZ
+    source = (f"estimate from .noise of this run's integrator in both switch states, "
+              f"{low:g} Hz to {high:g} Hz ({DECK}; kT/C alone is "
+              f"{found['ktc_budget_uv']:.1f} uV)")
+    return found["noise_uv"] * 1e-6, source
 
 
 def main(environ=None):

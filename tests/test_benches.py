@@ -634,7 +634,7 @@ def test_calibration_run(project, fake_ngspice, capsys):
         noise_calls.append(bench)
         return 412e-6, "estimate from .noise (stand-in)"
 
-    fake_ngspice.setattr("dsm.model_bench.noise_run", noise_run)
+    fake_ngspice.setattr("dsm.noise_estimate.run", noise_run)
     assert calibration_bench.main(environ, root) == 0
     assert noise_calls == ["calibration"]
     fit = json.loads((Path(environ["SIGNOFF_DIR"]) / "fit.json").read_text())

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dsm import deck, model, model_bench, modulator_bench
+from dsm import deck, model, model_bench, modulator_bench, noise_estimate
 from dsm.deck import BenchError, edge
 from dsm.measure import FULL_SCALE_V, MeasureError
 
@@ -235,9 +235,9 @@ def settings_in(run_dir, header="header.spice", netlist="leaves.spice"):
 
 def test_noise_deck_takes_the_run_header(tmp_path):
     print("the noise deck keeps its title and analyses, and takes the run's models and cells")
-    text = model_bench.noise_deck_text(settings_in(tmp_path), ROOT)
+    text = noise_estimate.deck_text(settings_in(tmp_path), ROOT)
     lines = text.splitlines()
-    source = (ROOT / model_bench.NOISE_DECK).read_text().splitlines()
+    source = (ROOT / noise_estimate.DECK).read_text().splitlines()
     assert lines[0] == source[0]
     assert lines[1:3] == [f".include {tmp_path / 'header.spice'}",
                           f".include {tmp_path / 'leaves.spice'}"]
@@ -251,10 +251,10 @@ def test_noise_deck_missing_or_garbled(tmp_path):
     root = tmp_path / "project"
     (root / "benches").mkdir(parents=True)
     with pytest.raises(BenchError, match="missing noise deck"):
-        model_bench.noise_deck_text(settings_in(tmp_path), root)
+        noise_estimate.deck_text(settings_in(tmp_path), root)
     (root / "benches" / "noise.sp").write_text("* noise\nvdd vdd 0 1.8\n")
     with pytest.raises(BenchError, match=".end"):
-        model_bench.noise_deck_text(settings_in(tmp_path), root)
+        noise_estimate.deck_text(settings_in(tmp_path), root)
 
 
 # Output common mode
@@ -394,7 +394,7 @@ def project(tmp_path):
     for name in ("integrator", "modulator"):
         (root / "spice" / f"{name}.spice").write_text(f"* {name} stand-in\n")
     (root / "benches").mkdir()
-    shutil.copy(ROOT / model_bench.NOISE_DECK, root / model_bench.NOISE_DECK)
+    shutil.copy(ROOT / noise_estimate.DECK, root / noise_estimate.DECK)
     shutil.copytree(ROOT / "model", root / "model")
     run_dir = tmp_path / "run"
     run_dir.mkdir()
