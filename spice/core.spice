@@ -104,7 +104,7 @@ xrs_out out_p out_n rst rstb vdd vss tgate
 + trim5 trim4 trim3 trim2 trim1 trim0 rst rstb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
 
 * Op-amp, trim array and capacitor array
-xopamp vdd vss ibias vref sum_p sum_n out_p out_n fb_p fb_n vb rst rstb opamp
+xopamp vdd vss ibias vref sum_p sum_n out_p out_n fb_p fb_n vb rst rstb ph1 ph1b ph2 ph2b opamp
 xtrim vdd vss vref vb sum_p sum_n trim5 trim4 trim3 trim2 trim1 trim0 ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db trim
 xcaps vdd vss vb sum_p sum_n out_p out_n fb_p fb_n cs_bot_p cs_bot_n cd_bot_p cd_bot_n
 + rst rstb ph1 ph1b ph2 ph2b caparray
