@@ -7,7 +7,7 @@ XSCHEM_HOME := build/xschem_home
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SCRIPTS := layout/core.tcl layout/opamp.tcl layout/caparray.tcl layout/trim.tcl
 
-.PHONY: all netlists schematics layout picture wiring test modulator signoff crossings overload sensitivity logic flow datasheet clean
+.PHONY: all netlists layout picture wiring test modulator signoff crossings overload sensitivity logic flow datasheet clean
 
 all: netlists layout
 
@@ -40,13 +40,6 @@ picture: build/layout/core.gds
 wiring: netlists layout
 	signoff extract signoff/core.toml core
 	python3 -m dsm.wiring build/extracted/core.spice sum_p sum_n vb xtrim_vt
-
-# Regenerate the schematics that scripts type out
-schematics:
-	python3 scripts/make_trim_sch.py
-	python3 scripts/make_switch_sch.py
-	python3 scripts/make_clockgen_sch.py
-	python3 scripts/make_comparator_sch.py
 
 test: netlists
 	python3 -m pytest -q tests

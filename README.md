@@ -173,10 +173,10 @@ on a second, short integrator transient at 0.3137 of full scale, `model/dsm_mode
 settled output from the one before, the DAC bit and the input. The model, modulator and
 calibration benches give the model the `.noise` estimate of their own run as its noise.
 
-Leaf cells are xschem schematics in `xschem/`. The trim, switch, clock and comparator schematics
-are typed out by the scripts in `scripts/` (`make schematics`), and the op-amp schematic is written
-by hand. The cells above them are hand-written SPICE in `spice/`, and the layout scripts in
-`layout/` are written by hand. The logic (`rtl/`), its testbench (`tb/`), the model and its three
+Leaf cells are hand-edited xschem schematics in `xschem/`, each with the reason for every device
+size written beside it. Repeated units, such as the trim array's unit capacitors, are xschem
+instance arrays, which netlist as one device a unit. The cells above them are hand-written SPICE
+in `spice/`, and the layout scripts in `layout/` are written by hand. The logic (`rtl/`), its testbench (`tb/`), the model and its three
 testbenches (`model/`) and the flow's configuration (`flow/`) are written by hand too. `doc/design_notes.rst` keeps the failures met during design,
 `doc/design_review.rst` the reviews of the plan and of the first cut, and `doc/crossings.rst` the
 crossings of the ranges.
