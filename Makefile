@@ -7,9 +7,27 @@ XSCHEM_HOME := build/xschem_home
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SCRIPTS := layout/core.tcl layout/opamp.tcl layout/caparray.tcl layout/trim.tcl
 
-.PHONY: all netlists layout picture wiring test modulator signoff crossings overload sensitivity logic flow datasheet clean
+# Python for the tests and benches
+# Every recipe finds python3 in the virtual environment first, so the benches that signoff
+# starts (python3 -m dsm...) import numpy from it too.
+VENV := build/venv
+VENV_PYTHON := $(VENV)/bin/python3
+PYTHON_PACKAGES := numpy pytest
+export PATH := $(abspath $(VENV)/bin):$(PATH)
 
-all: netlists layout
+.PHONY: all venv netlists layout picture wiring test modulator signoff crossings overload sensitivity logic flow datasheet clean
+
+all: venv netlists layout
+
+# Make the virtual environment
+# The system's packages stay visible, so a machine that has numpy only adds pytest.
+venv: $(VENV_PYTHON)
+
+$(VENV_PYTHON):
+	@mkdir -p build
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet $(PYTHON_PACKAGES)
+	$(VENV_PYTHON) -c 'import numpy, pytest'
 
 netlists: $(NETLISTS)
 
@@ -37,44 +55,49 @@ picture: build/layout/core.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/core_layout.png
 
 # Extracted wiring capacitance of the sensitive nets
-wiring: netlists layout
+wiring: venv netlists layout
 	signoff extract signoff/core.toml core
 	python3 -m dsm.wiring build/extracted/core.spice sum_p sum_n vb xtrim_vt
 
-test: netlists
+test: venv netlists
 	python3 -m pytest -q tests
 
 # Whole modulator at the typical corner
-modulator: netlists
+modulator: venv netlists layout
 	signoff sim signoff/modulator.toml modulator --corner tt
 
 # Calibration logic on the model in Icarus, and through the stock OpenROAD flow
-logic:
+logic: venv
 	@mkdir -p build/logic
 	python3 -m dsm.logic_bench build/logic
 
-flow:
+flow: venv
 	python3 -m dsm.flow_bench
 
-# Whole sign-off, each configuration in turn
-signoff: netlists layout
-	signoff run signoff/core.toml
-	signoff run signoff/modulator.toml
+# Whole sign-off, every configuration in signoff/, the drawn core first
+# Each configuration runs even when one before it failed; the target fails if any did.
+SIGNOFF_CONFIGS := signoff/core.toml $(filter-out signoff/core.toml signoff/%.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: venv netlists layout
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+		echo "-- $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
 
 # Crossings of the ranges, outside CI; CASES="name ..." runs some of them
-crossings: netlists layout
+crossings: venv netlists layout
 	python3 crossings/run_crossings.py $(CASES)
 
 # Overload to +-0.9 V and recovery at tt, outside CI
-overload: netlists layout
+overload: venv netlists layout
 	signoff sim crossings/overload.toml overload --corner tt -j 1 --out build/overload
 
 # Model sensitivity to each fitted parameter, outside CI
 SENSITIVITY_CORNERS := tt slow_cold fast_hot
-sensitivity: netlists layout
+sensitivity: venv netlists layout
 	for corner in $(SENSITIVITY_CORNERS); do \
 		signoff sim signoff/modulator.toml model --corner $$corner --out build/sensitivity/$$corner -j 1 || exit 1; \
 	done
@@ -86,7 +109,7 @@ DATASHEET_CORNERS := tt slow_cold fast_hot
 DATASHEET_INPUTS := -0.5 -0.25 0 0.25 0.5
 DATASHEET_PYTHON ?= python3
 
-datasheet: netlists layout
+datasheet: venv netlists layout
 	for corner in $(DATASHEET_CORNERS); do \
 		signoff sim datasheet/runs.toml noise --corner $$corner --out $(DATASHEET)/noise_$$corner -j 1 || exit 1; \
 		signoff sim datasheet/runs.toml loop --corner $$corner --out $(DATASHEET)/loop_$$corner -j 1 || exit 1; \
