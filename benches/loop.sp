@@ -71,120 +71,98 @@ lservo_p sum_p servo_p 1e12
 lservo_n sum_n servo_n 1e12
 eservo_p servo_p 0 vol='v(vb) + 0.5*(v(out_p) - v(out_n))'
 eservo_n servo_n 0 vol='v(vb) - 0.5*(v(out_p) - v(out_n))'
+* The switched-capacitor common-mode sense leaves vcms with no DC path, so the servo also holds
+* it at the average of fb, where its capacitors carry no charge.
+lservo_cm xcore.xopamp_vcms servo_cm 1e12
+eservo_cm servo_cm 0 vol='0.5*(v(fb_p) + v(fb_n))'
 
-* Operating point by gmin stepping, the averaging node of the extracted core starting at vref
+* Operating-point sensors, bench only
+* Every .ac solves its own operating point. A diode's voltage is kept from that solution, so
+* these reverse-biased diodes (no charge, 1e-30 A) report the nodes of the analysis just run.
+dsense_vdd 0 vdd sensor
+dsense_vref 0 vref sensor
+dsense_vb 0 vb sensor
+dsense_sum_p 0 sum_p sensor
+dsense_sum_n 0 sum_n sensor
+dsense_out_p 0 out_p sensor
+dsense_out_n 0 out_n sensor
+dsense_tail 0 xcore.xopamp_tail sensor
+dsense_d_p 0 xcore.xopamp_d_p sensor
+dsense_d_n 0 xcore.xopamp_d_n sensor
+dsense_vbp 0 xcore.xopamp_vbp sensor
+dsense_vcms 0 xcore.xopamp_vcms sensor
+.model sensor d is=1e-30 cjo=0
+
+* Operating point by gmin stepping
 .options noopiter
-.nodeset v(xcore.xopamp_vcms)=0.9
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-* phase 2 switch state
-op
-let ph2_sum_offset_mv = 1000*((v(sum_p) + v(sum_n))/2 - v(vb))
-let ph2_out_cm_mv = 1000*((v(out_p) + v(out_n))/2 - v(vref))
-* headroom of the pair, the tail, the first-stage loads and the output stage, from labelled nets
-let ph2_tail_vsd = v(vdd) - v(xcore.xopamp_tail)
-let ph2_pair_p_vsd = v(xcore.xopamp_tail) - v(xcore.xopamp_d_p)
-let ph2_pair_n_vsd = v(xcore.xopamp_tail) - v(xcore.xopamp_d_n)
-let ph2_load_p_vds = v(xcore.xopamp_d_p)
-let ph2_load_n_vds = v(xcore.xopamp_d_n)
-let ph2_sink_p_vds = v(out_p)
-let ph2_sink_n_vds = v(out_n)
-let ph2_source_p_vsd = v(vdd) - v(out_p)
-let ph2_source_n_vsd = v(vdd) - v(out_n)
-let ph2_bias_vsg = v(vdd) - v(xcore.xopamp_vbp)
-print ph2_sum_offset_mv ph2_out_cm_mv ph2_tail_vsd ph2_pair_p_vsd ph2_pair_n_vsd ph2_load_p_vds ph2_load_n_vds ph2_sink_p_vds ph2_sink_n_vds ph2_source_p_vsd ph2_source_n_vsd ph2_bias_vsg
-* dm probes, voltage then current
-alter @iprobe_p[acmag] = 0
-alter @iprobe_n[acmag] = 0
-alter @vprobe_p[acmag] = 0.5
-alter @vprobe_n[acmag] = 0.5
-alter @vprobe_n[acphase] = 180
-ac dec 20 10 1g
-alter @vprobe_p[acmag] = 0
-alter @vprobe_n[acmag] = 0
-alter @iprobe_p[acmag] = 0.5
-alter @iprobe_n[acmag] = 0.5
-alter @iprobe_n[acphase] = 180
-ac dec 20 10 1g
+let vsup = @vdd[dc]
+
+* Run phase 2, then phase 1; in each, the differential and common-mode probes, voltage then
+* current. Each analysis prints the operating point it solved, as STATE_ANALYSIS_NODE.
+foreach state 2 1
+  if $state = 1
+    alter vph1 dc = $&vsup
+    alter vph1b dc = 0
+    alter vph2 dc = 0
+    alter vph2b dc = $&vsup
+  end
+  foreach analysis 1 2 3 4
+    alter @vprobe_p[acmag] = 0
+    alter @vprobe_n[acmag] = 0
+    alter @iprobe_p[acmag] = 0
+    alter @iprobe_n[acmag] = 0
+    if $analysis = 1
+      alter @vprobe_p[acmag] = 0.5
+      alter @vprobe_n[acmag] = 0.5
+      alter @vprobe_n[acphase] = 180
+    end
+    if $analysis = 2
+      alter @iprobe_p[acmag] = 0.5
+      alter @iprobe_n[acmag] = 0.5
+      alter @iprobe_n[acphase] = 180
+    end
+    if $analysis = 3
+      alter @vprobe_p[acmag] = 0.5
+      alter @vprobe_n[acmag] = 0.5
+      alter @vprobe_n[acphase] = 0
+    end
+    if $analysis = 4
+      alter @iprobe_p[acmag] = 0.5
+      alter @iprobe_n[acmag] = 0.5
+      alter @iprobe_n[acphase] = 0
+    end
+    ac dec 20 10 1g
+    foreach node vdd vref vb sum_p sum_n out_p out_n tail d_p d_n vbp vcms
+      let level = -@dsense_{$node}[vd]
+      echo ph{$state}_{$analysis}_{$node} = $&level
+    end
+    let cm_node = 1000*(@dsense_vref[vd] - @dsense_vcms[vd])
+    echo ph{$state}_{$analysis}_cm_node_mv = $&cm_node
+  end
+end
+
+* Loop data, phase 2 from ac1 to ac4, phase 1 from ac5 to ac8
 let tv = -(ac1.v(out_p) - ac1.v(out_n))/(ac1.v(fb_p) - ac1.v(fb_n))
 let if = -(ac2.i(vprobe_p) - ac2.i(vprobe_n))/2
 let ti = (0.5 - if)/if
 let opamp = -(ac1.v(out_p) - ac1.v(out_n))/(ac1.v(sum_p) - ac1.v(sum_n))
 let beta = (ac1.v(sum_p) - ac1.v(sum_n))/(ac1.v(fb_p) - ac1.v(fb_n))
 wrdata loop_ph2_dm.txt tv ti opamp beta
-* cm probes, voltage then current
-alter @iprobe_p[acmag] = 0
-alter @iprobe_n[acmag] = 0
-alter @vprobe_p[acmag] = 0.5
-alter @vprobe_n[acmag] = 0.5
-alter @vprobe_n[acphase] = 0
-ac dec 20 10 1g
-alter @vprobe_p[acmag] = 0
-alter @vprobe_n[acmag] = 0
-alter @iprobe_p[acmag] = 0.5
-alter @iprobe_n[acmag] = 0.5
-alter @iprobe_n[acphase] = 0
-ac dec 20 10 1g
 let tv = -(ac3.v(out_p) + ac3.v(out_n))/(ac3.v(fb_p) + ac3.v(fb_n))
 let if = -(ac4.i(vprobe_p) + ac4.i(vprobe_n))
 let ti = (1 - if)/if
 wrdata loop_ph2_cm.txt tv ti
-* phase 1 switch state
-let vsup = op1.v(vdd)
-alter vph1 dc = $&vsup
-alter vph1b dc = 0
-alter vph2 dc = 0
-alter vph2b dc = $&vsup
-op
-let ph1_sum_offset_mv = 1000*((v(sum_p) + v(sum_n))/2 - v(vb))
-let ph1_out_cm_mv = 1000*((v(out_p) + v(out_n))/2 - v(vref))
-* headroom of the pair, the tail, the first-stage loads and the output stage, from labelled nets
-let ph1_tail_vsd = v(vdd) - v(xcore.xopamp_tail)
-let ph1_pair_p_vsd = v(xcore.xopamp_tail) - v(xcore.xopamp_d_p)
-let ph1_pair_n_vsd = v(xcore.xopamp_tail) - v(xcore.xopamp_d_n)
-let ph1_load_p_vds = v(xcore.xopamp_d_p)
-let ph1_load_n_vds = v(xcore.xopamp_d_n)
-let ph1_sink_p_vds = v(out_p)
-let ph1_sink_n_vds = v(out_n)
-let ph1_source_p_vsd = v(vdd) - v(out_p)
-let ph1_source_n_vsd = v(vdd) - v(out_n)
-let ph1_bias_vsg = v(vdd) - v(xcore.xopamp_vbp)
-print ph1_sum_offset_mv ph1_out_cm_mv ph1_tail_vsd ph1_pair_p_vsd ph1_pair_n_vsd ph1_load_p_vds ph1_load_n_vds ph1_sink_p_vds ph1_sink_n_vds ph1_source_p_vsd ph1_source_n_vsd ph1_bias_vsg
-* dm probes, voltage then current
-alter @iprobe_p[acmag] = 0
-alter @iprobe_n[acmag] = 0
-alter @vprobe_p[acmag] = 0.5
-alter @vprobe_n[acmag] = 0.5
-alter @vprobe_n[acphase] = 180
-ac dec 20 10 1g
-alter @vprobe_p[acmag] = 0
-alter @vprobe_n[acmag] = 0
-alter @iprobe_p[acmag] = 0.5
-alter @iprobe_n[acmag] = 0.5
-alter @iprobe_n[acphase] = 180
-ac dec 20 10 1g
 let tv = -(ac5.v(out_p) - ac5.v(out_n))/(ac5.v(fb_p) - ac5.v(fb_n))
 let if = -(ac6.i(vprobe_p) - ac6.i(vprobe_n))/2
 let ti = (0.5 - if)/if
 let opamp = -(ac5.v(out_p) - ac5.v(out_n))/(ac5.v(sum_p) - ac5.v(sum_n))
 let beta = (ac5.v(sum_p) - ac5.v(sum_n))/(ac5.v(fb_p) - ac5.v(fb_n))
 wrdata loop_ph1_dm.txt tv ti opamp beta
-* cm probes, voltage then current
-alter @iprobe_p[acmag] = 0
-alter @iprobe_n[acmag] = 0
-alter @vprobe_p[acmag] = 0.5
-alter @vprobe_n[acmag] = 0.5
-alter @vprobe_n[acphase] = 0
-ac dec 20 10 1g
-alter @vprobe_p[acmag] = 0
-alter @vprobe_n[acmag] = 0
-alter @iprobe_p[acmag] = 0.5
-alter @iprobe_n[acmag] = 0.5
-alter @iprobe_n[acphase] = 0
-ac dec 20 10 1g
 let tv = -(ac7.v(out_p) + ac7.v(out_n))/(ac7.v(fb_p) + ac7.v(fb_n))
 let if = -(ac8.i(vprobe_p) + ac8.i(vprobe_n))
 let ti = (1 - if)/if

@@ -85,9 +85,19 @@ etrim trim 0 vol='63*v(ttop) + v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3) + 16*v(t4) + 
 eph1 phase1 0 vol='(60*(v(cs_p) - v(cs_n)) + 60*(v(cd_p) - v(cd_n)) + v(trim))/120'
 eph2 phase2 0 vol='v(out_p) - v(sum_p) - v(out_n) + v(sum_n)'
 
-* Operating point by gmin stepping, the averaging node of the extracted core starting at vref
+* The switched-capacitor common-mode sense leaves vcms with no DC path, so a servo holds it at
+* the outputs' average, where its capacitors carry no charge, as in the loop bench.
+lservo_cm xcore.xopamp_vcms servo_cm 1e12
+eservo_cm servo_cm 0 vol='0.5*(v(out_p) + v(out_n))'
+
+* Operating-point sensors, bench only
+* Each .noise solves its own operating point, which these reverse-biased diodes keep.
+dsense_vref 0 vref sensor
+dsense_vcms 0 xcore.xopamp_vcms sensor
+.model sensor d is=1e-30 cjo=0
+
+* Operating point by gmin stepping
 .options noopiter
-.nodeset v(xcore.xopamp_vcms)=0.9
 
 .control
 set wr_singlescale
@@ -97,6 +107,8 @@ option numdgt=8
 * phase 1 switch state
 op
 noise v(phase1) vin dec 20 10 10g 1
+let cm_node = 1000*(@dsense_vref[vd] - @dsense_vcms[vd])
+echo ph1_cm_node_mv = $&cm_node
 setplot noise1
 wrdata noise_ph1.txt onoise_spectrum
 setplot noise2
@@ -108,6 +120,8 @@ alter vph1b dc = $&vsup
 alter vph2 dc = $&vsup
 alter vph2b dc = 0
 noise v(phase2) vin dec 20 10 10g 1
+let cm_node = 1000*(@dsense_vref[vd] - @dsense_vcms[vd])
+echo ph2_cm_node_mv = $&cm_node
 setplot noise3
 wrdata noise_ph2.txt onoise_spectrum
 setplot noise4

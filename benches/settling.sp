@@ -62,11 +62,16 @@ xcomp vdd 0 out_p out_n strobe bs comparator
 cbs bs 0 20f
 
 
-* Operating point by gmin stepping, the averaging node of the extracted core starting at vref
+* Operating point of the common-mode sense, bench only
+* vcms has no DC path. The servo sets it at the outputs' average for the operating point, as
+* power-up leaves its capacitors empty; in the transient the inductor carries no current.
+lservo_cm xint.xcore.xopamp_vcms servo_cm 1e12
+eservo_cm servo_cm 0 vol='0.5*(v(out_p) + v(out_n))'
+
+* Operating point by gmin stepping
 .options noopiter
-.nodeset v(xint.xcore.xopamp_vcms)=0.9
 .tran 1n 9900n 0 2n
-.save v(out_p) v(out_n) v(ph2d) v(clk) v(vdd)
+.save v(out_p) v(out_n) v(ph2d) v(clk) v(vdd) v(xint.xcore.xopamp_vcms) v(vref)
 
 .control
 run
@@ -99,6 +104,15 @@ if error_down_pct > error_up_pct
   let error_pct = error_down_pct
 end
 let reset_error_pct = 100*abs(out_after_reset - out_200ns)/abs(step)
+* common-mode sense node at each instant read, for the guard
+let cm_node = 1000*(v(xint.xcore.xopamp_vcms) - v(vref))
+meas tran before_a_cm_node_mv find cm_node at=$&before_a
+meas tran at_a_cm_node_mv find cm_node at=$&at_a
+meas tran final_a_cm_node_mv find cm_node at=$&final_a
+meas tran at_b_cm_node_mv find cm_node at=$&at_b
+meas tran before_c_cm_node_mv find cm_node at=$&before_c
+meas tran at_c_cm_node_mv find cm_node at=$&at_c
+meas tran final_c_cm_node_mv find cm_node at=$&final_c
 print step step_down error_up_pct error_down_pct error_pct reset_error_pct
 .endc
 .end

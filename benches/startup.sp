@@ -51,11 +51,16 @@ shold_n hold xmod.xintegrator.sum_n release 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
 
-* Operating point by gmin stepping, the averaging node of the extracted core starting at vref
+* Operating point of the common-mode sense, bench only
+* vcms has no DC path. The servo sets it at the outputs' average for the operating point at
+* t = 0, where every node is at 0 V; in the transient the inductor carries no current.
+lservo_cm xmod.xintegrator.xcore.xopamp_vcms servo_cm 1e12
+eservo_cm servo_cm 0 vol='0.5*(v(xmod.out_p) + v(xmod.out_n))'
+
+* Operating point by gmin stepping
 .options noopiter
-.nodeset v(xmod.xintegrator.xcore.xopamp_vcms)=0.9
 .tran 1n 41u 0 5n
-.save v(xmod.xintegrator.sum_p) v(xmod.xintegrator.sum_n) v(xmod.xintegrator.vb) v(xmod.out_p) v(xmod.out_n) v(vref) v(clk) v(vdd)
+.save v(xmod.xintegrator.xcore.xopamp_vcms) v(xmod.xintegrator.sum_p) v(xmod.xintegrator.sum_n) v(xmod.xintegrator.vb) v(xmod.out_p) v(xmod.out_n) v(vref) v(clk) v(vdd)
 
 .control
 run
@@ -65,6 +70,7 @@ let out_cm = (v(xmod.out_p) + v(xmod.out_n))/2 - v(vref)
 let out_dm = v(xmod.out_p) - v(xmod.out_n)
 let sum_level = (v(xmod.xintegrator.sum_p) + v(xmod.xintegrator.sum_n))/2
 let supply = v(vdd)
-wrdata startup.txt sum_cm out_cm out_dm sum_level supply
+let cm_node = v(xmod.xintegrator.xcore.xopamp_vcms) - v(vref)
+wrdata startup.txt sum_cm out_cm out_dm sum_level supply cm_node
 .endc
 .end

@@ -170,7 +170,9 @@ def analyse(data_path, vdd):
         offsets.append(offset)
         gains.append(gain)
 
+    instants = np.concatenate([read_instants(edges, segment) for segment in range(len(SEGMENTS))])
     figures = {
+        "cm_node_mv": deck.cm_node_mv(Path(data_path).parent, Path(data_path).name, instants),
         "offset_mv": offsets[0],
         "offset_short_mv": offsets[1],
         "trim_low_mv": offsets[3] - offsets[1],
@@ -247,6 +249,7 @@ def main(environ=None, root=None):
         lines.append(deck.figure_line("integrator_gain", figures["integrator_gain"], 5))
         lines.append(deck.figure_line("gain_spread", figures["gain_spread"], 5))
         lines.append(deck.figure_line("drift_cycles", figures["drift_cycles"]))
+        lines.append(deck.figure_line("cm_node_mv", figures["cm_node_mv"], 2))
 
         # calibrate this sample's model
         calibration = calibrate(settings, root, figures)

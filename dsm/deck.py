@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from dsm.measure import MeasureError
+from dsm import guard
+from dsm.measure import MeasureError, read_wrdata
 
 CLOCK_PERIOD = 500e-9
 CLOCK_DELAY = 250e-9
@@ -26,6 +27,8 @@ BIAS_CURRENT = "10u"
 BIAS_RESISTANCE = "5meg"
 BIAS_CAPACITANCE = "0.2p"
 EDGE_TOLERANCE = 10e-9
+# the op-amp's common-mode sense node, by its extracted core's flat name
+SENSE_NODE = "xopamp_vcms"
 
 
 class BenchError(RuntimeError):
@@ -208,25 +211,47 @@ def include_lines(paths):
     return [f".include {path}" for path in paths]
 
 
-def control_lines(data_name, vectors, stop, max_step, options=(), core="xintegrator.xcore"):
-    # A Newton step can throw the averaging node of the common-mode sense so far that the xhigh_po
-    # model's voltage term overflows ("out of range for ^"). The operating point is therefore
-    # found by gmin stepping, from that node at vref (the extracted core's net name).
-    return ["* Operating point by gmin stepping, the averaging node starting at vref",
-            ".options noopiter", f".nodeset v({core}.xopamp_vcms)=0.9"] + [
+def node_file(data_name):
+    """Data file of the common-mode sense node against vref, beside a transient's data."""
+    return f"{Path(data_name).stem}_cm_node.dat"
+
+
+def control_lines(data_name, vectors, stop, max_step, options=(), core="xintegrator.xcore",
+                  outputs=("out_p", "out_n")):
+    node = f"{core}.{SENSE_NODE}"
+    return ["* Operating point of the common-mode sense, bench only",
+            "* vcms has no DC path. The servo sets it at the outputs' average for the operating",
+            "* point, as power-up leaves its capacitors empty; in the transient the inductor",
+            "* carries no current.",
+            f"lservo_cm {node} servo_cm 1e12",
+            f"eservo_cm servo_cm 0 vol='0.5*(v({outputs[0]}) + v({outputs[1]}))'",
+            "",
+            "* Operating point by gmin stepping",
+            ".options noopiter"] + [
         f".options {option}" for option in options] + [
         f".tran 1n {number(stop)} 0 {max_step}",
         "",
         ".control",
-        "save " + " ".join(vectors),
+        "save " + " ".join(dict.fromkeys([*vectors, f"v({node})", "v(vref)"])),
         "run",
         "set wr_vecnames",
         f"wrdata {data_name} " + " ".join(vectors),
+        f"let cm_node = v({node}) - v(vref)",
+        f"wrdata {node_file(data_name)} cm_node",
         "quit",
         ".endc",
         "",
         ".end",
     ]
+
+
+def cm_node_mv(run_dir, data_name, instants):
+    """The common-mode sense node against vref at the instants a bench reads, in mV; past the
+    guard fails."""
+    time, value = read_wrdata(Path(run_dir) / node_file(data_name), ["cm_node"])["cm_node"]
+    found = guard.sampled_error_mv(time, value, instants)
+    guard.check({"cm_node_mv": found})
+    return found
 
 
 # ngspice

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError
+from .measure import MeasureError, sample_at
 
 # A false operating point (the sense node at hundreds of volts, or an output stuck at a rail)
 # puts the node far from vref; a working loop keeps it within tens of mV.
@@ -46,13 +46,12 @@ def check(values):
     return name, values[name]
 
 
-def window_error_mv(time, error, start, stop):
-    """The error of largest magnitude, in mV, over start to stop of a transient (error in V)."""
-    time, error = np.asarray(time), np.asarray(error)
-    inside = (time >= start) & (time <= stop)
-    if not inside.any():
-        raise MeasureError(f"no sample between {start:.4g} s and {stop:.4g} s")
-    values = error[inside]
+def sampled_error_mv(time, error, instants):
+    """The error of largest magnitude, in mV, sampled at the instants a bench reads (error in V)."""
+    instants = np.atleast_1d(np.asarray(instants, dtype=float))
+    if instants.size == 0:
+        raise MeasureError("no instant to read the common-mode node at")
+    values = sample_at(time, error, instants)
     if not np.all(np.isfinite(values)):
         raise MeasureError("the common-mode node is not finite")
     return 1000 * float(values[np.argmax(np.abs(values))])

@@ -7,12 +7,16 @@ from pathlib import Path
 
 import numpy as np
 
+from . import guard
 from .measure import MeasureError, read_frequency_table
 
 STATES = ("ph2", "ph1")
 GAIN_BAND_HZ = (100.0, 10e3)
 OPAMP_GAIN_HZ = 100.0
 FEEDBACK_HZ = 1e6
+# The deck's four analyses a switch state: differential and common-mode probes, voltage then current
+ANALYSES = (1, 2, 3, 4)
+NODES = ("vdd", "vref", "vb", "sum_p", "sum_n", "out_p", "out_n", "tail", "d_p", "d_n", "vbp", "vcms")
 # Least voltage across each device of the signal path, in V. An extracted netlist renumbers its
 # devices, so the guard reads labelled nets against these floors instead of vds - vdsat. Each
 # floor is the device's largest vdsat over the three corners on the schematic (at fast_hot)
@@ -100,31 +104,71 @@ def state_figures(folder, state):
     return figures
 
 
-def saturation_margins(log_text):
-    """{name: volts} of each printed headroom less its floor, for both switch states."""
-    margins = {}
+def operating_points(log_text):
+    """{(state, analysis): {node: V}} of the operating point that each analysis solved."""
+    points = {}
     for state in STATES:
-        for quantity, floor in HEADROOM_FLOORS.items():
-            name = f"{state}_{quantity}"
-            found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log_text)
-            if len(found) != 1:
-                raise MeasureError(f"the log holds {len(found)} values of {name}, not one")
-            try:
-                margins[name] = float(found[0]) - floor
-            except ValueError:
-                raise MeasureError(f"{name} = {found[0]} is not a number") from None
+        for analysis in ANALYSES:
+            point = {}
+            for node in NODES:
+                name = f"{state}_{analysis}_{node}"
+                found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log_text)
+                if len(found) != 1:
+                    raise MeasureError(f"the log holds {len(found)} values of {name}, not one")
+                try:
+                    point[node] = float(found[0])
+                except ValueError:
+                    raise MeasureError(f"{name} = {found[0]} is not a number") from None
+            points[state, analysis] = point
+    return points
+
+
+def headroom(point):
+    """Voltage across each device of the signal path at one operating point."""
+    return {
+        "tail_vsd": point["vdd"] - point["tail"],
+        "pair_p_vsd": point["tail"] - point["d_p"],
+        "pair_n_vsd": point["tail"] - point["d_n"],
+        "load_p_vds": point["d_p"],
+        "load_n_vds": point["d_n"],
+        "sink_p_vds": point["out_p"],
+        "sink_n_vds": point["out_n"],
+        "source_p_vsd": point["vdd"] - point["out_p"],
+        "source_n_vsd": point["vdd"] - point["out_n"],
+    }
+
+
+def saturation_margins(points):
+    """{quantity: V} of each headroom less its floor, the least over every analysis."""
+    margins = {}
+    for quantity, floor in HEADROOM_FLOORS.items():
+        margins[quantity] = min(headroom(point)[quantity] for point in points.values()) - floor
     return margins
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    return max(values, key=abs)
 
 
 def figures(folder, log_text):
     """Every figure of the bench; the rows take the worse switch state."""
+    points = operating_points(log_text)
+    name, _ = guard.check(guard.node_values(log_text, "loop log"))
     found = {}
     for state in STATES:
         found |= state_figures(folder, state)
     found["gain_db"] = min(found[f"gain_{state}_db"] for state in STATES)
     found["phase_margin_deg"] = min(found[f"phase_margin_{state}_deg"] for state in STATES)
     found["cmfb_phase_margin_deg"] = min(found[f"cmfb_phase_margin_{state}_deg"] for state in STATES)
-    margins = saturation_margins(log_text)
+    for state in STATES:
+        chosen = [point for (where, _), point in points.items() if where == state]
+        found[f"cm_node_{state}_mv"] = 1000 * worst([point["vcms"] - point["vref"] for point in chosen])
+        found[f"out_cm_{state}_mv"] = 1000 * worst([(point["out_p"] + point["out_n"]) / 2 - point["vref"]
+                                                    for point in chosen])
+        found[f"sum_offset_{state}_mv"] = 1000 * worst([(point["sum_p"] + point["sum_n"]) / 2 - point["vb"]
+                                                        for point in chosen])
+    margins = saturation_margins(points)
     found["saturation_margin_mv"] = 1000 * min(margins.values())
     return found, margins
 
@@ -133,7 +177,10 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"loop: reading {folder}", file=sys.stderr)
     try:
-        found, margins = figures(folder, (folder / "run.log").read_text() if (folder / "run.log").is_file() else "")
+        log = folder / "run.log"
+        if not log.is_file():
+            raise MeasureError(f"{log}: log missing")
+        found, margins = figures(folder, log.read_text(errors="replace"))
     except MeasureError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

@@ -237,6 +237,10 @@ def read_outputs(data_path, vdd, transient):
     if list(bits) != list(transient.bit):
         raise MeasureError(f"the DAC bit of the {transient.name} transient is off its plan")
 
+    # check the common-mode sense node where the outputs are read
+    node = deck.cm_node_mv(Path(data_path).parent, Path(data_path).name, edges + SETTLED_AFTER_EDGE)
+    log(BENCH, f"{transient.name}: common-mode sense node within {abs(node):.1f} mV of vref")
+
     def differential(instants):
         return sample_at(*vectors["v(out_p)"], instants) - sample_at(*vectors["v(out_n)"], instants)
     return differential(edges - STROBE_BEFORE_EDGE), differential(edges + SETTLED_AFTER_EDGE)

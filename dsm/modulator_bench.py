@@ -74,7 +74,8 @@ def macro_lines(data_name, vectors, stop):
                  "trim0 short rst bs modulator")
     lines.append(deck.load_line("Cbs", "bs", BS_LOAD_SIDE_UM))
     return lines + [""] + deck.control_lines(data_name, vectors, stop, MAX_STEP, SOLVER_OPTIONS,
-                                             core="xmodulator.xintegrator.xcore")
+                                             core="xmodulator.xintegrator.xcore",
+                                             outputs=("xmodulator.out_p", "xmodulator.out_n"))
 
 
 def write_deck(settings, circuits):
@@ -118,6 +119,7 @@ def analyse(data_path, vdd, xin):
         "counts": [int(count) for count in counts],
         "decisions": decisions,
         "out_cm_error_v": common_mode,
+        "cm_node_mv": deck.cm_node_mv(Path(data_path).parent, Path(data_path).name, ends),
     }
 
 
@@ -194,6 +196,7 @@ def main(environ=None, root=None):
             deck.figure_line("model_difference", int(difference)),
             deck.figure_line("model_ones", int(counts.sum())),
             deck.figure_line("out_cm_error_mv", figures["out_cm_error_v"] * 1e3, 2),
+            deck.figure_line("cm_node_mv", figures["cm_node_mv"], 2),
         ]
         lines += model_bench.parameter_lines(values, "model_")
     except (BenchError, MeasureError) as error:

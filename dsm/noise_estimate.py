@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import deck
+from . import deck, guard
 from .deck import BenchError
 from .measure import MeasureError, read_frequency_table
 
@@ -38,7 +38,7 @@ DROPPED = (".lib", ".include", ".param")
 
 # Agreement asked of this integration with ngspice's own total over the sweep
 TOTAL_TOLERANCE = 0.01
-RESISTOR_BODY = re.compile(r"^onoise_total_r\.\S+\.rbody$")
+RESISTOR_MODEL = "sky130_fd_pr__res_"
 TOTAL_LINE = re.compile(r"^(onoise_total\S*)\s*=\s*(\S+)\s*$")
 
 
@@ -104,18 +104,93 @@ def read_sources(path):
     return totals
 
 
-def check_sources(totals, path):
-    """Fail on a negative or non-finite contribution, or on poly resistors without noise."""
+def statements(text):
+    """The lines of a netlist in lower case, continuations joined and comments dropped."""
+    joined = []
+    for line in text.lower().splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and joined:
+            joined[-1] += " " + stripped[1:]
+        else:
+            joined.append(stripped)
+    return joined
+
+
+def instance(line):
+    """(name, nodes, model) of an X line; the model is the last token before any parameter."""
+    tokens = line.split()
+    head = []
+    for token in tokens[1:]:
+        if "=" in token:
+            break
+        head.append(token)
+    if len(head) < 2:
+        raise MeasureError(f"unreadable instance {line!r}")
+    return tokens[0], head[:-1], head[-1]
+
+
+def resistor_instances(*texts):
+    """Paths of every kit poly resistor that the deck instantiates with its ends on two nets.
+
+    A resistor whose ends are one net (a shorted dummy) passes no noise current and is left out.
+    Give the texts in the order that ngspice reads them: as in ngspice, the first definition of a
+    subcircuit holds and a later one is ignored.
+    """
+    subcircuits, top, current = {}, [], None
+    for text in texts:
+        for line in statements(text):
+            if line.startswith(".subckt"):
+                name = line.split()[1]
+                current = [] if name in subcircuits else subcircuits.setdefault(name, [])
+            elif line.startswith(".ends"):
+                current = None
+            elif line.startswith("x"):
+                (top if current is None else current).append(instance(line))
+
+    def expand(body, prefix, depth):
+        if depth > 20:
+            raise MeasureError("subcircuits nest too deep")
+        found = []
+        for name, nodes, model in body:
+            path = f"{prefix}{name}"
+            if model.startswith(RESISTOR_MODEL):
+                if len(nodes) < 2:
+                    raise MeasureError(f"resistor {path} has {len(nodes)} nodes")
+                if nodes[0] != nodes[1]:
+                    found.append(path)
+            elif model in subcircuits:
+                found += expand(subcircuits[model], path + ".", depth + 1)
+        return found
+
+    return sorted(expand(top, "", 0))
+
+
+def resistor_noise(totals, path):
+    """Body noise of one resistor instance, from ngspice's totals."""
+    pattern = re.compile(rf"^onoise_total_r\.{re.escape(path)}\.(\S+\.)?rbody$")
+    return sum(value for name, value in totals.items() if pattern.match(name))
+
+
+def check_sources(totals, path, resistors):
+    """Fail on a negative or non-finite contribution, or on any named resistor without noise.
+
+    Each resistor instance must make noise of its own: a behavioural body (res_xhigh_po in
+    ngspice) makes none, and a sum over all bodies would hide it behind the others.
+    """
     bad = sorted(name for name, value in totals.items() if not math.isfinite(value) or value < 0)
     if bad:
         raise MeasureError(f"{path}: {len(bad)} negative or non-finite contributions, "
                            f"first {bad[0]} = {totals[bad[0]]:g}")
-    bodies = [value for name, value in totals.items() if RESISTOR_BODY.match(name)]
-    if not bodies:
-        raise MeasureError(f"{path}: no poly resistor body among the noise sources")
-    if not sum(bodies) > 0:
-        raise MeasureError(f"{path}: the poly resistors make no noise")
-    return sum(bodies)
+    if not resistors:
+        raise MeasureError(f"{path}: the netlist names no poly resistor")
+    noise = {resistor: resistor_noise(totals, resistor) for resistor in resistors}
+    silent = [resistor for resistor, value in noise.items() if not value > 0]
+    if silent:
+        raise MeasureError(f"{path}: {len(silent)} of {len(noise)} poly resistors make no noise, "
+                           f"first {silent[0]}")
+    return noise
 
 
 def largest_devices(totals, count=5):
@@ -126,13 +201,13 @@ def largest_devices(totals, count=5):
     return sorted(devices.items(), key=lambda item: -item[1])[:count]
 
 
-def state_figures(folder, state):
+def state_figures(folder, state, resistors):
     """Sampled variances of one switch state on Cint, in V^2, and ngspice's check."""
     spectrum = Path(folder) / f"noise_{state}.txt"
     sources = Path(folder) / f"noise_{state}_sources.txt"
     frequency, density = read_spectrum(spectrum)
     totals = read_sources(sources)
-    resistors = check_sources(totals, sources)
+    resistors = check_sources(totals, sources, resistors)
     sweep = integrate(frequency, density, frequency[0], frequency[-1])
     reference = totals["onoise_total"]
     if not reference > 0 or abs(sweep - reference) > TOTAL_TOLERANCE * reference:
@@ -153,10 +228,14 @@ def ktc_budget_v(temp_c):
     return math.sqrt(4 * BOLTZMANN * kelvin * total / SAMPLING_CAPACITANCE ** 2)
 
 
-def figures(folder, temp_c):
-    """Input-referred figures in uV rms; the states add in power."""
-    states = {state: state_figures(folder, state) for state in STATES}
-    found = {}
+def figures(folder, temp_c, resistors, log_text):
+    """Input-referred figures in uV rms; the states add in power.
+
+    The log must show the common-mode sense node near vref at each analysis's operating point.
+    """
+    _, node = guard.check(guard.node_values(log_text, "noise log"))
+    states = {state: state_figures(folder, state, resistors) for state in STATES}
+    found = {"cm_node_mv": node}
     for state, values in states.items():
         found[f"noise_{state}_uv"] = 1e6 * math.sqrt(values["band"]) / INTEGRATOR_GAIN
     total = sum(values["band"] for values in states.values())
@@ -197,9 +276,12 @@ def deck_text(settings, root):
 
 def run(bench, settings, root):
     """Input-referred noise a sample in V rms from the noise deck, and where it came from."""
-    (settings.run_dir / DECK_NAME).write_text(deck_text(settings, root))
+    text = deck_text(settings, root)
+    (settings.run_dir / DECK_NAME).write_text(text)
     deck.run_ngspice(bench, settings.run_dir, DECK_NAME, DATA_NAME, LOG_NAME)
-    found, _ = figures(settings.run_dir, settings.temp)
+    resistors = resistor_instances(Path(settings.netlist).read_text(), text)
+    log_text = (settings.run_dir / LOG_NAME).read_text(errors="replace")
+    found, _ = figures(settings.run_dir, settings.temp, resistors, log_text)
     low, high = BAND_HZ
     source = (f"estimate from .noise of this run's integrator in both switch states, "
               f"{low:g} Hz to {high:g} Hz ({DECK}; kT/C alone is "
@@ -212,7 +294,15 @@ def main(environ=None):
     folder = Path(environ.get("SIGNOFF_DIR", "."))
     print(f"noise: reading {folder}", file=sys.stderr)
     try:
-        found, states = figures(folder, read_temperature(environ))
+        temp = read_temperature(environ)
+        texts = []
+        for name in ("cells.spice", "run.sp", "run.log"):
+            if not (folder / name).is_file():
+                raise MeasureError(f"{folder / name}: missing")
+            texts.append((folder / name).read_text(errors="replace"))
+        resistors = resistor_instances(*texts[:2])
+        print(f"noise: {len(resistors)} poly resistors must each make noise", file=sys.stderr)
+        found, states = figures(folder, temp, resistors, texts[2])
     except MeasureError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

@@ -282,6 +282,9 @@ def main(environ=None, root=None):
         log(BENCH, f"reading {DATA_NAME}")
         results = analyse(settings.run_dir / DATA_NAME, settings.vdd)
         lines = figure_lines(results)
+        node = deck.cm_node_mv(settings.run_dir, DATA_NAME,
+                               [edge(cycle) - SAMPLE_BEFORE_EDGE for cycle in range(1, CYCLES + 1)])
+        lines.append(deck.figure_line("cm_node_mv", node, 2))
     except (BenchError, MeasureError) as error:
         log(BENCH, f"failed: {error}")
         return 1

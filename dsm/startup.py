@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import guard
 from .measure import MeasureError, read_wrdata, sample_at
 
 PERIOD = 500e-9
@@ -25,7 +26,7 @@ SUM_BOUND = 50e-3
 OUT_BOUND = 100e-3
 SWING_BOUND = 0.8
 RELEASE_BOUND = 50e-3
-VECTORS = ["sum_cm", "out_cm", "out_dm", "sum_level", "supply"]
+VECTORS = ["sum_cm", "out_cm", "out_dm", "sum_level", "supply", "cm_node"]
 
 
 def cycle_samples(time, values):
@@ -90,6 +91,15 @@ def settled_cycle(sum_cm, out_cm, out_dm):
     return None if start > len(good) - FINAL_CYCLES else start
 
 
+def final_node_mv(time, cm_node):
+    """The common-mode sense node against vref at the samples of the final cycles, from which
+    the operating point is read."""
+    samples = cycle_samples(time, {"cm_node": cm_node})["cm_node"][-FINAL_CYCLES:]
+    value = 1000 * float(samples[np.argmax(np.abs(samples))])
+    guard.check({"cm_node_mv": value})
+    return value
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"startup: reading {folder / 'startup.txt'}", file=sys.stderr)
@@ -102,6 +112,7 @@ def main():
         check_release(level, error, start)
         samples = cycle_samples(time, {name: value for name, (_, value) in data.items()})
         cycle = settled_cycle(samples["sum_cm"], samples["out_cm"], samples["out_dm"])
+        node = final_node_mv(time, data["cm_node"][1])
     except MeasureError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
@@ -114,6 +125,7 @@ def main():
     print(f"cycles = {cycle}")
     print(f"final_sum_offset_mv = {1000 * np.mean(samples['sum_cm'][-FINAL_CYCLES:]):.4g}")
     print(f"final_out_offset_mv = {1000 * np.mean(samples['out_cm'][-FINAL_CYCLES:]):.4g}")
+    print(f"cm_node_mv = {node:.4g}")
     return 0
 
 

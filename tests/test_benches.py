@@ -61,8 +61,12 @@ print("Circuit: " + lines[0])
 print(os.environ.get("FAKE_NGSPICE_LOG", ""))
 source = os.environ.get("FAKE_NGSPICE_DATA")
 if source:
-    name = [line.split()[1] for line in lines if line.startswith("wrdata ")][0]
-    shutil.copy(source, name)
+    names = [line.split()[1] for line in lines if line.startswith("wrdata ")]
+    shutil.copy(source, names[0])
+    node = source[:-len(".dat")] + "_cm_node.dat"
+    for name in names[1:]:
+        if name.endswith("_cm_node.dat") and os.path.isfile(node):
+            shutil.copy(node, name)
 sys.exit(int(os.environ.get("FAKE_NGSPICE_EXIT", "0")))
 """)
     script.chmod(script.stat().st_mode | stat.S_IXUSR)
@@ -178,8 +182,14 @@ def test_modulator_deck(project):
 
     assert tran_stop(text, cap_ns=20) >= edge(416) + 10e-9
     vectors = " ".join(modulator_bench.VECTORS)
-    assert element(text, "save") == "save " + vectors
-    assert element(text, "wrdata") == "wrdata modulator.dat " + vectors
+    node = "v(xmodulator.xintegrator.xcore.xopamp_vcms)"
+    assert element(text, "save") == f"save {vectors} {node}"
+    assert [line for line in statements(text) if line.startswith("wrdata ")] == [
+        "wrdata modulator.dat " + vectors, "wrdata modulator_cm_node.dat cm_node"]
+    assert element(text, "let") == f"let cm_node = {node} - v(vref)"
+    assert element(text, "eservo_cm") == \
+        "eservo_cm servo_cm 0 vol='0.5*(v(xmodulator.out_p) + v(xmodulator.out_n))'"
+    assert element(text, "lservo_cm").split()[1] == "xmodulator.xintegrator.xcore.xopamp_vcms"
 
 
 def test_modulator_deck_negative_input(project):
@@ -377,7 +387,15 @@ def write_wrdata(path, signals, stop):
     with open(path, "w") as output:
         output.write(header + "\n")
         np.savetxt(output, rows, fmt="% .8e")
+    write_node(path, stop)
     return path
+
+
+def write_node(path, stop, level=4e-3):
+    """The common-mode sense node file beside a data file, level volts from vref throughout."""
+    node = Path(path).with_name(Path(path).stem + "_cm_node.dat")
+    rows = "".join(f" {instant:.6e} {level}\n" for instant in np.linspace(0, stop, 1001))
+    node.write_text(" time cm_node\n" + rows)
 
 
 def window_bits(ones):
@@ -515,6 +533,18 @@ def calibration_data(path, offsets_mv=SEGMENT_OFFSETS_MV, invert_bit=False, gain
 
 # Modulator analysis
 
+def test_modulator_analysis_reads_the_sense_node(tmp_path):
+    print("the modulator bench reads the sense node over its windows and fails at 1.41e15 V")
+    path = modulator_data(tmp_path / "modulator.dat", [96, 96, 96])
+    assert modulator_bench.analyse(path, VDD, 0.5)["cm_node_mv"] == pytest.approx(4.0)
+    write_node(path, edge(modulator_bench.CYCLES) + 1e-6, level=1.41e15)
+    with pytest.raises(MeasureError, match="false operating point"):
+        modulator_bench.analyse(path, VDD, 0.5)
+    (tmp_path / "modulator_cm_node.dat").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        modulator_bench.analyse(path, VDD, 0.5)
+
+
 @pytest.mark.parametrize("counts", [[99, 92, 97], [92, 97, 99]])
 def test_modulator_analysis(tmp_path, counts):
     path = modulator_data(tmp_path / "modulator.dat", counts)
@@ -646,10 +676,11 @@ def test_calibration_run(project, fake_ngspice, capsys):
         "trim_high_mv = 27.9000", "mid_step_mv = 0.4000", "carry_step_max_mv = 1.3000"]
     assert lines[6:12] == [f"weight{bit}_mv = {weight:.4f}" for bit, weight in enumerate(WEIGHTS_MV)]
     assert lines[12:15] == ["integrator_gain = 0.50000", "gain_spread = 0.00000", "drift_cycles = 2"]
+    assert lines[15] == "cm_node_mv = 4.00"
 
     # code 27 leaves 0.2 mV shorted, and its neighbours 0.7 mV and 1.0 mV
-    assert lines[15:18] == ["residual_mv = 1.4000", "residual_short_mv = 0.2000", "final_code = 27"]
-    assert re.fullmatch(r"calibration_cycles = \d+", lines[18])
+    assert lines[16:19] == ["residual_mv = 1.4000", "residual_short_mv = 0.2000", "final_code = 27"]
+    assert re.fullmatch(r"calibration_cycles = \d+", lines[19])
 
 
 # Shared pieces

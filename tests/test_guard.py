@@ -44,13 +44,17 @@ def test_missing_or_garbled_values_fail():
         guard.check(guard.node_values("cm_node_mv = nan\n"))
 
 
-def test_window_error():
-    print("the window error picks the largest magnitude inside the window only")
+def test_sampled_error():
+    print("the sampled error picks the largest magnitude at the instants read only")
     time = np.linspace(0, 10e-6, 1001)
     error = np.where(time < 1e-6, 0.5, 0.0)
     error[600] = -0.03
     error[700] = 0.02
-    assert guard.window_error_mv(time, error, 2e-6, 10e-6) == pytest.approx(-30.0)
-    assert guard.window_error_mv(time, -error, 2e-6, 10e-6) == pytest.approx(30.0)
+    instants = time[[300, 600, 700, 900]]
+    assert guard.sampled_error_mv(time, error, instants) == pytest.approx(-30.0)
+    assert guard.sampled_error_mv(time, -error, instants) == pytest.approx(30.0)
+    assert guard.sampled_error_mv(time, error, instants[[0, 2]]) == pytest.approx(20.0)
     with pytest.raises(MeasureError):
-        guard.window_error_mv(time, error, 20e-6, 30e-6)
+        guard.sampled_error_mv(time, error, [20e-6])
+    with pytest.raises(MeasureError):
+        guard.sampled_error_mv(time, error, [])

@@ -90,8 +90,23 @@ def make_state(folder, state, dm_gain, dm_pole2, cm_pole2):
     write_complex(folder / f"loop_{state}_cm.txt", FREQUENCY, {"tv": two_pole(FREQUENCY, 2000, 100, cm_pole2), "ti": huge})
 
 
-LOG = "\n".join(f"{state}_{name} = {floor + 0.1 + 0.01 * k}"
-                for state in loop.STATES for k, (name, floor) in enumerate(loop.HEADROOM_FLOORS.items()))
+NOMINAL = {"vdd": 1.8, "vref": 0.9, "vb": 1.0, "sum_p": 1.0, "sum_n": 1.0, "out_p": 0.9, "out_n": 0.9,
+           "tail": 1.55, "d_p": 0.7, "d_n": 0.7, "vbp": 0.7, "vcms": 0.9}
+
+
+def make_log(changes=None):
+    """A loop log with every analysis at NOMINAL, but for {(state, analysis, node): V} in changes."""
+    changes = changes or {}
+    lines = []
+    for state in loop.STATES:
+        for analysis in loop.ANALYSES:
+            point = {node: changes.get((state, analysis, node), value) for node, value in NOMINAL.items()}
+            lines += [f"{state}_{analysis}_{node} = {value}" for node, value in point.items()]
+            lines.append(f"{state}_{analysis}_cm_node_mv = {1000 * (point['vcms'] - point['vref'])}")
+    return "\n".join(lines) + "\n"
+
+
+LOG = make_log()
 
 
 @pytest.mark.parametrize("worse", ["ph2", "ph1"])
@@ -105,7 +120,7 @@ def test_worse_state_is_taken(tmp_path, worse):
     assert found["phase_margin_deg"] == pytest.approx(found[f"phase_margin_{worse}_deg"])
     assert found["cmfb_phase_margin_deg"] == pytest.approx(found[f"cmfb_phase_margin_{worse}_deg"])
     assert found[f"phase_margin_{worse}_deg"] < found[f"phase_margin_{better}_deg"]
-    assert found["saturation_margin_mv"] == pytest.approx(100)
+    assert found["saturation_margin_mv"] == pytest.approx(80)
 
 
 def test_missing_and_garbled_files_fail(tmp_path):
@@ -120,19 +135,51 @@ def test_missing_and_garbled_files_fail(tmp_path):
         loop.state_figures(tmp_path, "ph2")
 
 
-def test_missing_margin_fails():
-    print("a missing saturation margin fails")
+def test_missing_node_fails():
+    print("an analysis whose operating point lacks a node fails")
     with pytest.raises(MeasureError):
-        loop.saturation_margins(LOG.replace("ph1_tail_vsd", "ph1_other"))
+        loop.operating_points(LOG.replace("ph1_3_tail =", "ph1_3_other ="))
+    with pytest.raises(MeasureError):
+        loop.operating_points(LOG.replace("ph2_2_d_n = 0.7", "ph2_2_d_n = 0.7x"))
 
 
-def test_headroom_below_floor_is_negative():
-    print("a device below its floor gives a negative margin, in either state")
+def test_headroom_of_each_analysis_counts():
+    print("a device below its floor in one analysis only gives a negative margin, in either state")
     for state in loop.STATES:
-        low = "\n".join(line if f"{state}_pair_n_vsd" not in line else f"{state}_pair_n_vsd = {loop.HEADROOM_FLOORS['pair_n_vsd'] - 0.05}" for line in LOG.splitlines())
-        margins = loop.saturation_margins(low)
-        assert margins[f"{state}_pair_n_vsd"] == pytest.approx(-0.05)
-        assert min(margins, key=margins.get) == f"{state}_pair_n_vsd"
+        for analysis in (1, 4):
+            points = loop.operating_points(make_log({(state, analysis, "d_n"): 1.55 - 0.16 + 0.05}))
+            margins = loop.saturation_margins(points)
+            assert margins["pair_n_vsd"] == pytest.approx(-0.05)
+            assert min(margins, key=margins.get) == "pair_n_vsd"
+
+
+def test_margins_from_known_point():
+    print("each headroom of the nominal point less its floor")
+    margins = loop.saturation_margins(loop.operating_points(LOG))
+    assert margins["tail_vsd"] == pytest.approx(0.08)
+    assert margins["source_p_vsd"] == pytest.approx(0.9 - 0.17)
+    assert margins["load_n_vds"] == pytest.approx(0.7 - 0.25)
+
+
+def test_runaway_sense_node_in_one_analysis_fails(tmp_path):
+    print("the sense node at 1.41e15 V in one analysis fails the bench")
+    make_state(tmp_path, "ph2", 2000, 10e6, 5e6)
+    make_state(tmp_path, "ph1", 2000, 10e6, 5e6)
+    found, _ = loop.figures(tmp_path, LOG)
+    assert found["cm_node_ph1_mv"] == pytest.approx(0)
+    with pytest.raises(MeasureError):
+        loop.figures(tmp_path, make_log({("ph1", 3, "vcms"): 1.41e15}))
+
+
+def test_output_common_mode_is_the_worst_analysis(tmp_path):
+    print("the output common mode of each state is its worst analysis, with its sign")
+    make_state(tmp_path, "ph2", 2000, 10e6, 5e6)
+    make_state(tmp_path, "ph1", 2000, 10e6, 5e6)
+    log = make_log({("ph2", 2, "out_p"): 0.86, ("ph2", 2, "out_n"): 0.86, ("ph2", 3, "out_p"): 0.93,
+                    ("ph1", 1, "out_n"): 0.95})
+    found, _ = loop.figures(tmp_path, log)
+    assert found["out_cm_ph2_mv"] == pytest.approx(-40)
+    assert found["out_cm_ph1_mv"] == pytest.approx(25)
 
 
 def test_crossing_phase_that_rises_past_180():

@@ -312,6 +312,9 @@ def write_data(path, signals, stop):
     with open(path, "w") as output:
         output.write(header + "\n")
         np.savetxt(output, np.column_stack(columns), fmt="% .10e")
+    node = Path(path).with_name(Path(path).stem + "_cm_node.dat")
+    node.write_text(" time cm_node\n" + "".join(f" {instant:.6e} 4e-3\n"
+                                                 for instant in np.linspace(0, stop, 1001)))
 
 
 def integrator_data(path, transient, values=INTEGRATOR):
@@ -385,6 +388,7 @@ def noise_files(folder):
         (folder / f"noise_{state}_sources.txt").write_text(
             f"onoise_total = {total:.8e}\n"
             f"onoise_total_r.xcore.x2.x0.rbody = {total / 10:.8e}\n")
+    (folder / "noise.stdout").write_text("ph1_cm_node_mv = 3.5\nph2_cm_node_mv = -1.5\n")
 
 
 @pytest.fixture
@@ -399,7 +403,8 @@ def project(tmp_path):
     run_dir = tmp_path / "run"
     run_dir.mkdir()
     (tmp_path / "header.spice").write_text(".param vdd=1.8 vcm=0.9\n.temp 27\n")
-    (tmp_path / "leaves.spice").write_text("* leaves\n")
+    (tmp_path / "leaves.spice").write_text("* leaves\n.subckt core vdd vss\n"
+                                           "x2 a b vss sky130_fd_pr__res_high_po_1p41 l=11\n.ends\n")
     environ = {
         "SIGNOFF_DIR": str(run_dir), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
         "SIGNOFF_NETLIST": str(tmp_path / "leaves.spice"), "SIGNOFF_CORNER": "tt",
@@ -426,6 +431,9 @@ with open(os.path.join(folder, "decks.txt"), "a") as record:
 for name in os.listdir(folder):
     if name in tokens:
         shutil.copy(os.path.join(folder, name), name)
+stdout = os.path.join(folder, os.path.splitext(os.path.basename(deck))[0] + ".stdout")
+if os.path.isfile(stdout):
+    print(open(stdout).read())
 """)
     script.chmod(script.stat().st_mode | stat.S_IXUSR)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")

@@ -172,13 +172,17 @@ def test_deck_without_rail_fails(deck):
 
 # Whole script on a written run
 
-def write_run(path, start, entry, offset=3e-3):
-    """A run that is released offset volts off rail start and whose summing nodes enter their band at cycle entry."""
+def write_run(path, start, entry, offset=3e-3, node=None):
+    """A run that is released offset volts off rail start and whose summing nodes enter their band at cycle entry.
+
+    The common-mode sense node sits 4 mV above vref, or follows node(time) in volts.
+    """
     time = np.arange(0, 41e-6, 5e-9)
     cycles = (time - startup.FIRST_EDGE - startup.RELEASE) / startup.PERIOD
     sum_cm = np.where(cycles < entry - 1, 30e-3, 0.0)
     sum_level = np.where(time < startup.RELEASE + 2e-9, start * supply_ramp(time) + offset, 0.5)
-    columns = [sum_cm, np.zeros_like(time), np.zeros_like(time), sum_level, supply_ramp(time)]
+    cm_node = np.full_like(time, 4e-3) if node is None else node(time)
+    columns = [sum_cm, np.zeros_like(time), np.zeros_like(time), sum_level, supply_ramp(time), cm_node]
     header = " ".join(f"time {name}" for name in startup.VECTORS)
     rows = np.column_stack([column for values in columns for column in (time, values)])
     with open(path, "w") as output:
@@ -197,6 +201,20 @@ def test_script_prints_release_and_cycles(tmp_path, monkeypatch, capsys, start):
     assert lines[0] == f"release_cm_v = {start * VDD + 0.003:.4f}"
     assert lines[1] == "release_cm_error_mv = 3"
     assert lines[2] == "cycles = 12"
+    assert lines[-1] == "cm_node_mv = 4"
+
+
+def test_sense_node_read_over_the_final_cycles(tmp_path, monkeypatch, capsys):
+    print("the sense node counts over the final cycles only, and fails at 1e15 V there")
+    early = lambda time: np.where(time < 10e-6, 0.5, -0.012)
+    write_run(tmp_path / "startup.txt", 0, 12, node=early)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_START", "0")
+    assert startup.main() == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "cm_node_mv = -12"
+    write_run(tmp_path / "startup.txt", 0, 12, node=lambda time: np.where(time > 40e-6, 1.41e15, 0.0))
+    assert startup.main() == 1
+    assert "false operating point" in capsys.readouterr().err
 
 
 def test_script_fails_off_the_rail(tmp_path, monkeypatch, capsys):
