@@ -15,7 +15,7 @@ VENV_PYTHON := $(VENV)/bin/python3
 PYTHON_PACKAGES := numpy pytest
 export PATH := $(abspath $(VENV)/bin):$(PATH)
 
-.PHONY: all venv netlists layout picture wiring test modulator signoff crossings overload sensitivity logic flow datasheet clean
+.PHONY: all venv netlists layout picture wiring test modulator signoff crossings loop-samples overload sensitivity logic flow datasheet clean
 
 all: venv netlists layout
 
@@ -90,6 +90,14 @@ clean:
 # Crossings of the ranges, outside CI; CASES="name ..." runs some of them
 crossings: venv netlists layout
 	python3 crossings/run_crossings.py $(CASES)
+
+# Loop rows over mismatch samples, each sample's common-mode node printed, outside CI
+LOOP_SAMPLES := 30
+loop-samples: venv netlists layout
+	signoff sim crossings/crossings.toml loop --corner fast_hot --at temp=-40 --samples $(LOOP_SAMPLES) \
+		-j 8 --out build/loop_samples/ff_cold_high_supply
+	signoff sim signoff/modulator.toml loop --corner slow_cold,fast_hot --samples $(LOOP_SAMPLES) \
+		-j 8 --out build/loop_samples/corners
 
 # Overload to +-0.9 V and recovery at tt, outside CI
 overload: venv netlists layout

@@ -30,6 +30,17 @@ CASES = [
     ("fast_hot_vcm_1.2", "fast_hot", ["vcm=1.2"]),
 ]
 
+# Settling at 125 C on each process, at both supply ends; the slow and fast corners keep their
+# passives
+HOT_SETTLING_CASES = [
+    ("settling_tt_hot_1.62", "tt", ["temp=125", "vdd=1.62"]),
+    ("settling_tt_hot_1.98", "tt", ["temp=125", "vdd=1.98"]),
+    ("settling_ss_hot_1.62", "slow_cold", ["temp=125"]),
+    ("settling_ss_hot_1.98", "slow_cold", ["temp=125", "vdd=1.98"]),
+    ("settling_ff_hot_1.62", "fast_hot", ["vdd=1.62"]),
+    ("settling_ff_hot_1.98", "fast_hot", []),
+]
+
 # Full input range at both common-mode ends
 FULL_RANGE = ["xin=0.6667,-0.6667"]
 MODULATOR_CASES = [
@@ -72,6 +83,7 @@ def main(names):
     jobs = [(name, corner, settings,
              VCM_BENCHES if any(setting.startswith("vcm=") for setting in settings) else BLOCK_BENCHES, 2)
             for name, corner, settings in CASES]
+    jobs += [(name, corner, settings, ["settling"], 2) for name, corner, settings in HOT_SETTLING_CASES]
     jobs += [(name, corner, settings, ["modulator"], 0) for name, corner, settings in MODULATOR_CASES]
     known = [job[0] for job in jobs]
     unknown = [name for name in names if name not in known]
