@@ -142,16 +142,23 @@ while the input is sampled. In phase 2 they join the summing nodes, the Cs botto
 shorted, and the DAC drives vref or vss by the last decision. Full scale is 0.9 V differential,
 and the ideal ones density is (1 + vd/0.9 V)/2.
 
-The op-amp is a two-stage Miller design with a low-threshold PMOS pair (W = 48 um, L = 1.25 um)
-sized for offset, because every capacitor reset to `vb` multiplies the op-amp's own offset by
-(Cs + Cdac + Ctrim)/Cs = 3.06 at the input. `vb` is the gate level of a replica of one input device
-at its own current, taken 0.25 V below vdd by a res_high_po head resistor that stands for the
-tail's headroom. It is 0.65 V at slow_cold, 1.0 V at tt and 1.41 V at fast_hot. Two 1 MOhm
-xhigh_po resistors, each bypassed by 50 fF, average the outputs, and two sense pairs compare the
-average with vref and set the whole first-stage load through a PMOS mirror, so the sense stays
-linear over the integrator's swing. The first-stage loads are long (two fingers of L = 4.29 um)
-so that their noise falls against the pair's, and the Miller capacitors are 1 pF. In reset, the
-summing nodes, the outputs and the first-stage outputs are each shorted together.
+The op-amp is a two-stage Miller design with a low-threshold PMOS pair (W = 96 um in eight
+fingers, L = 1.25 um) sized for offset, because every capacitor reset to `vb` multiplies the
+op-amp's own offset by (Cs + Cdac + Ctrim)/Cs = 3.06 at the input. The tail carries 80 uA, eight
+times the 10 uA bias, so that the loop crosses over above 10 MHz in phase 2 even at ss, 125 C and
+1.62 V. `vb` is the gate level of a replica made of two of the pair's fingers at 10 uA, the pair's
+own current density, taken 0.25 V below vdd by a res_high_po head resistor that stands for the
+tail's headroom. It is 0.57 V at slow_cold, 0.95 V at tt and 1.37 V at fast_hot. The first-stage
+loads are long (L = 4.29 um) so that their noise falls against the pair's. Three quarters of each
+load are fixed by a mirror of the bias, and the common-mode loop sets the remaining quarter.
+
+The common-mode sense is switched-capacitor. A 1.2 pF capacitor from each output carries the
+outputs' average to the sense node `vcms`, and two sense pairs compare it with vref. Two 0.47 pF
+capacitors, emptied at vref in phase 2, are placed between the outputs and `vcms` in phase 1, so
+any charge error on `vcms` shrinks by about a third each cycle. The sense draws no static current
+and is linear over the whole swing, and its capacitors load the outputs, which lowers the output
+stage's noise. The Miller capacitors are 1.6 pF. In reset, the summing nodes, the outputs and the
+first-stage outputs are each shorted together.
 
 The trim array holds 63 units of 2 x 2 um a side, each its own instance, in binary groups. In
 phase 2 a selected group moves its bottom plates from vss to vt = vref/33, made by 33 equal
