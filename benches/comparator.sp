@@ -1,7 +1,10 @@
-Comparator decisions at 1 mV
+Comparator offset and decisions at the offset +-1 mV
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param vic=0.9
+* Differential offset that the check runs about, and its small steps
+.param vos=0
+.param overdrive=1m
 .include build/clockgen.spice
 .include build/comparator.spice
 
@@ -13,9 +16,15 @@ Vddc vddc 0 {vdd}
 Vclk clk_src 0 PULSE(0 {vdd} 100n 1n 1n 249n 500n)
 Rclk clk_src clk 1k
 
-* Differential input +1m -1m +0.4 -1m -0.4 +1m -1m +1m, stepped in phase 2
-Vinp inp_src 0 PWL(0 {vic+0.0005} 450n {vic+0.0005} 451n {vic-0.0005} 950n {vic-0.0005} 951n {vic+0.2} 1450n {vic+0.2} 1451n {vic-0.0005} 1950n {vic-0.0005} 1951n {vic-0.2} 2450n {vic-0.2} 2451n {vic+0.0005} 2950n {vic+0.0005} 2951n {vic-0.0005} 3450n {vic-0.0005} 3451n {vic+0.0005})
-Vinn inn_src 0 PWL(0 {vic-0.0005} 450n {vic-0.0005} 451n {vic+0.0005} 950n {vic+0.0005} 951n {vic-0.2} 1450n {vic-0.2} 1451n {vic+0.0005} 1950n {vic+0.0005} 1951n {vic+0.2} 2450n {vic+0.2} 2451n {vic-0.0005} 2950n {vic-0.0005} 2951n {vic+0.0005} 3450n {vic+0.0005} 3451n {vic-0.0005})
+* Differential input vos plus +1m -1m +0.4 -1m -0.4 +1m -1m +1m, stepped in phase 2
+Vinp inp_src 0 PWL(0 {vic+(vos+overdrive)/2} 450n {vic+(vos+overdrive)/2} 451n {vic+(vos-overdrive)/2} 950n {vic+(vos-overdrive)/2}
++ 951n {vic+(vos+0.4)/2} 1450n {vic+(vos+0.4)/2} 1451n {vic+(vos-overdrive)/2} 1950n {vic+(vos-overdrive)/2}
++ 1951n {vic+(vos-0.4)/2} 2450n {vic+(vos-0.4)/2} 2451n {vic+(vos+overdrive)/2} 2950n {vic+(vos+overdrive)/2}
++ 2951n {vic+(vos-overdrive)/2} 3450n {vic+(vos-overdrive)/2} 3451n {vic+(vos+overdrive)/2})
+Vinn inn_src 0 PWL(0 {vic-(vos+overdrive)/2} 450n {vic-(vos+overdrive)/2} 451n {vic-(vos-overdrive)/2} 950n {vic-(vos-overdrive)/2}
++ 951n {vic-(vos+0.4)/2} 1450n {vic-(vos+0.4)/2} 1451n {vic-(vos-overdrive)/2} 1950n {vic-(vos-overdrive)/2}
++ 1951n {vic-(vos-0.4)/2} 2450n {vic-(vos-0.4)/2} 2451n {vic-(vos+overdrive)/2} 2950n {vic-(vos+overdrive)/2}
++ 2951n {vic-(vos-overdrive)/2} 3450n {vic-(vos-overdrive)/2} 3451n {vic-(vos+overdrive)/2})
 Rinp inp_src inp 1k
 Rinn inn_src inn 1k
 
@@ -39,42 +48,46 @@ XC8 ph2db 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1 m=1
 * Bit input of the DAC and the pin
 XCB bs 0 sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=1
 
-.save v(clk) v(strobe) v(bs) v(inp) v(inn) v(inp_src) v(inn_src) i(Vddc)
+.save v(clk) v(bs) v(inp) v(inn) v(inp_src) v(vddc) i(Vddc)
 .options method=gear reltol=1e-4
-.tran 0.1n 4100n
 
-* Decision of each cycle, read just before the next clock edge
-.meas tran b1 find v(bs) at=595n
-.meas tran b2 find v(bs) at=1095n
-.meas tran b3 find v(bs) at=1595n
-.meas tran b4 find v(bs) at=2095n
-.meas tran b5 find v(bs) at=2595n
-.meas tran b6 find v(bs) at=3095n
-.meas tran b7 find v(bs) at=3595n
-.meas tran b8 find v(bs) at=4095n
+.control
+set wr_vecnames
 
-* Clock to output where the bit changes
-.meas tran t2 trig v(clk) val={vdd/2} rise=2 targ v(bs) val={vdd/2} cross=1 td=600n
-.meas tran t3 trig v(clk) val={vdd/2} rise=3 targ v(bs) val={vdd/2} cross=1 td=1100n
-.meas tran t4 trig v(clk) val={vdd/2} rise=4 targ v(bs) val={vdd/2} cross=1 td=1600n
-.meas tran t6 trig v(clk) val={vdd/2} rise=6 targ v(bs) val={vdd/2} cross=1 td=2600n
-.meas tran t7 trig v(clk) val={vdd/2} rise=7 targ v(bs) val={vdd/2} cross=1 td=3100n
-.meas tran t8 trig v(clk) val={vdd/2} rise=8 targ v(bs) val={vdd/2} cross=1 td=3600n
+* Bisect the offset on the first decision, over +-40 mV in 12 probes
+* Each probe is a transient from the reset state with a DC input, read 200 ns after the clock
+* edge. The search and the check stay in this one run, because another run of the deck can draw
+* another mismatch sample. The probes' 1 ns step limit found the same offsets as 0.1 ns.
+let low = -0.04
+let high = 0.04
+let probe = 0
+while probe < 12
+  let middle = (low + high)/2
+  alterparam vos = $&middle
+  alterparam overdrive = 0
+  reset
+  tran 0.1n 300n 0 1n
+  let last = length(time) - 1
+  let level = v(bs)[last]
+  let supply = v(vddc)[last]
+  echo probe $&middle $&level $&supply
+  if level > supply/2
+    let high = middle
+  else
+    let low = middle
+  end
+  let probe = probe + 1
+end
 
-* Kickback on one input away from the input steps, and supply current
-.meas tran kp2 max par('abs(v(inp)-v(inp_src))') from=600n to=900n
-.meas tran kp4 max par('abs(v(inp)-v(inp_src))') from=1600n to=1900n
-.meas tran kp6 max par('abs(v(inp)-v(inp_src))') from=2600n to=2900n
-.meas tran kp8 max par('abs(v(inp)-v(inp_src))') from=3600n to=3900n
-.meas tran iavg avg i(Vddc) from=100n to=4100n
-
-* Figures
-* min() and max() pass a failed measure on as 1, so each figure also adds its parts
-* times zero and fails with any of them.
-.meas tran errors param='(b1<vdd/2)+(b2>vdd/2)+(b3<vdd/2)+(b4>vdd/2)+(b5>vdd/2)+(b6<vdd/2)+(b7>vdd/2)+(b8<vdd/2)'
-.meas tran delay_ns param='1e9*max(max(max(t2,t3),max(t4,t6)),max(t7,t8))+0*(t2+t3+t4+t6+t7+t8)'
-.meas tran mindelay_ns param='1e9*min(min(min(t2,t3),min(t4,t6)),min(t7,t8))+0*(t2+t3+t4+t6+t7+t8)'
-.meas tran kick_mv param='1e3*max(max(kp2,kp4),max(kp6,kp8))+0*(kp2+kp4+kp6+kp8)'
-.meas tran supply_ua param='-1e6*iavg'
+* Check decisions and delay about the offset, for dsm/comparator.py
+let offset = (low + high)/2
+alterparam vos = $&offset
+alterparam overdrive = 1m
+reset
+tran 0.1n 4100n
+let vid = v(inp) - v(inn)
+let kick = v(inp) - v(inp_src)
+wrdata comparator_check.txt v(clk) v(bs) vid kick i(vddc)
+.endc
 
 .end
