@@ -13,6 +13,9 @@ BLOCK_BENCHES = ["loop", "settling", "switch", "clockgen", "comparator", "startu
 # The switch, clock and comparator decks take no input common mode (the switch bench sweeps its
 # own 0.3 V to 1.5 V), so the common-mode cases run the benches that do.
 VCM_BENCHES = ["loop", "settling", "startup", "calibration"]
+# Figures that a bench prints besides its rows, with their units. values.csv holds only the rows
+# of the nominal run, so these are read from each run's post log, the mismatch samples included.
+PRINTED_FIGURES = {"comparator": {"offset_mv": "mV", "errors": "decisions", "delay_ns": "ns"}}
 # Four cases at a time, two cores each
 WORKERS = 4
 CORES = 2
@@ -60,6 +63,28 @@ def run_case(name, corner, settings, benches, samples):
     return True
 
 
+def printed_figures(name, rows):
+    """Rows of the printed figures of one case's runs, each run under its own folder name."""
+    figures = []
+    for bench, units in PRINTED_FIGURES.items():
+        netlists = {row["netlist"] for row in rows if row["row"].startswith(f"{bench}_")}
+        for run in sorted(path for path in (OUTPUT / name / "spec" / bench).glob("*") if path.is_dir()):
+            log = run / "post.log"
+            printed = {}
+            if log.is_file():
+                for line in log.read_text().splitlines():
+                    fields = line.split()
+                    if len(fields) == 3 and fields[0] in units and fields[1] == "=":
+                        printed[fields[0]] = fields[2]
+            missing = [figure for figure in units if figure not in printed]
+            if missing:
+                print(f"crossings: {name}: {run.name} printed no {', '.join(missing)}", flush=True)
+            figures += [{"case": name, "row": f"{bench}.{figure}", "where": run.name, "value": value,
+                         "unit": units[figure], "netlist": " ".join(sorted(netlists))}
+                        for figure, value in printed.items()]
+    return figures
+
+
 def write_rows(path, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=["case", "row", "where", "value", "unit", "netlist"])
@@ -90,7 +115,8 @@ def main(names):
         path = OUTPUT / name / "spec" / "values.csv"
         if path.is_file():
             with open(path) as handle:
-                figures += [dict(row, case=name) for row in csv.DictReader(handle)]
+                rows = [dict(row, case=name) for row in csv.DictReader(handle)]
+            figures += rows + printed_figures(name, rows)
     write_rows(OUTPUT / "figures.csv", figures)
     path = OUTPUT / "figures.csv"
     print(f"crossings: {len(figures)} figures in {path}", flush=True)
