@@ -1,10 +1,7 @@
-Comparator offset and decisions at the offset +-1 mV
+Comparator offset, and decisions about it at +-1 mV and +-0.4 V
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param vic=0.9
-* Differential offset that the check runs about, and its small steps
-.param vos=0
-.param overdrive=1m
 .include build/clockgen.spice
 .include build/comparator.spice
 
@@ -16,15 +13,14 @@ Vddc vddc 0 {vdd}
 Vclk clk_src 0 PULSE(0 {vdd} 100n 1n 1n 249n 500n)
 Rclk clk_src clk 1k
 
-* Differential input vos plus +1m -1m +0.4 -1m -0.4 +1m -1m +1m, stepped in phase 2
-Vinp inp_src 0 PWL(0 {vic+(vos+overdrive)/2} 450n {vic+(vos+overdrive)/2} 451n {vic+(vos-overdrive)/2} 950n {vic+(vos-overdrive)/2}
-+ 951n {vic+(vos+0.4)/2} 1450n {vic+(vos+0.4)/2} 1451n {vic+(vos-overdrive)/2} 1950n {vic+(vos-overdrive)/2}
-+ 1951n {vic+(vos-0.4)/2} 2450n {vic+(vos-0.4)/2} 2451n {vic+(vos+overdrive)/2} 2950n {vic+(vos+overdrive)/2}
-+ 2951n {vic+(vos-overdrive)/2} 3450n {vic+(vos-overdrive)/2} 3451n {vic+(vos+overdrive)/2})
-Vinn inn_src 0 PWL(0 {vic-(vos+overdrive)/2} 450n {vic-(vos+overdrive)/2} 451n {vic-(vos-overdrive)/2} 950n {vic-(vos-overdrive)/2}
-+ 951n {vic-(vos+0.4)/2} 1450n {vic-(vos+0.4)/2} 1451n {vic-(vos-overdrive)/2} 1950n {vic-(vos-overdrive)/2}
-+ 1951n {vic-(vos-0.4)/2} 2450n {vic-(vos-0.4)/2} 2451n {vic-(vos+overdrive)/2} 2950n {vic-(vos+overdrive)/2}
-+ 2951n {vic-(vos-overdrive)/2} 3450n {vic-(vos-overdrive)/2} 3451n {vic-(vos+overdrive)/2})
+* Differential input +1m -1m +0.4 -1m -0.4 +1m -1m +1m, stepped in phase 2
+Vinp inp_step 0 PWL(0 {vic+0.0005} 450n {vic+0.0005} 451n {vic-0.0005} 950n {vic-0.0005} 951n {vic+0.2} 1450n {vic+0.2} 1451n {vic-0.0005} 1950n {vic-0.0005} 1951n {vic-0.2} 2450n {vic-0.2} 2451n {vic+0.0005} 2950n {vic+0.0005} 2951n {vic-0.0005} 3450n {vic-0.0005} 3451n {vic+0.0005})
+Vinn inn_step 0 PWL(0 {vic-0.0005} 450n {vic-0.0005} 451n {vic+0.0005} 950n {vic+0.0005} 951n {vic-0.2} 1450n {vic-0.2} 1451n {vic+0.0005} 1950n {vic+0.0005} 1951n {vic+0.2} 2450n {vic+0.2} 2451n {vic-0.0005} 2950n {vic-0.0005} 2951n {vic+0.0005} 3450n {vic+0.0005} 3451n {vic-0.0005})
+
+* Shift of the differential input, half on each side, set by the control block
+Vshiftp inp_src inp_step 0
+Vshiftn inn_src inn_step 0
+
 Rinp inp_src inp 1k
 Rinn inn_src inn 1k
 
@@ -48,29 +44,33 @@ XC8 ph2db 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1 m=1
 * Bit input of the DAC and the pin
 XCB bs 0 sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 m=1
 
-.save v(clk) v(bs) v(inp) v(inn) v(inp_src) v(vddc) i(Vddc)
+.save v(clk) v(bs) v(inp) v(inn) v(inp_src) v(inn_src) v(vddc) i(Vddc)
 .options method=gear reltol=1e-4
 
 .control
 set wr_vecnames
 
 * Bisect the offset on the first decision, over +-40 mV in 12 probes
-* Each probe is a transient from the reset state with a DC input, read 200 ns after the clock
-* edge. The search and the check stay in this one run, because another run of the deck can draw
-* another mismatch sample. The probes' 1 ns step limit found the same offsets as 0.1 ns.
+* Each probe is a transient from the reset state that reads bs 200 ns after the first clock edge.
+* That edge decides on the first input step (+1 mV), so the shift is set 1 mV below the probe's
+* input. The shifts are altered rather than reparsed, and the search and the check stay in this
+* one run, because another run of the deck can draw another mismatch sample. The probes' 5 ns
+* step limit found the same offsets as 0.1 ns, to the 20 uV that the search resolves.
 let low = -0.04
 let high = 0.04
 let probe = 0
 while probe < 12
   let middle = (low + high)/2
-  alterparam vos = $&middle
-  alterparam overdrive = 0
-  reset
-  tran 0.1n 300n 0 1n
+  let shift = (middle - 0.001)/2
+  alter vshiftp dc = $&shift
+  let shift = -shift
+  alter vshiftn dc = $&shift
+  tran 0.1n 300n 0 5n
   let last = length(time) - 1
+  let input = v(inp_src)[last] - v(inn_src)[last]
   let level = v(bs)[last]
   let supply = v(vddc)[last]
-  echo probe $&middle $&level $&supply
+  echo probe $&input $&level $&supply
   if level > supply/2
     let high = middle
   else
@@ -80,10 +80,10 @@ while probe < 12
 end
 
 * Check decisions and delay about the offset, for dsm/comparator.py
-let offset = (low + high)/2
-alterparam vos = $&offset
-alterparam overdrive = 1m
-reset
+let shift = (low + high)/4
+alter vshiftp dc = $&shift
+let shift = -shift
+alter vshiftn dc = $&shift
 tran 0.1n 4100n
 let vid = v(inp) - v(inn)
 let kick = v(inp) - v(inp_src)

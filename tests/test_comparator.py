@@ -13,6 +13,8 @@ CASES = Path(__file__).parent / "cases"
 SUPPLY = 1.8
 FIRST_EDGE = 100e-9
 HIGH = 250e-9
+# Offset of the nominal run in comparator_run.log, between its probes at -19.532 uV and 0
+NOMINAL_OFFSET = -9.766e-6
 
 
 def bisect(offset, probes=12, span=0.04, inverted=False):
@@ -36,7 +38,7 @@ def check_run(offset, delays=8e-9, true_offset=None, on_falling=False, kicks=Non
 
     The comparator decides at each rising clock edge (or each falling one) on the input about
     true_offset, and bs crosses the middle delays[k] after the edge of cycle k. The input steps
-    350 ns after each edge, as in the deck.
+    350 ns after each edge.
     """
     true_offset = offset if true_offset is None else true_offset
     steps = np.array(comparator.CHECK_STEPS)
@@ -92,15 +94,15 @@ def test_read_probes_from_log():
     print("the probe lines of a real log, in the order run")
     probes = comparator.read_probes((CASES / "comparator_run.log").read_text())
     assert probes.shape == (12, 3)
-    assert list(probes[:3, 0]) == [0, 0.02, 0.01]
-    assert probes[0, 1] == pytest.approx(4.13777e-07)
+    assert list(probes[:3, 0]) == [0, -0.02, -0.01]
+    assert probes[1, 1] == pytest.approx(4.13775e-07)
     assert np.all(probes[:, 2] == SUPPLY)
 
 
 @pytest.mark.parametrize("name, message", [
-    ("comparator_garbled.log", ":25: non-numeric"),
-    ("comparator_short.log", ":30: probe line"),
-    ("comparator_nan.log", ":35: non-finite"),
+    ("comparator_garbled.log", ":19: non-numeric"),
+    ("comparator_short.log", ":22: probe line"),
+    ("comparator_nan.log", ":25: non-finite"),
     ("comparator_no_probes.log", "no probe line"),
 ])
 def test_read_probes_rejects(name, message):
@@ -129,7 +131,7 @@ def test_offset_of_real_log():
     print("the offset of the nominal run lies between its last two probes")
     probes = comparator.read_probes((CASES / "comparator_run.log").read_text())
     found = comparator.find_offset(probes[:, 0], comparator.probe_decisions(probes[:, 1], SUPPLY))
-    assert found == pytest.approx(0.5 * 19.5313e-6)
+    assert found == pytest.approx(-0.5 * 19.532e-6)
 
 
 @pytest.mark.parametrize("offset", [3.7e-3, -3.7e-3])
@@ -210,9 +212,9 @@ def test_figures_take_worst_delay(tmp_path, slow):
     delays = np.full(8, 8e-9)
     delays[slow - 1] = 11e-9
     delays[10 - slow - 1] = 6e-9
-    found, missing = comparator.figures(run_folder(tmp_path, check_run(9.76565e-6, delays=delays)))
+    found, missing = comparator.figures(run_folder(tmp_path, check_run(NOMINAL_OFFSET, delays=delays)))
     assert missing == []
-    assert found["offset_mv"] == pytest.approx(9.76565e-3, abs=1e-6)
+    assert found["offset_mv"] == pytest.approx(1e3 * NOMINAL_OFFSET, abs=1e-6)
     assert found["errors"] == 0
     assert found["delay_ns"] == pytest.approx(11, abs=0.05)
     assert found["mindelay_ns"] == pytest.approx(6, abs=0.05)
@@ -221,14 +223,14 @@ def test_figures_take_worst_delay(tmp_path, slow):
 @pytest.mark.parametrize("kicks", [{2: 3e-3, 6: -7e-3}, {2: -7e-3, 6: 3e-3}])
 def test_figures_take_worst_kick(tmp_path, kicks):
     print(f"the kick figure is the largest pulse of {kicks}")
-    found, _ = comparator.figures(run_folder(tmp_path, check_run(9.76565e-6, kicks=kicks)))
+    found, _ = comparator.figures(run_folder(tmp_path, check_run(NOMINAL_OFFSET, kicks=kicks)))
     assert found["kick_mv"] == pytest.approx(7)
     assert found["supply_ua"] == pytest.approx(0.22)
 
 
 def test_figures_report_unread_delay(tmp_path):
     print("wrong decisions leave the delay unread")
-    found, missing = comparator.figures(run_folder(tmp_path, check_run(9.76565e-6, true_offset=1.6e-3)))
+    found, missing = comparator.figures(run_folder(tmp_path, check_run(NOMINAL_OFFSET, true_offset=1.6e-3)))
     assert found["errors"] == 3
     assert "delay_ns" not in found
     assert missing == [2, 6, 7, 8]
@@ -245,7 +247,7 @@ def test_figures_need_both_files(tmp_path):
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     print("the post prints every figure, and no delay after wrong decisions")
-    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, check_run(9.76565e-6, true_offset=1.6e-3))))
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, check_run(NOMINAL_OFFSET, true_offset=1.6e-3))))
     assert comparator.main() == 0
     printed = capsys.readouterr()
     assert "errors = 3\n" in printed.out and "delay_ns" not in printed.out
