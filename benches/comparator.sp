@@ -54,8 +54,9 @@ set wr_vecnames
 * Each probe is a transient from the reset state that reads bs 200 ns after the first clock edge.
 * That edge decides on the first input step (+1 mV), so the shift is set 1 mV below the probe's
 * input. The shifts are altered rather than reparsed, and the search and the check stay in this
-* one run, because another run of the deck can draw another mismatch sample. The probes' 5 ns
-* step limit found the same offsets as 0.1 ns, to the 20 uV that the search resolves.
+* one run, because another run of the deck can draw another mismatch sample. Against a 0.1 ns
+* step limit, the probes' 5 ns limit moved the offset of six tt samples by 40 uV at most, and
+* 1 ns by up to 60 uV, so the solver and not the 20 uV of the search sets its accuracy.
 let low = -0.04
 let high = 0.04
 let probe = 0
