@@ -343,6 +343,56 @@ run (README, Results).
 The calibration logic takes 510 standard cells of sky130hd with the taps and 3,900 um2 of cells
 (flow bench of the same run), and the flow routes it with no violation.
 
+Comparator offset
+~~~~~~~~~~~~~~~~~
+
+The comparator bench (``benches/comparator.sp``, ``dsm/comparator.py``) first finds the offset of
+the comparator that it runs. It bisects the differential input over ±40 mV in 12 probes, each the
+first decision after reset, and takes the input at which the decision turns from 0 to 1
+(``offset_mv``, positive when the comparator needs a positive input to give 1). It then makes the
+eight decisions of the comparator rows at that offset ±1 mV and ±0.4 V in the same simulation and
+reads the delay of each change of bs. The search resolves 20 uV, and a change of the probes' time
+step limit moved the offsets of six tt samples by up to 0.06 mV.
+
+.. list-table:: Offset and worst delay, ``signoff sim signoff/modulator.toml comparator --corner C --samples 2 -j 2`` on commit 1c7d479
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Nominal
+     - Sample 1
+     - Sample 2
+     - Worst delay
+   * - tt
+     - -0.01 mV
+     - -1.94 mV
+     - 9.97 mV
+     - 7.77 ns
+   * - slow_cold
+     - 0.01 mV
+     - -2.20 mV
+     - 9.60 mV
+     - 11.44 ns
+   * - fast_hot
+     - -0.01 mV
+     - -1.69 mV
+     - 10.60 mV
+     - 6.19 ns
+
+Every run made the eight decisions right. Over 30 mismatch samples at tt (``--samples 30``, same
+commit) the offset has a mean of 0.19 mV and a sigma of 7.41 mV, and lies between -18.15 mV and
+12.33 mV. All 30 samples decided right about their own offset, with worst delays of 7.58 ns to
+7.80 ns. The crossing at fast_hot with a 1.62 V supply (``signoff sim crossings/crossings.toml
+comparator --corner fast_hot --at vdd=1.62 --samples 2 -j 2``) read 0.01 mV nominal, -0.89 mV and
+10.65 mV, with no wrong decision and 8.70 ns at most.
+
+An offset Voc moves the comparator's threshold on the integrator's differential output from 0 V to
+Voc. In the first-order loop the output then swings about Voc, and the bit density does not change,
+because the DAC's average must still cancel the input. A ±0.6 V input swings the output over about
+±0.75 V differential, so the worst sample's -18.2 mV takes each output at most 0.384 V from vref,
+inside the ±0.4 V allowed. Only the integrator's leak turns the shift into an input error of
+leak Voc / k_in, which is 8 uV for 18 mV at tt, well under the 1.76 mV of one count.
+
 Model
 -----
 
@@ -422,8 +472,8 @@ It fits leak, the square term q, gains, offset and settling on the cycles inside
 fit error 0.063 mV) and takes the clip levels from the extremes. The square term shows a loop gain
 that falls toward one end of the swing, which the leak alone would average away. The op-amp clips
 near ±1.6 V (slow_cold) to ±1.8 V differential, well past the ±0.75 V that a ±0.6 V input reaches, so the clip sets no
-INL. The comparator offset is not fitted (0 V), because the comparator bench decides right at
-±1 mV.
+INL. The comparator offset is not fitted and stays at 0 V, because it only moves the level about
+which the output swings (see Comparator offset).
 
 The model bench then checks the fitted model on a second transistor transient of the same
 integrator, 8 reset cycles and 32 free cycles at 0.3137 of full scale with the DAC bits of an
