@@ -217,8 +217,9 @@ def fit_parameters(strobe, settled, temp):
     sources["CLIP_HIGH_V"] = "highest settled output of this run's transient, driven upward"
     sources["CLIP_LOW_V"] = "lowest settled output of this run's transient, driven downward"
     sources["RESET_RESIDUE"] = "output after this run's one-cycle reset over the output before it"
-    sources["COMPARATOR_OFFSET_V"] = ("design value, not fitted: the comparator bench decides "
-                                      "right at +-1 mV")
+    sources["COMPARATOR_OFFSET_V"] = ("design value, not fitted: the comparator's own offset "
+                                      "(comparator bench) moves only the level about which the "
+                                      "integrator swings")
     return values, sources, {"fit_error_mv": update.error_v * 1e3,
                              "clip_error_mv": outside_error * 1e3,
                              "strobe_feedthrough_mv": feedthrough * 1e3}

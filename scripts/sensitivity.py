@@ -22,8 +22,8 @@ from dsm import model, model_bench  # noqa: E402
 BENCH = "sensitivity"
 MOVED = ["DAC_GAIN", "INPUT_GAIN", "LEAK", "SQUARE_PER_V", "SETTLING_ERROR", "CLIP_HIGH_V",
          "CLIP_LOW_V", "RESET_RESIDUE", "OFFSET_V", "NOISE_RMS_V"]
-# not fitted: moved by the +-1 mV at which the comparator bench decides right
-COMPARATOR_OFFSETS_V = (-1e-3, 1e-3)
+# not fitted: moved over the worst of the comparator bench's 30 samples at tt (-18.2 mV)
+COMPARATOR_OFFSETS_V = (-20e-3, 20e-3)
 CALIBRATION_OFFSETS_V = np.linspace(-20e-3, 20e-3, 9)
 
 
