@@ -8,16 +8,18 @@
 # them carries metal3 tracks; metal2 stubs run straight from each pin to its track.
 #
 # Channel, bottom up (y above the channel floor):
-#   1.5        vref
-#   3.5        vdd, 2 um wide
-#   5.5..8.5   vss shield in metal3 under the sensitive stubs, with rstb (6.2) and rst (7.8)
-#              in metal4 above it: the only switching lines that pass the sensitive group
-#   9.5..15.5  three zones side by side:
-#              left   fb_p 9.5, fb_n 10.7, out_p 11.9, out_n 13.1
-#              middle sum_p 9.5, vss 10.7, sum_n 11.9, vss 13.1, vb 14.3, vss 15.5
-#              right  ph2 9.5, ph2b 10.7, ph1 11.9, ph1b 13.1
+#   1.5         vref
+#   3.5         vdd, 2 um wide
+#   5.5..11.0   vss shield in metal3 under the sensitive stubs, with rstb (6.0), rst (6.9) and the
+#               op-amp's ph2 (7.8), ph2b (8.7), ph1 (9.6) and ph1b (10.5) in metal4 above it: the
+#               only switching lines that pass the sensitive group. The phases land on the trim
+#               array's phase stubs right of the middle zone.
+#   12.0..18.0  three zones side by side:
+#               left   fb_p 12.0, fb_n 13.2, out_p 14.4, out_n 15.6
+#               middle sum_p 12.0, vss 13.2, sum_n 14.4, vss 15.6, vb 16.8, vss 18.0
+#               right  ph2 12.0, ph2b 13.2, ph1 14.4, ph1b 15.6
 # No switching track runs in the middle zone; the summing nodes and vb each lie between two
-# grounded tracks, and their stubs meet rst and rstb only under the shield.
+# grounded tracks, and their stubs meet the switching lines only under the shield.
 
 set here [file dirname [file normalize [info script]]]
 foreach region {opamp caparray trim} {
@@ -28,27 +30,32 @@ namespace eval core {
     # Placements, lower-left corners in um; the channel floor is the op-amp's top edge
     variable floor 78.6
     variable origin
-    # op-amp at the origin: its summing-node and vb pins (x 58.5 to 74) lie left of the array's
-    set origin(opamp) {0 -16.0}
+    # op-amp at x 0 under the floor: its summing-node and vb pins (x 52 to 67.5) lie left of the array's
+    set origin(opamp) [list 0 [expr {78.6 - [lindex $::size(opamp) 1]}]]
     # trim array 1 um right of the op-amp, top edges level: its summing-node and vb pins
     # (x 95 to 106) lie right of the array's, so each summing net's three stubs stay in the middle
     # zone, and its phase pins (x 109 to 116) clear the array's rst and rstb pins (x 117.6 to 121.4)
     set origin(trim) [list 88.0 [expr {78.6 - 56.9}]]
-    # capacitor array over the channel, 17 um above its floor
-    set origin(caparray) [list 0 [expr {78.6 + 17.0}]]
+    # capacitor array over the channel, 19.5 um above its floor
+    set origin(caparray) [list 0 [expr {78.6 + 19.5}]]
 
     # Track heights above the floor
     variable track
     array set track {
-        vref 1.5 vdd 3.5 rstb 6.2 rst 7.8
-        fb_p 9.5 fb_n 10.7 out_p 11.9 out_n 13.1
-        sum_p 9.5 sum_n 11.9 vb 14.3
-        ph2 9.5 ph2b 10.7 ph1 11.9 ph1b 13.1
+        vref 1.5 vdd 3.5
+        fb_p 12.0 fb_n 13.2 out_p 14.4 out_n 15.6
+        sum_p 12.0 sum_n 14.4 vb 16.8
+        ph2 12.0 ph2b 13.2 ph1 14.4 ph1b 15.6
+    }
+    # Metal4 lines over the shield, each from an op-amp pin to the array's or the trim array's stub
+    variable crossing
+    array set crossing {
+        rstb 6.0 rst 6.9 ph2 7.8 ph2b 8.7 ph1 9.6 ph1b 10.5
     }
     # Grounded guard tracks of the middle zone, and the shield's extent
-    variable guards {10.7 13.1 15.5}
-    variable shield {5.5 8.5}
-    variable middle {53.5 106.5}
+    variable guards {13.2 15.6 18.0}
+    variable shield {5.5 11.0}
+    variable middle {47.0 106.5}
 }
 
 proc core::rect {layer x1 y1 x2 y2} {
@@ -133,6 +140,7 @@ proc core::name_pin {region net {label ""} {port 1}} {
 proc core::draw {} {
     variable origin
     variable track
+    variable crossing
     variable guards
     variable shield
     variable middle
@@ -155,7 +163,7 @@ proc core::draw {} {
     foreach net {vref fb_p fb_n out_p out_n sum_p sum_n vb ph2 ph2b ph1 ph1b} {
         set xs {}
         foreach region {opamp trim caparray} {
-            if {[info exists ::pin($region,$net)]} {
+            if {[info exists ::pin($region,$net)] && !($region eq "opamp" && [info exists crossing($net)])} {
                 lappend xs [stub $region $net $track($net)]
             }
         }
@@ -198,15 +206,21 @@ proc core::draw {} {
         }
     }
 
-    # rst and rstb: metal2 stubs, then metal4 over the shield between the op-amp and the array
-    foreach net {rst rstb} {
-        set xs {}
-        foreach region {opamp caparray} {
-            set x [stub $region $net $track($net)]
-            lappend xs $x
-            via via3 $x [level $track($net)]
+    # rst, rstb and the op-amp's phases: metal2 stubs, then metal4 over the shield to the
+    # array's rst and rstb stubs and to the trim array's phase stubs
+    foreach net {rstb rst ph2 ph2b ph1 ph1b} {
+        set y [level $crossing($net)]
+        set xs [list [stub opamp $net $crossing($net)]]
+        if {$net in {rst rstb}} {
+            lappend xs [stub caparray $net $crossing($net)]
+        } else {
+            lassign [pin trim $net] x1 y1 x2 y2
+            lappend xs [expr {($x1 + $x2) / 2.0}]
+            via via2 [lindex $xs end] $y
         }
-        set y [level $track($net)]
+        foreach x $xs {
+            via via3 $x $y
+        }
         rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - 0.25}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.25}]
     }
@@ -221,7 +235,7 @@ proc core::draw {} {
             set x $centre($net)
             name $net metal3 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}] 1
         } elseif {$net in {rst rstb}} {
-            set y [level $track($net)]
+            set y [level $crossing($net)]
             lassign [pin opamp $net] x1
             name $net metal4 [expr {$x1 + 2}] [expr {$y - 0.25}] [expr {$x1 + 2.6}] [expr {$y + 0.25}] 1
         } elseif {$net eq "vdd"} {
@@ -238,13 +252,12 @@ proc core::draw {} {
         }
     }
 
-    # Nets that the loop bench probes (vbp, tail, d_p, d_n), and the replica and vt, which no
-    # bench probes yet, labelled here on their region pins
-    foreach net {vbp replica tail d_p d_n} {
-        name_pin opamp $net $net 0
+    # Nets that the loop bench probes (vbp, tail, d_p, d_n, vcms), and the replica and vt, which no
+    # bench probes yet, labelled here on the spots that the regions give
+    foreach {region net} {opamp vbp opamp replica opamp tail opamp d_p opamp d_n opamp vcms trim vt} {
+        lassign [pin $region $net] x1 y1 x2 y2
+        name $net metal2 $x1 $y1 $x2 $y2 0
     }
-    lassign [pin trim vt] x1 y1 x2 y2
-    name vt metal2 $x1 $y1 $x2 $y2 0
 }
 
 core::draw

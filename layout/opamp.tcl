@@ -1,6 +1,6 @@
 # Op-amp region
 
-set ::size(opamp) {87.0 94.6}
+set ::size(opamp) {87.0 139.3}
 
 namespace eval opamp {
 
@@ -77,17 +77,23 @@ proc vrail {x y1 y2} {
 }
 
 # Place a generated device with its diffusion centred on x y.  A MOS
-# device gets no bottom gate contact, so that its strips can drop to the
-# ring; the generator then centres the ring, not the diffusion, so the
-# cell sits a little higher.
+# device gets its gate contacts on one side only, on top unless it is
+# given topc 0, so that its strips can drop to the ring on the other; the
+# generator centres the ring, not the diffusion, so the cell sits a little
+# off centre.
 proc device {name type x y args} {
     variable fx
     variable fy
     variable fs
     set lift 0
     if {[string match *fet* $type]} {
-        lappend args botc 0
         set lift [expr {[string match nfet* $type] ? 0.155 : 0.18}]
+        if {[dict exists $args topc] && ![dict get $args topc]} {
+            lappend args botc 1
+            set lift [expr {-$lift}]
+        } else {
+            lappend args botc 0
+        }
     }
     box 0um 0um 0um 0um
     magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
@@ -166,29 +172,52 @@ proc pin {net x w y {port 1}} {
     set ::pin(opamp,$net) [list [format %.3f [expr {$fx + $x1}]] [expr {$H - 1}] [format %.3f [expr {$fx + $x2}]] $H]
 }
 
+# Spot of metal2 on a net that benches probe, which the core labels
+proc probe {net x1 y1 x2 y2} {
+    variable fx
+    variable fy
+    variable fs
+    lassign [lsort -real [list [expr {$fx + $fs * $x1}] [expr {$fx + $fs * $x2}]]] x1 x2
+    set ::pin(opamp,$net) [lmap v [list $x1 [expr {$fy + $y1}] $x2 [expr {$fy + $y2}]] {format %.3f $v}]
+    box {*}[lmap v $::pin(opamp,$net) {string cat $v um}]
+    paint m2
+    label $net c metal2
+}
+
 proc draw {} {
     variable H
     lassign $::size(opamp) W H
-    set xc 60.5
+    set xc 54.0
     load opamp -silent
     edit
 
-    # Pins left of the sensitive group, at a 2 um pitch with vdd 3 um wide
-    set px [dict create d_n -10.5 d_p -12.5 tail -14.5 replica -16.5 vbp -18.5 out_n -20.5 out_p -22.5 \
-            vdd -25.0 fb_n -27.5 fb_p -29.5 vref -31.5 ibias -33.5 rstb -35.5 rst -37.5]
+    # Left-zone pins at a 1 um pitch, vdd 1.5 um wide; they run under the vb capacitor
+    set px [dict create ph1b 1.0 ph1 2.0 ph2b 3.0 ph2 4.0 ibias 5.0 vref 6.0 fb_p 7.0 fb_n 8.0 \
+            vdd 10.1 out_p 13.0 out_n 14.0 rstb 15.0 rst 16.0]
 
     # Rows of the core, top down
     set yr [expr {$H - 5.2}]
     set yp [expr {$yr - 10.2}]
     set ya [expr {$yp - 12.8}]
     set yb [expr {$ya - 6.31}]
-    set y1 [expr {$yb - 7.0}]
-    set y2 [expr {$y1 - 4.3}]
-    set y3 [expr {$y2 - 3.2}]
-    set y4 [expr {$y3 - 2.4}]
-    set y5 [expr {$y4 - 2.6}]
-    # Keep the capacitors 1.34 um clear of the supply columns' metal3 (capm.11)
-    set yc [expr {$y5 - 10.8}]
+    set yf [expr {$yb - 6.0}]
+    set y1 [expr {$yf - 5.0}]
+    # Keep every other metal3 1.34 um off a capacitor (capm.11)
+    set ym [expr {$y1 - 27.0}]
+    set ys [expr {$ym - 29.9}]
+    set yq [expr {$ys - 21.2}]
+    set yw [expr {$yq - 10.6}]
+
+    # Place the vb capacitor over the left pins, its grounded plate shielding them
+    frame 0 0
+    device XCVB cap_mim_m3_1 11.23 [expr {$H - 10.7}] w 20 l 20  ;# holds vb, matches nothing
+    select cell XCVB
+    sideways
+    select clear
+    hwire m3 21.9 [expr {$xc - 5}] [expr {$H - 2.3}] 0.6
+    hwire m4 20.5 23.6 [expr {$yp + 3}] 0.4
+    via3 23.6 [expr {$yp + 3}]
+    via2 23.6 [expr {$yp + 3}]
 
     # Place the pseudo-resistors
     foreach s {-1 1} a {XMPRPA XMPRNA} b {XMPRPB XMPRNB} {
@@ -214,60 +243,73 @@ proc draw {} {
 
     # Place the input pair and the replica
     frame $xc $yp
-    foreach k {0 1 2 3 4 5 6 7 8 9} type {D A B B A A B B A D} {
-        set x [expr {($k - 4.5) * 2.68}]
-        device XP$k pfet_01v8_lvt $x 0 w 12 l 1.25 nf 1  ;# pair finger, ABBA ABBA, a tail dummy at each end
-        finger $x [expr {$k < 5 ? -1 : 1}] $type
+    foreach k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17} type {D A B B A A B B A A B B A A B B A D} {
+        set x [expr {($k - 8.5) * 2.68}]
+        device XP$k pfet_01v8_lvt $x 0 w 12 l 1.25 nf 1  ;# pair finger, ABBA four times, a tail dummy at each end
+        finger $x [expr {$k < 9 ? -1 : 1}] $type
     }
-    foreach k {0 1 2 3 4 5} x {-21.96 -19.28 -16.6 16.6 19.28 21.96} type {D R R R R D} {
+    foreach k {0 1 2 3} x {-30.0 -27.32 27.32 30.0} type {D R R D} {
         device XR$k pfet_01v8_lvt $x 0 w 12 l 1.25 nf 1  ;# replica finger, pair's row and orientation, own wells
         finger $x [expr {$x < 0 ? -1 : 1}] $type
     }
 
     # Join the row
-    rail -13.3 13.3 -6.475
-    rail -23.2 -15.36 -6.475
-    rail 15.36 23.2 -6.475
-    hwire m2 -9.38 9.38 7.7
-    hwire m2 -6.7 6.7 8.4
-    hwire m2 -18.51 18.51 3
-    hwire m2 [dict get $px d_p] 8.61 0.5
-    hwire m2 -10.5 5.93 -0.5
-    hwire m2 -15.5 13.3 -6.475
-    foreach x {-12 -6 0 6 12} {
+    rail -24.02 24.02 -6.475
+    rail -31.24 -26.08 -6.475
+    rail 26.08 31.24 -6.475
+    hwire m2 -20.1 20.1 7.7
+    hwire m2 -17.42 17.42 8.4
+    hwire m2 [expr {23.6 - $xc}] [expr {86.5 - $xc}] 3
+    hwire m2 -19.33 19.33 0.5
+    hwire m2 -16.65 16.65 -0.5
+    hwire m2 -24.0 24.0 -6.475
+    foreach x {-21 -15 -9 -3 3 9 15 21} {
         via1 $x -6.475
     }
+    probe tail -8.5 -6.635 -7.5 -6.315
+    probe d_p 10.0 0.34 11.0 0.66
+    probe d_n 10.0 -0.66 11.0 -0.34
 
-    # Join the replica wells below
-    hwire m2 [expr {8.46 - $xc}] 16.5 -7.4
-    foreach x {-16.5 16.5} {
-        vwire m2 $x -7.4 -6.475
+    # Join the replica wells below, and to the head resistor
+    foreach x {-28.66 28.66} {
         via1 $x -6.475
+        vwire m2 $x -7.4 -6.475
     }
+    hwire m2 [expr {23.435 - $xc}] 28.66 -7.4
+    probe replica 15.0 -7.56 16.0 -7.24
 
     # Place the tail and output sources
     frame $xc $ya
-    rect nwell -17.5 -9.55 17.5 3.6
-    foreach {name x y} {XMP2PA -11.46 0 XMT 0 0 XMP2NA 11.46 0 XMP2PB -11.46 -6.31 XMP2NB 11.46 -6.31} {
-        device $name pfet_01v8 $x $y w 5 l 1 nf 8  ;# XMP2P and XMP2N mirrored, halved; XMT on the axis
+    rect nwell -29.2 -9.55 29.2 3.6
+    foreach {name x y} {XMP2PA -22.92 0 XMTA -11.46 0 XMTB 11.46 0 XMP2NA 22.92 0
+            XMP2PB -22.92 -6.31 XMTC -11.46 -6.31 XMTD 11.46 -6.31 XMP2NB 22.92 -6.31} {
+        device $name pfet_01v8 $x $y w 5 l 1 nf 8  ;# XMP2P and XMP2N mirrored, halved; XMT in quarters about the axis
         straps $x $y 5 1 8
         drains $x $y 1 8
         hwire m2 [sx $x 1 8 1] [sx $x 1 8 7] $y
         via1 $x [expr {$y + 2.82}]
     }
-    # Leave out the vbp master's top ring contacts: they would partly
-    # overlap the tail source's in the shared ring, which Magic refuses.
-    device XMPB0 pfet_01v8 -2.1 -6.31 w 5 l 1 nf 4 gtc 0  ;# vbp master beside the devices it feeds
-    straps -2.1 -6.31 5 1 4
+    device XMPB0 pfet_01v8 0 0 w 5 l 1 nf 4  ;# vbp master on the axis, between the tail quarters it feeds
+    straps 0 0 5 1 4
     foreach k {1 3} {
-        vwire m1 [sx -2.1 1 4 $k] -3.91 -3.51 0.23
+        vwire m1 [sx 0 1 4 $k] 2.4 2.8 0.23
     }
+    via1 0 2.82
+    # Leave out the vbn mirror's top ring contacts: they would partly
+    # overlap the vbp master's in the shared ring, which Magic refuses.
+    device XMPB2 pfet_01v8 -2.1 -6.31 w 5 l 1 nf 4 gtc 0  ;# vbn mirror under the vbp master
+    straps -2.1 -6.31 5 1 4
     via1 -2.1 -3.49
-    hwire m2 [dict get $px vbp] 16 2.82
-    hwire m2 [dict get $px vbp] 16 -3.49
+    drains -2.1 -7.31 1 4
+    hwire m2 [sx -2.1 1 4 1] [sx -2.1 1 4 3] -7.31
+    vwire m2 [sx -2.1 1 4 1] -7.31 [expr {$yf + 0.8 - $ya}]
+    foreach y {2.82 -3.49} {
+        hwire m2 -22.92 [expr {84.8 - $xc}] $y
+    }
+    probe vbp 29.5 2.66 30.5 2.98
 
     # Place the PMOS reset switch
-    device XMRP pfet_01v8_lvt 2.4 -6.31 w 1 l 0.35 nf 1  ;# reset switch, PMOS half, beside the vbp master
+    device XMRP pfet_01v8_lvt 2.4 -6.31 w 1 l 0.35 nf 1  ;# reset switch, PMOS half, beside the vbn mirror
     straps 2.4 -6.31 1 0.35 1 -1
     rail 2.08 2.72 -7.285
     vwire m1 2.4 -7.285 -9.285
@@ -278,13 +320,26 @@ proc draw {} {
     hwire m2 -1.0 2.72 -6.56
     via1 2.4 -5.49
 
+    # Place the fixed loads
+    foreach s {-1 1} name {XMLFN XMLFP} {
+        frame $xc $yf $s
+        device $name nfet_01v8 14.31 0 w 1 l 4.29 nf 6  ;# XMLFN and XMLFP mirrored, their rings shared on the axis
+        straps 14.31 0 1 4.29 6
+        drains 14.31 0 4.29 6
+        hwire m2 1.0 [sx 14.31 4.29 6 5] 0
+        via1 12.02 0.8
+    }
+    frame $xc $yf
+    hwire m2 -12.02 [expr {78.5 - $xc}] 0.8
+
     # Place the loads and the second stage
     foreach s {-1 1} sink {XM2P XM2N} lc {XMLCN XMLCP} {
         frame $xc $y1 $s
         device $sink nfet_01v8 14.9 -3.02 w 10 l 1 nf 2  ;# XM2P and XM2N mirrored
         straps 14.9 -3.02 10 1 2
         via1 14.9 0
-        hwire m2 14.9 11.46 0
+        hwire m2 14.9 18.3 0
+        via2 18.3 0
         via1 14.9 2.3
         hwire m2 14.9 1.0 2.3
         device $lc nfet_01v8 5.94 0 w 1 l 4.29 nf 2  ;# XMLCN and XMLCP mirrored, as wide as four fingers of L=2
@@ -299,311 +354,354 @@ proc draw {} {
     device XMRN nfet_01v8_lvt 0 0 w 1 l 0.15 nf 1  ;# reset switch, NMOS half, on the axis
     vwire m1 0 0.8 1.6
     via1 0 1.6
-    hwire m2 -20 0 1.6
-    hwire m2 [expr {7.095 - $xc}] 5.94 0.82
+    hwire m2 [expr {[dict get $px rst] - $xc}] 0 1.6
+    hwire m2 -5.94 [expr {74.5 - $xc}] 0.82
 
-    # Place the sense pairs
-    foreach s {-1 1} b {XMCB1 XMCB2} a {XMCA1 XMCA2} tb {XMCTB1 XMCTB2} ta {XMCTA1 XMCTA2} {
-        frame $xc $y1 $s
-        device $b nfet_01v8_lvt 3.1 -4.3 w 2 l 4 nf 1     ;# XMCB1 and XMCB2 mirrored
-        device $a nfet_01v8_lvt 8.53 -4.3 w 2 l 4 nf 1    ;# XMCA1 and XMCA2 mirrored
-        device $tb nfet_01v8 2.1 -12.5 w 1 l 2 nf 1       ;# XMCTB1 and XMCTB2 mirrored
-        device $ta nfet_01v8 9.855 -12.5 w 1 l 2 nf 1     ;# XMCTA1 and XMCTA2 mirrored
-        straps 3.1 -4.3 2 4 1 -1
-        straps 8.53 -4.3 2 4 1 -1
-        straps 2.1 -12.5 1 2 1 1
-        straps 9.855 -12.5 1 2 1 0
-        rail 1.5 10.3 -5.775
-        hwire m1 3.245 8.71 -13.475 0.23
-
-        # Tie the gates
-        via1 8.53 -2.98
-        via1 2.1 -11.68
-        via1 9.855 -11.68
-        set y [expr {$s < 0 ? -2.3 : -1.7}]
-        vwire m1 3.1 -2.98 $y
-        via1 3.1 $y
-
-        # Join the tails
-        vwire m1 0.82 -4.3 -12.5 0.28
-        via1 0.82 -7.5
-        via1 10.675 -4.9
-        via1 11.0 -12.5
-        foreach {x y} {10.675 -4.9 11.0 -12.5} {
-            hwire m2 $x 11.2 $y
-            via2 11.2 $y
-        }
-        vwire m3 11.2 -4.9 -12.5
-        via2 11.2 -9.9
-
-        # Tie the drains
-        set y [expr {$s < 0 ? -4.3 : -3.7}]
-        via1 5.245 $y
-        via1 6.385 $y
+    # Place the bias mirrors
+    set xl 78.5
+    set yl [expr {$y1 - 7.33}]
+    frame 0 $yl
+    foreach name {XMB0 XMB1 XMVB XMNCD XMNB} k {0 1 2 3 4} l {2 2 2 4.29 4.29} nf {4 4 4 2 2} {
+        device $name nfet_01v8 $xl [expr {$k * 2.26}] w 1 l $l nf $nf  ;# bias mirror, one ladder of shared rings; XMNCD and XMNB as the loads
+        straps $xl [expr {$k * 2.26}] 1 $l $nf
     }
-    frame $xc $y1
-    via1 3.1 -2.98
-    hwire m2 3.1 8.53 -2.98
-    hwire m2 -0.82 0.82 -7.5
-    hwire m2 -11.2 11.2 -9.9
-    hwire m2 -20 -5.245 -4.3
-    hwire m2 -20 6.385 -3.7
-    hwire m2 -20 -8.53 -2.98
-    hwire m2 -20 -3.1 -2.3
-    hwire m2 -20 3.1 -1.7
+    foreach x [list [sx $xl 2 4 1] [sx $xl 2 4 3]] {
+        vwire m1 $x 0.4 0.75 0.23
+    }
+    foreach k {3 4} {
+        vwire m1 $xl [expr {$k * 2.26 + 0.4}] [expr {$k * 2.26 + 0.75}] 0.23
+    }
 
-    # Take the averaged outputs to both sense gates
-    vwire m2 -20 -2.98 -2.3
-    hwire m2 -25 -20 -2.98
-    via2 -25 -2.98
-    vwire m3 -25 -2.98 [expr {16.8 - $y1}]
+    # Join the ibias gates, and run vbp and vb out to their risers
+    foreach y {0.82 3.08 5.34} {
+        via1 75.0 $y
+    }
+    vwire m2 75.0 [expr {$y1 - 9.0 - $yl}] 5.34
+    foreach y {2.26 4.52} x {84.8 86.5} {
+        drains $xl $y 2 4
+        hwire m2 [sx $xl 2 4 1] $x $y
+        via2 $x $y
+    }
+    vwire m3 84.8 2.26 [expr {$ya + 2.82 - $yl}]
+    foreach y [list $ya $yb] {
+        via2 84.8 [expr {$y + 2.82 - $yl}]
+    }
+    vwire m3 86.5 4.52 [expr {$yp + 3 - $yl}]
+    via2 86.5 [expr {$yp + 3 - $yl}]
+
+    # Take vbn up to the fixed loads, and vcmfb to the controlled loads and down the right edge
+    via1 $xl 9.86
+    vwire m2 $xl 9.86 [expr {$yf + 0.8 - $yl}]
+    via1 74.5 7.6
+    vwire m2 74.5 7.6 [expr {$y1 + 0.82 - $yl}]
+    via1 82.5 7.6
+    hwire m2 82.5 85.7 7.6
+    via2 85.7 7.6
+    vwire m3 85.7 7.6 [expr {$ys + 13.6 - $yl}]
+    stack 85.7 [expr {$ys + 13.6 - $yl}]
+
+    # Place the replica head resistor
+    set yh [expr {$yp - 18.73}]
+    frame 0 $yh
+    foreach k {0 1 2 3} {
+        device XRHD$k res_high_po_0p69 [expr {17.975 + $k * 1.82}] 0 l 13  ;# a quarter of XRHD, four in series
+    }
+    hwire m1 17.975 19.795 -8.0
+    hwire m1 19.795 21.615 7.6
+    hwire m1 21.615 23.435 -8.0
+    via1 17.975 8.3
+    hwire m2 [dict get $px vdd] 17.975 8.3
+    via2 [dict get $px vdd] 8.3
+    stack 23.435 8.3
+    vwire m3 23.435 8.3 [expr {$yp - 7.4 - $yh}]
+    via2 23.435 [expr {$yp - 7.4 - $yh}]
+    # Tie the resistor's ring to the fixed load's
+    rect li 24.3 [expr {$yf - 0.4 - $yh}] 25.4 [expr {$yf + 0.4 - $yh}]
 
     # Place the Miller capacitors
     foreach s {-1 1} cap {XCCP XCCN} res {XRZP XRZN} {
-        frame $xc $yc $s
-        device $cap cap_mim_m3_1 10.3 -7.0 w 16 l 30  ;# CCP and CCN mirrored, bottom-plate vias inside, top edge level with the resistors' 
+        frame $xc $ym $s
+        device $cap cap_mim_m3_1 14.43 0 w 26 l 30  ;# CCP and CCN mirrored, bottom-plate vias inside
         if {$s > 0} {
             select cell $cap
             sideways
             select clear
         }
-        device ${res}1 res_high_po_1p41 20.9 1.97 l 7   ;# RZP and RZN mirrored, each two halves in series
-        device ${res}2 res_high_po_1p41 23.44 1.97 l 7  ;# outer half
-        hwire m1 20.9 23.44 -2.53
-        stack 20.9 6.47
-        hwire m3 20.9 19.0 6.47
-        stack 23.44 6.47
-        via3 23.44 6.47
-        vwire m4 23.44 6.47 23.3 0.4
-        hwire m4 23.44 11.46 23.3 0.4
-        via3 11.46 23.3
-        vrail 22.17 -1.03 4.97
-        vwire m1 22.17 4.97 14.805
-        via1 22.17 14.805
-        hwire m2 22.17 5 14.805
-        via1 14.9 14.805
+        device $res res_high_po_1p41 30.035 5.0 l 14  ;# RZP and RZN mirrored, each beside its capacitor
+        stack 30.035 -3.0
+        hwire m3 30.035 28.2 -3.0
+        stack 30.035 13.0
     }
 
     # Drop the first-stage outputs
     foreach s {-1 1} {
-        frame $xc $y1 $s
-        set y [expr {-$s * 0.27}]
-        set top [expr {$yp - $y1 + $s * 0.5}]
+        frame $xc 0 $s
+        set y [expr {$y1 - $s * 0.27}]
+        set top [expr {$yp + $s * 0.5}]
         vwire m3 1.0 $top $y
-        foreach yv [list $top [expr {7.0 + $s * 0.25}] 2.3 $y] {
+        foreach yv [list $top [expr {$yb + $s * 0.25}] $yf [expr {$y1 + 2.3}] $y] {
             via2 1.0 $yv
         }
         via3 1.0 $y
-        vwire m4 1.0 $y -14.55 0.4
-        hwire m4 1.0 5 -14.55 0.4
-        vwire m4 5 -14.55 -15.8 0.4
+        vwire m4 1.0 $y [expr {$ym + 15.9}] 0.4
+        hwire m4 1.0 5 [expr {$ym + 15.9}] 0.4
+        vwire m4 5 [expr {$ym + 15.9}] [expr {$ym + 14.0}] 0.4
     }
 
     # Drop the tail and the outputs
-    frame $xc $ya
-    vwire m3 3.0 0 [expr {$yp - 6.475 - $ya}]
-    via2 3.0 0
-    via2 3.0 [expr {$yp - 6.475 - $ya}]
-    foreach s {-1 1} y {4.0 4.7} {
-        frame $xc $ya $s
-        vwire m3 11.46 $y -13.31
-        foreach yv [list $y 0 -6.31 -13.31] {
+    foreach s {-1 1} y [list [expr {$yp - 8.8}] [expr {$yp - 8.1}]] {
+        frame $xc 0 $s
+        vwire m3 11.46 [expr {$yp - 6.475}] $yb
+        foreach yv [list [expr {$yp - 6.475}] $ya $yb] {
             via2 11.46 $yv
         }
+        vwire m3 22.92 $y [expr {$yf - 2.2}]
+        foreach yv [list $y $ya $yb] {
+            via2 22.92 $yv
+        }
+        hwire m3 22.92 18.3 [expr {$yf - 2.2}]
+        vwire m3 18.3 [expr {$yf - 2.2}] [expr {$y1 - 9.5}]
+        hwire m3 18.3 30.035 [expr {$y1 - 9.5}]
+        vwire m3 30.035 [expr {$y1 - 9.5}] [expr {$ym + 13.0}]
     }
-    frame $xc $ya
-    hwire m2 [dict get $px out_p] -11.46 4.0
-    hwire m2 [dict get $px out_n] 11.46 4.7
+    frame 0 0
+    hwire m2 [dict get $px out_p] [expr {$xc - 22.92}] [expr {$yp - 8.8}]
+    hwire m2 [dict get $px out_n] [expr {$xc + 22.92}] [expr {$yp - 8.1}]
 
-    # Drop the supplies
+    # Drop the supplies, and tie the sink, bias and resistor rings
     foreach s {-1 1} {
         frame $xc $y1 $s
-        vwire m3 5 [expr {$H - 2.3 - $y1}] -13.475 0.6
-        foreach y {-0.975 -5.775 -13.475} {
+        vwire m3 5 [expr {$H - 2.3 - $y1}] -10.1 0.6
+        foreach y [list [expr {$yf - 0.975 - $y1}] -0.975 -8.495] {
             stack 5 $y
         }
+        hwire m1 5 31.42 -8.495
+        vrail 31.305 [expr {$ym - 3.5 - $y1}] [expr {$ym + 13.5 - $y1}]
+        vwire m1 31.305 [expr {$ym + 13.5 - $y1}] -8.495
+    }
+    frame $xc $y1
+    hwire m3 -5 5 -10.1 0.6
+    frame 0 0
+    # Tie every ring between the rows: the vbp master's gaps split the shared ring
+    hwire m2 [dict get $px vdd] [expr {$xc - [sx -22.92 1 8 0]}] [expr {$ya - 2.975}]
+    foreach x {-22.92 -11.46 0 11.46 22.92} {
+        via1 [expr {$xc + $x}] [expr {$ya - 2.975}]
+    }
+    hwire m2 [dict get $px vdd] [expr {$xc + [sx -22.92 1 8 0]}] [expr {$yb - 2.975}]
+    via1 [expr {$xc + [sx -22.92 1 8 0]}] [expr {$yb - 2.975}]
+    foreach y [list [expr {$ya - 2.975}] [expr {$yb - 2.975}]] {
+        via2 [dict get $px vdd] $y
+    }
+    hwire m2 [dict get $px ibias] 75.0 [expr {$y1 - 9.0}]
+    via2 [dict get $px ibias] [expr {$y1 - 9.0}]
 
-        # Tie the second-stage sink's ring, which no longer shares a ring with a grounded device
-        hwire m1 5 14.0 -8.495
-        stack 5 -8.495
-    }
+    # Take vss and ibias down between the Miller capacitors
+    frame $xc 0
+    via2 0.3 [expr {$y1 - 10.1}]
+    vwire m2 0.3 [expr {$y1 - 10.1}] [expr {$ys + 13.0}]
+    hwire m2 0.3 6.1 [expr {$ys + 13.0}]
+    vwire m2 -0.3 [expr {$y1 - 9.0}] [expr {$ys + 13.0}]
+    hwire m2 -0.3 -6.1 [expr {$ys + 13.0}]
+    vwire m2 6.1 [expr {$ys + 13.0}] [expr {$ys - 11.73}]
+    vwire m2 -6.1 [expr {$ys + 13.0}] [expr {$ys - 12.06}]
 
-    # Place the bias mirrors
-    frame 0 $y5
-    foreach name {XMB0 XMB1 XMVB XMNCD} k {0 1 2 3} l {2 2 2 4.29} nf {4 4 4 2} {
-        device $name nfet_01v8 12 [expr {$k * 2.26}] w 1 l $l nf $nf  ;# bias mirror, one ladder of shared rings; XMNCD as the loads
-        straps 12 [expr {$k * 2.26}] 1 $l $nf
+    # Place the common-mode sense capacitors, top plates inside
+    foreach s {-1 1} cs {XCSP XCSN} cr {XCRP XCRN} {
+        frame $xc $ys $s
+        device $cs cap_mim_m3_1 19.43 0 w 24 l 24  ;# CSP and CSN mirrored
+        if {$s < 0} {
+            select cell $cs
+            sideways
+            select clear
+        }
+        frame $xc $yq $s
+        device $cr cap_mim_m3_1 14.93 0 w 15 l 15  ;# CRP and CRN mirrored
+        if {$s < 0} {
+            select cell $cr
+            sideways
+            select clear
+        }
     }
-    foreach x [list [sx 12 2 4 1] [sx 12 2 4 3]] {
-        vwire m1 $x 0.4 0.75 0.23
-    }
-    vwire m1 12 7.18 7.53 0.23
-    foreach y {0.82 3.08 5.34} {
-        via1 15.5 $y
-    }
-    vwire m2 15.5 0.82 5.34
-    hwire m2 15.5 [expr {$xc + 9.855}] 0.82
-    foreach y {2.26 4.52} x {3.0 4.0} {
-        drains 12 $y 2 4
-        hwire m2 14.29 $x $y
-        via2 $x $y
-    }
-    via1 12 7.6
-    hwire m2 12 7.095 7.6
+    frame $xc 0
+    hwire m4 -8.0 8.0 [expr {$ys + 6.0}] 0.4
+    hwire m4 -8.0 8.0 [expr {$yq + 3.0}] 0.4
 
     # Place the common-mode loads
-    frame 0 [expr {$y5 + 11.3}]
-    rect nwell 4.9 -1.8 14.2 2.1
-    foreach {name x nf first} {XMPCM 7.095 2 0 XMPCR 10.17 1 0 XMPCS 12.6 1 1} {
+    frame $xc [expr {$ys + 9.8}]
+    rect nwell -4.8 -2.1 4.8 2.5
+    foreach {name x nf first} {XMPCS -3.075 1 0 XMPCM 0 2 0 XMPCR 3.075 1 1} {
         device $name pfet_01v8_lvt $x 0 w 2 l 1 nf $nf  ;# CMFB load, XMPCS and XMPCR mirrored, rings shared
         straps $x 0 2 1 $nf $first
     }
-    foreach x {10.815 11.955} {
+    foreach x {-2.43 2.43} {
         vwire m1 $x 0.9 1.25 0.4
     }
-    rect m1 8.2 1.16 9.71 1.435
-    hwire m1 1.84 14.0 -1.475 0.23
-    stack 2.0 -1.475
-    via1 7.095 0
-    vwire m2 7.095 -3.7 [expr {$y1 - $y5 - 10.48}]
-    set y [expr {$y2 - $y5 - 11.3}]
-    foreach x {21.0 20.0} y [list $y [expr {$y + 0.6}]] yd {0 -0.6} xd {11.955 10.815} {
-        hwire m2 $x [expr {$xc - 20}] $y
+    rect m1 1.1 1.16 2.62 1.435
+    vrail -4.29 -1.2 2.0
+    vwire m1 -4.29 2.0 3.8
+    via1 0 0
+    vwire m2 0 0 2.6
+    via1 0 2.6
+    vwire m1 0 2.6 3.8
+    frame 0 [expr {$ys + 13.6}]
+    hwire m1 [dict get $px vdd] [expr {$xc - 4.29}] 0
+    stack [dict get $px vdd] 0
+    hwire m1 $xc 85.7 0
+
+    # Place the sense pairs and their tails
+    foreach s {-1 1} a {XMCA1 XMCA2} b {XMCB1 XMCB2} ta {XMCTA1 XMCTA2} tb {XMCTB1 XMCTB2} {
+        frame $xc $ys $s
+        device $a nfet_01v8_lvt 2.715 2.7 w 6 l 4 nf 1     ;# XMCA1 and XMCA2 mirrored, rings shared
+        device $b nfet_01v8_lvt 2.715 -4.56 w 6 l 4 nf 1   ;# XMCB1 and XMCB2 mirrored
+        device $ta nfet_01v8 1.715 -10.6 w 1 l 2 nf 1      ;# XMCTA1 and XMCTA2 mirrored
+        device $tb nfet_01v8 1.715 -12.86 w 1 l 2 nf 1     ;# XMCTB1 and XMCTB2 mirrored
+        foreach y {2.7 -4.56} {
+            straps 2.715 $y 6 4 1 -1
+            via1 2.715 [expr {$y + 3.3}]
+            via1 4.86 $y
+        }
+        foreach y {-10.6 -12.86} {
+            straps 1.715 $y 1 2 1 1
+        }
+
+        # Take the drains up to the loads, and join the gates
+        vwire m2 4.86 -4.56 9.8
+        hwire m2 4.86 2.43 9.8
+        via1 2.43 9.8
+        vwire m2 2.715 -1.26 6.0
+    }
+
+    # Join the sources and tails across the axis
+    frame $xc $ys
+    foreach y {2.7 -4.56 -10.6 -12.86} {
+        rect m1 -0.685 [expr {$y - 0.2}] 0.685 [expr {$y + 0.2}]
+    }
+    foreach y {-10.6 -12.86} {
+        rect m1 -0.735 [expr {$y + 0.66}] 0.735 [expr {$y + 0.935}]
+        via1 -2.2 [expr {$y + 0.8}]
+        hwire m2 -6.1 -2.2 [expr {$y + 0.8}]
+    }
+    via1 -0.35 2.7
+    vwire m2 -0.35 2.7 -10.6
+    via1 -0.35 -10.6
+    stack 0.35 -4.56
+    vwire m3 0.35 -4.56 -12.86
+    stack 0.35 -12.86
+
+    # Tie the sense rings to vss
+    vrail 5.43 -7.5 5.5
+    via1 5.43 0.0
+    hwire m2 5.43 6.1 0.0
+    vrail 3.43 -13.5 -10.0
+    via1 3.43 -11.73
+    hwire m2 3.43 6.1 -11.73
+
+    # Join vcms: both sense gates, both top plates and its switch
+    via2 -2.715 6.0
+    via3 -2.715 6.0
+    via2 -2.715 -1.26
+    vwire m3 -2.715 -1.26 [expr {$yw + 1.4 - $ys}]
+    probe vcms -2.875 2.0 -2.555 3.0
+    frame $xc $yw
+    via2 -2.715 1.4
+    vwire m2 2.715 [expr {$ys - 1.26 - $yw}] 2.6
+
+    # Place the switches of the shared plate
+    foreach {name type x on} {XMSBP pfet_01v8_lvt -2.985 ph1b XMRBP pfet_01v8_lvt -1.205 ph2b
+            XMSBN nfet_01v8_lvt 1.505 ph1 XMRBN nfet_01v8_lvt 3.085 ph2} {
+        set l [expr {[string match p* $type] ? 0.35 : 0.15}]
+        device $name $type $x 0 w 1 l $l nf 1 topc 0  ;# MSB and MRB, gates down to their phases
+        set gate($on) [list $x]
+    }
+    foreach x {-3.305 1.285} { vwire m1 $x 0.4 1.4 0.23; via1 $x 1.4 }
+    foreach x {-2.665 -1.525 1.725 2.865} { vwire m1 $x 0.4 2.0 0.23; via1 $x 2.0 }
+    foreach x {-0.885 3.305} { vwire m1 $x 0.4 2.6 0.23; via1 $x 2.6 }
+    hwire m2 -3.305 1.285 1.4
+    hwire m2 -2.665 2.865 2.0
+    vwire m4 0.2 [expr {$yq + 3.0 - $yw}] 2.0 0.4
+    via3 0.2 2.0
+    via2 0.2 2.0
+    rail -2.4 -1.79 -1.285
+    stack -2.095 -1.285
+    vwire m3 -2.095 -1.285 -2.6
+
+    # Place the switches of each side
+    foreach s {-1 1} {
+        frame $xc $yw $s
+        foreach {type u on} {nfet_01v8_lvt 9.0 ph1 nfet_01v8_lvt 10.58 ph2 pfet_01v8_lvt 13.29 ph1b pfet_01v8_lvt 15.07 ph2b} {
+            set l [expr {[string match p* $type] ? 0.35 : 0.15}]
+            set name [string map {1 S 2 R} [string index $on 2]]
+            set name XM[string map {ph1 SA ph2 RA} [string range $on 0 2]][expr {$s < 0 ? "P" : "N"}][expr {[string match p* $type] ? "P" : "N"}]
+            device $name $type $u 0 w 1 l $l nf 1 topc 0  ;# XMSAP and XMSAN, XMRAP and XMRAN mirrored
+            lappend gate($on) [expr {$s * $u}]
+        }
+        foreach u {8.78 12.97} { vwire m1 $u 0.4 1.4 0.23; via1 $u 1.4 }
+        foreach u {9.22 10.36 13.61 14.75} { vwire m1 $u 0.4 2.0 0.23; via1 $u 2.0 }
+        foreach u {10.8 15.39} { vwire m1 $u 0.4 2.6 0.23; via1 $u 2.6 }
+        hwire m2 8.78 32.4 1.4
+        via2 32.4 1.4
+        vwire m3 32.4 1.4 [expr {$ys - $yw}]
+        hwire m2 9.22 23.0 2.0
+        via2 23.0 2.0
+        vwire m3 23.0 2.0 [expr {$yq - 7.5 - $yw}]
+        rail 13.87 14.49 -1.285
+        stack 14.18 -1.285
+        vwire m3 14.18 -1.285 -2.6
+    }
+
+    # Run vref, the phases and the supplies along the bottom
+    frame 0 $yw
+    hwire m2 [dict get $px vref] [expr {$xc + 15.39}] 2.6
+    hwire m2 [dict get $px fb_p] [expr {$xc - 8.78}] 1.4
+    foreach {net y} {ph1 -2.2 ph1b -3.0 ph2 -3.8 ph2b -4.6} {
+        set x [dict get $px $net]
+        hwire m2 $x [expr {$xc + [tcl::mathfunc::max {*}$gate($net)]}] $y
         via2 $x $y
-        vwire m3 $x $y $yd
-        via2 $x $yd
-        hwire m2 $x $xd $yd
-        via1 $xd $yd
+        foreach g $gate($net) {
+            vwire m1 [expr {$xc + $g}] -0.8 $y 0.23
+            via1 [expr {$xc + $g}] $y
+        }
     }
+    hwire m3 [dict get $px vdd] [expr {$xc + 14.18}] -2.6
+    hwire m3 [dict get $px fb_n] [expr {$xc + 32.4}] -4.2
+    vwire m3 [expr {$xc + 32.4}] -4.2 1.4
 
-    # Place the replica head resistor
-    frame 0 [expr {$yp + 1.9}]
-    foreach k {0 1 2 3} {
-        device XRHD$k res_high_po_0p69 [expr {3.0 + $k * 1.82}] 0 l 13  ;# a quarter of XRHD, four in series
-    }
-    hwire m1 3.0 4.82 8.0
-    hwire m1 4.82 6.64 -7.6
-    hwire m1 6.64 8.46 8.0
-    via2 8.46 -9.3
-    vwire m3 8.46 -9.3 -7.0
-    stack 8.46 -7.0
-    via1 3.0 -8.3
-    vrail 2.09 -6 6
-    vwire m1 2.09 6 [expr {$H - 3.5 - $yp - 1.9}]
-    via1 2.09 [expr {$H - 3.5 - $yp - 1.9}]
-
-    # Place the vb capacitor
-    frame 0 $y5
-    device XCVB cap_mim_m3_1 12.93 [expr {$yc - 2.0 - $y5}] w 20 l 20  ;# holds vb, matches nothing
-    vwire m3 14.0 [expr {$yc + 8.0 - $y5}] -0.975
-    stack 14.0 -0.975
-    hwire m2 14.0 [expr {$xc - 5}] -0.975
-
-    # Place the output averaging network below the vb capacitor
+    # Run the left-zone columns down from under the vb capacitor
     frame 0 0
-    foreach name {XRCN XRCP} x {8.23 23.69} {
-        device $name res_xhigh_po_0p35 $x 8.1 l 10.94 nx 16 snake 1  ;# RCN and RCP side by side, 16 segments each
-        select cell $name
-        upsidedown
-        select clear
+    set yv [expr {$H - 22.4}]
+    set ends [dict create ph1b [expr {$yw - 3.0}] ph1 [expr {$yw - 2.2}] ph2b [expr {$yw - 4.6}] ph2 [expr {$yw - 3.8}] \
+            ibias [expr {$y1 - 9.0}] vref [expr {$yw + 2.6}] fb_p [expr {$yw + 1.4}] fb_n [expr {$yw - 4.2}] \
+            vdd [expr {$yw - 2.6}] out_p [expr {$yp - 8.8}] out_n [expr {$yp - 8.1}] \
+            rstb [expr {$yb + 0.82}] rst [expr {$y1 + 1.6}]]
+    dict for {net x} $px {
+        if {$net eq "vdd"} {
+            pin vdd $x 3 [expr {$yv - 0.2}]
+            foreach dx {-0.5 0 0.5} {
+                via2 [expr {$x + $dx}] $yv
+            }
+            rect m3 [expr {$x - 0.75}] [dict get $ends vdd] [expr {$x + 0.75}] [expr {$yv + 0.2}]
+        } else {
+            pin $net $x 0.8 [expr {$yv - 0.2}]
+            via2 $x $yv
+            vwire m3 $x $yv [dict get $ends $net]
+            if {$net ni {fb_n}} {
+                via2 $x [dict get $ends $net]
+            }
+        }
     }
-    foreach name {XCCMN XCCMP} y {12.6 5.6} {
-        device $name cap_mim_m3_1 36.0 $y w 5 l 5  ;# CCMN over CCMP, beside the resistors they bypass
-    }
+    hwire m2 [dict get $px rstb] [expr {$xc + 2.4}] [expr {$yb + 0.82}]
 
-    # Tie the resistor rings to the vb capacitor's grounded plate
-    rail 1.73 14.73 0.725
-    rail 17.19 30.19 0.725
-    hwire m1 1.73 30.19 0.725 0.23
-    stack 12.0 0.725
-    vwire m3 12.0 0.725 18.0
-
-    # Join the averaging node
-    foreach x {2.005 14.455 17.465 29.915} {
-        mcon $x 13.0
-    }
-    hwire m1 14.455 17.465 13.0
-    via1 16.0 13.0
-    vwire m2 16.0 13.0 16.8
-    hwire m2 16.0 35.5 16.8
-    via2 35.5 16.8
-    via3 35.5 16.8
-    hwire m4 35.5 39.17 16.8 0.4
-    vwire m4 39.17 16.8 4.0 0.4
-
-    # Join each output to its resistor and capacitor
-    hwire m1 29.915 31.0 13.0
-    stack 31.0 13.0
-    via3 31.0 5.6
-    hwire m4 31.0 33.5 5.6 0.4
-    via1 2.005 13.0
-    vwire m2 2.005 13.0 17.6
-    hwire m2 2.005 33.0 17.6
-    via3 33.0 17.6
-    vwire m4 33.0 17.6 14.0 0.4
-
-    # Run the left-side columns
-    frame 0 0
-    vwire m3 2.0 [expr {$y5 + 8.825}] [expr {$yp - 6.4}]
-    via2 2.0 [expr {$yp - 6.4}]
-    hwire m2 2.0 [expr {$xc + [dict get $px vdd]}] [expr {$yp - 6.4}]
-    vwire m3 3.0 [expr {$y5 + 2.26}] [expr {$ya + 2.82}]
-    via2 3.0 [expr {$ya + 2.82}]
-    hwire m2 3.0 [expr {$xc + [dict get $px vbp]}] [expr {$ya + 2.82}]
-    vwire m3 4.0 [expr {$y5 - 1.0}] [expr {$yp + 3}]
-    via2 4.0 [expr {$yp + 3}]
-    hwire m2 4.0 [expr {$xc - 18.51}] [expr {$yp + 3}]
-    via3 4.0 [expr {$y5 - 1.0}]
-    vwire m4 4.0 [expr {$y5 - 1.0}] [expr {$yc + 6.0}] 0.4
-    foreach y [list [expr {$ya - 2.975}] [expr {$yb - 2.975}]] {
-        hwire m2 [expr {$xc + [dict get $px vdd]}] [expr {$xc - 16.62}] $y
-        via1 [expr {$xc - 16.62}] $y
-    }
-    hwire m2 1.93 [expr {$xc - 5}] [expr {$H - 3.5}]
-
-    # Place the pins
+    # Place the centre pins
     frame $xc 0
     set top [expr {$H - 2.3}]
     pin vss -5 3 [expr {$H - 2.5}]
     pin vss.2 5 3 [expr {$H - 2.5}]
     via2 -5 $top
     via2 5 $top
-    via2 -5 [expr {$H - 3.5}]
     foreach net {sum_p sum_n vb} x {-1.555 1.555 13.105} {
         pin $net $x 0.8 [expr {$yr + 0.34}]
         via1 $x [expr {$yr + 0.5}]
     }
-    foreach {net y} [list \
-            d_n [expr {$yp - 0.5}] \
-            d_p [expr {$yp + 0.5}] \
-            tail [expr {$yp - 6.475}] \
-            replica [expr {$yp - 6.475}] \
-            vbp [expr {$yb + 2.82}] \
-            out_n [expr {$yp - 8.1}] \
-            out_p [expr {$yp - 8.8}] \
-            vdd [expr {$yb - 2.975}] \
-            fb_n 17.6 \
-            fb_p 5.6 \
-            vref [expr {$y2 + 2.6}] \
-            ibias [expr {$y5 + 0.82}] \
-            rstb [expr {$yb + 0.82}] \
-            rst [expr {$y1 + 1.6}]] {
-        set x [dict get $px $net]
-        set w [expr {$net eq "vdd" ? 3 : 0.8}]
-        pin $net $x $w [expr {$H - 2.5}] [expr {$net ni {d_n d_p tail replica vbp}}]
-        via2 $x $top
-        vwire m3 $x $top $y
-        via2 $x $y
-    }
-    set x [dict get $px vdd]
-    via2 [dict get $px vbp] [expr {$ya + 2.82}]
-    via2 $x [expr {$yp - 6.4}]
-    via2 $x [expr {$ya - 2.975}]
-    foreach net {vref rst} dy {2.6 5.9} {
-        set y [expr {$y2 + $dy}]
-        hwire m2 [expr {[lindex $::pin(opamp,$net) 0] - $xc}] -20 $y
-    }
-    hwire m2 [dict get $px rstb] 2.4 [expr {$yb + 0.82}]
 
     # Write the abutment box with the snap in internal units, as Magic reads it
     set snap [snap]
