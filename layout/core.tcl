@@ -10,10 +10,10 @@
 # Channel, bottom up (y above the channel floor):
 #   1.5         vref
 #   3.5         vdd, 2 um wide
-#   5.5..11.0   vss shield in metal3 under the sensitive stubs, with rstb (6.0), rst (6.9) and the
-#               op-amp's ph2 (7.8), ph2b (8.7), ph1 (9.6) and ph1b (10.5) in metal4 above it: the
-#               only switching lines that pass the sensitive group. The phases land on the trim
-#               array's phase stubs right of the middle zone.
+#   5.0..11.0   vss shield in metal3 under the sensitive stubs, with the op-amp's ph2 (6.2), ph2b
+#               (7.0), ph1 (7.8) and ph1b (8.6), then rst (9.4) and rstb (10.2) in metal4 above it:
+#               the only switching lines that pass the sensitive group. The phases land on the
+#               trim array's phase stubs right of the middle zone.
 #   12.0..18.0  three zones side by side:
 #               left   fb_p 12.0, fb_n 13.2, out_p 14.4, out_n 15.6
 #               middle sum_p 12.0, vss 13.2, sum_n 14.4, vss 15.6, vb 16.8, vss 18.0
@@ -47,14 +47,15 @@ namespace eval core {
         sum_p 12.0 sum_n 14.4 vb 16.8
         ph2 12.0 ph2b 13.2 ph1 14.4 ph1b 15.6
     }
-    # Metal4 lines over the shield, each from an op-amp pin to the array's or the trim array's stub
+    # Metal4 lines over the shield, each from an op-amp pin to the array's or the trim array's stub.
+    # The phases switch every cycle, so they run lowest, furthest from the summing-node tracks.
     variable crossing
     array set crossing {
-        rstb 6.0 rst 6.9 ph2 7.8 ph2b 8.7 ph1 9.6 ph1b 10.5
+        ph2 6.2 ph2b 7.0 ph1 7.8 ph1b 8.6 rst 9.4 rstb 10.2
     }
     # Grounded guard tracks of the middle zone, and the shield's extent
     variable guards {13.2 15.6 18.0}
-    variable shield {5.5 11.0}
+    variable shield {5.0 11.0}
     variable middle {47.0 106.5}
 }
 

@@ -132,6 +132,12 @@ proc drains {x y l nf {first 1}} {
     }
 }
 
+# Lift a switch strip to its metal2 line at height y
+proc lift {x y} {
+    vwire m1 $x 0.4 $y 0.23
+    via1 $x $y
+}
+
 # Wire one finger of the input row whose source strip is on side s: the
 # source to the rail below, the drain and gate to their tracks.  Dummies
 # tie wholly to the rail, tail or replica, so that no junction of theirs
@@ -191,7 +197,7 @@ proc draw {} {
     load opamp -silent
     edit
 
-    # Left-zone pins at a 1 um pitch, vdd 1.5 um wide; they run under the vb capacitor
+    # Left-zone pins at a 1 um pitch, vdd 3 um wide; they run under the vb capacitor
     set px [dict create ph1b 1.0 ph1 2.0 ph2b 3.0 ph2 4.0 ibias 5.0 vref 6.0 fb_p 7.0 fb_n 8.0 \
             vdd 10.1 out_p 13.0 out_n 14.0 rstb 15.0 rst 16.0]
 
@@ -607,15 +613,14 @@ proc draw {} {
     vwire m2 2.715 [expr {$ys - 1.26 - $yw}] 2.6
 
     # Place the switches of the shared plate
-    foreach {name type x on} {XMSBP pfet_01v8_lvt -2.985 ph1b XMRBP pfet_01v8_lvt -1.205 ph2b
-            XMSBN nfet_01v8_lvt 1.505 ph1 XMRBN nfet_01v8_lvt 3.085 ph2} {
-        set l [expr {[string match p* $type] ? 0.35 : 0.15}]
-        device $name $type $x 0 w 1 l $l nf 1 topc 0  ;# MSB and MRB, gates down to their phases
-        set gate($on) [list $x]
+    foreach name {XMSBP XMRBP XMSBN XMRBN} type {pfet_01v8_lvt pfet_01v8_lvt nfet_01v8_lvt nfet_01v8_lvt} \
+            x {-2.985 -1.205 1.505 3.085} l {0.35 0.35 0.15 0.15} on {ph1b ph2b ph1 ph2} {
+        device $name $type $x 0 w 1 l $l nf 1 topc 0  ;# MSB and MRB on the axis, gates down to their phases
+        set gate($on) $x
     }
-    foreach x {-3.305 1.285} { vwire m1 $x 0.4 1.4 0.23; via1 $x 1.4 }
-    foreach x {-2.665 -1.525 1.725 2.865} { vwire m1 $x 0.4 2.0 0.23; via1 $x 2.0 }
-    foreach x {-0.885 3.305} { vwire m1 $x 0.4 2.6 0.23; via1 $x 2.6 }
+    foreach {x y} {-3.305 1.4 1.285 1.4 -2.665 2.0 -1.525 2.0 1.725 2.0 2.865 2.0 -0.885 2.6 3.305 2.6} {
+        lift $x $y
+    }
     hwire m2 -3.305 1.285 1.4
     hwire m2 -2.665 2.865 2.0
     vwire m4 0.2 [expr {$yq + 3.0 - $yw}] 2.0 0.4
@@ -625,19 +630,17 @@ proc draw {} {
     stack -2.095 -1.285
     vwire m3 -2.095 -1.285 -2.6
 
-    # Place the switches of each side
-    foreach s {-1 1} {
+    # Place each side's switches and run their plates out to the capacitors' outer edges
+    foreach s {-1 1} names {{XMSAPN XMRAPN XMSAPP XMRAPP} {XMSANN XMRANN XMSANP XMRANP}} {
         frame $xc $yw $s
-        foreach {type u on} {nfet_01v8_lvt 9.0 ph1 nfet_01v8_lvt 10.58 ph2 pfet_01v8_lvt 13.29 ph1b pfet_01v8_lvt 15.07 ph2b} {
-            set l [expr {[string match p* $type] ? 0.35 : 0.15}]
-            set name [string map {1 S 2 R} [string index $on 2]]
-            set name XM[string map {ph1 SA ph2 RA} [string range $on 0 2]][expr {$s < 0 ? "P" : "N"}][expr {[string match p* $type] ? "P" : "N"}]
+        foreach name $names type {nfet_01v8_lvt nfet_01v8_lvt pfet_01v8_lvt pfet_01v8_lvt} \
+                u {9.0 10.58 13.29 15.07} l {0.15 0.15 0.35 0.35} on {ph1 ph2 ph1b ph2b} {
             device $name $type $u 0 w 1 l $l nf 1 topc 0  ;# XMSAP and XMSAN, XMRAP and XMRAN mirrored
             lappend gate($on) [expr {$s * $u}]
         }
-        foreach u {8.78 12.97} { vwire m1 $u 0.4 1.4 0.23; via1 $u 1.4 }
-        foreach u {9.22 10.36 13.61 14.75} { vwire m1 $u 0.4 2.0 0.23; via1 $u 2.0 }
-        foreach u {10.8 15.39} { vwire m1 $u 0.4 2.6 0.23; via1 $u 2.6 }
+        foreach {u y} {8.78 1.4 12.97 1.4 9.22 2.0 10.36 2.0 13.61 2.0 14.75 2.0 10.8 2.6 15.39 2.6} {
+            lift $u $y
+        }
         hwire m2 8.78 32.4 1.4
         via2 32.4 1.4
         vwire m3 32.4 1.4 [expr {$ys - $yw}]
