@@ -188,8 +188,9 @@ crossings of the ranges.
 The core (`spice/core.spice`, cell `core`) is drawn by four Magic Tcl scripts in `layout/`, one a
 region, which place the kit's own device generators and draw the wires; `make layout` writes
 `build/layout/core.gds`, and `make picture` writes the picture above from it with KLayout. The
-core covers 46,198 um2 (`core.area_um2` of the CI run named under Results, 222 um by 208 um), of which the capacitor array takes
-172 um by 96.5 um.
+core covers 56,677 um2 (`core.area_um2` of `signoff run signoff/core.toml --only lvs` on commit
+e879c02, 222 um by 255.3 um), of which the capacitor array takes 172 um by 96.5 um and the op-amp
+87 um by 139.3 um.
 
 - Capacitor array (top): the 480 units of Cs, Cdac and Cint of both sides in one array of 32
   active columns, each column one capacitor, with a shorted ring of dummy units. Each capacitor's
@@ -198,30 +199,40 @@ core covers 46,198 um2 (`core.area_um2` of the CI run named under Results, 222 u
   top-plate buses (metal4) swap p and n at the centre so that the halves mirror each other, and a
   grounded metal3 sheet covers the bottom-plate buses (metal1). The top-plate and reset switches
   sit in one row under the buses.
-- Op-amp (bottom left): the input pair and the vb replica in one common-centroid group with
-  dummies, the pseudo-resistor pairs and the Miller capacitors with their nulling resistors
-  mirrored about the same axis. The averaging resistors of the common-mode sense (one snake of
-  16 segments each) and their bypass capacitors sit in a strip along the bottom edge.
+- Op-amp (bottom left): the 16 fingers of the input pair (ABBA four times) sit in one row with a
+  tail dummy at each end, and the two fingers of the vb replica extend the row in their own wells,
+  one at each end beside a dummy. The pseudo-resistor pairs above the row, the tail and output
+  sources below it, the fixed and controlled first-stage loads, the second stage and the Miller
+  capacitors with their nulling resistors are all mirrored about the pair's axis, and the tail's
+  four quarters sit about the axis with the vbp master and the vbn mirror between them. The
+  switched-capacitor common-mode sense takes the bottom. Its sense and charge-sharing capacitors
+  are mirrored about a centre column that holds the sense pairs, their tails and the CMFB loads,
+  so vcms joins both top plates and the sense gates within that column. Its switches sit in one
+  row under the capacitors, with the phases along the bottom edge. The bias mirrors sit right of
+  the second stage, the replica's head resistor left of the output sources, and the vb capacitor
+  in the top left corner over the left-zone pins, which run down the left edge.
 - Trim array (bottom right): both sides' bit groups share one centroid, with a dummy at the
   mirror site of bit 0; each side's top-plate rows run over their own units under a grounded
   mesh, and each bit's p-side and n-side switches are mirrored so that their gate lines match.
   The divider row holds 34 units with a dummy at each end, and the unit at the vref end is
   shorted, so 33 units divide. vt has 1 pF of decoupling.
 - Channel: metal2 stubs run straight from each region's pins to metal3 tracks. The summing nodes
-  and vb lie between grounded tracks in a middle zone that carries no switching line; rst and
-  rstb, the only switching lines that pass it, cross on metal4 over a grounded metal3 shield.
+  and vb lie between grounded tracks in a middle zone that carries no switching line. The
+  switching lines that pass it (rst, rstb and the op-amp's four phases, which land on the trim
+  array's phase stubs) cross on metal4 over a grounded metal3 shield, the phases lowest, furthest
+  from the summing-node tracks.
   The ports are labelled on metal in the top cell in the schematic's order, and so are the nets
-  that the loop bench probes (the op-amp's tail, d_p, d_n and vbp) and two that no bench probes
-  yet (the replica and the trim array's vt).
+  that the loop bench probes (the op-amp's tail, d_p, d_n, vbp and vcms) and two that no bench
+  probes yet (the replica and the trim array's vt).
 
-Extracted wiring capacitance of the sensitive nets (`make wiring` on commit 4f8484b, which runs
+Extracted wiring capacitance of the sensitive nets (`make wiring` on commit e879c02, which runs
 `signoff extract` and `python3 -m dsm.wiring`; C only, every capacitor with one end on the net):
 
 | Net | Total | Largest parts |
 |---|---|---|
-| sum_p | 225.6 fF | fb_p 105.3 fF (Cint's straps), vss 39.7 fF, sum_n 27.5 fF |
-| sum_n | 225.7 fF | fb_n 105.2 fF, vss 40.7 fF, sum_p 27.5 fF |
-| vb | 107.1 fF | vss 66.7 fF, the op-amp's replica 13.9 fF, vdd 4.4 fF |
+| sum_p | 240.2 fF | fb_p 105.3 fF (Cint's straps), vss 42.8 fF, sum_n 29.7 fF |
+| sum_n | 240.8 fF | fb_n 105.2 fF, vss 44.3 fF, sum_p 29.7 fF |
+| vb | 100.2 fF | vss 65.1 fF, the op-amp's replica 7.3 fF, the op-amp's tail 4.2 fF |
 | vt (xtrim_vt) | 94.7 fF | vss 67.0 fF, 1.2 fF to each of bits 4 and 5 of side n |
 
 `signoff run signoff/core.toml` checks the drawn core alone: DRC (the kit's KLayout deck and
