@@ -62,9 +62,17 @@ xcomp vdd 0 out_p out_n strobe bs comparator
 cbs bs 0 20f
 
 
-* Operating point of the common-mode sense, bench only
-* vcms has no DC path. The servo sets it at the outputs' average for the operating point, as
-* power-up leaves its capacitors empty; in the transient the inductor carries no current.
+* Operating point of the summing nodes and the common-mode sense, bench only
+* Neither the summing nodes' common mode nor vcms has a DC path that the operating point can rely
+* on. For the operating point the servo holds the summing nodes at vb, with the output difference
+* near zero as in the loop bench, so that the first step starts from the integrator's working
+* point and not from a common mode that the DAC capacitors take 20 cycles to restore, and vcms at
+* the outputs' average, where power-up leaves its capacitors empty. In the transient the inductors
+* carry no current.
+lservo_p xint.sum_p servo_p 1e12
+lservo_n xint.sum_n servo_n 1e12
+eservo_p servo_p 0 vol='v(xint.vb) + 0.5*(v(out_p) - v(out_n))'
+eservo_n servo_n 0 vol='v(xint.vb) - 0.5*(v(out_p) - v(out_n))'
 lservo_cm xint.xcore.xopamp_vcms servo_cm 1e12
 eservo_cm servo_cm 0 vol='0.5*(v(out_p) + v(out_n))'
 

@@ -219,10 +219,17 @@ def node_file(data_name):
 def control_lines(data_name, vectors, stop, max_step, options=(), core="xintegrator.xcore",
                   outputs=("out_p", "out_n")):
     node = f"{core}.{SENSE_NODE}"
-    return ["* Operating point of the common-mode sense, bench only",
-            "* vcms has no DC path. The servo sets it at the outputs' average for the operating",
-            "* point, as power-up leaves its capacitors empty; in the transient the inductor",
-            "* carries no current.",
+    integrator = core.rsplit(".", 1)[0]
+    return ["* Operating point of the summing nodes and the common-mode sense, bench only",
+            "* Neither the summing nodes' common mode nor vcms has a DC path that the operating point",
+            "* can rely on. For the operating point the servo holds the summing nodes at vb, with the",
+            "* output difference near zero as in the loop bench, and vcms at the outputs' average,",
+            "* where power-up leaves its capacitors empty; in the transient the inductors carry no",
+            "* current.",
+            f"lservo_p {integrator}.sum_p servo_p 1e12",
+            f"lservo_n {integrator}.sum_n servo_n 1e12",
+            f"eservo_p servo_p 0 vol='v({integrator}.vb) + 0.5*(v({outputs[0]}) - v({outputs[1]}))'",
+            f"eservo_n servo_n 0 vol='v({integrator}.vb) - 0.5*(v({outputs[0]}) - v({outputs[1]}))'",
             f"lservo_cm {node} servo_cm 1e12",
             f"eservo_cm servo_cm 0 vol='0.5*(v({outputs[0]}) + v({outputs[1]}))'",
             "",

@@ -190,6 +190,9 @@ def test_modulator_deck(project):
     assert element(text, "eservo_cm") == \
         "eservo_cm servo_cm 0 vol='0.5*(v(xmodulator.out_p) + v(xmodulator.out_n))'"
     assert element(text, "lservo_cm").split()[1] == "xmodulator.xintegrator.xcore.xopamp_vcms"
+    assert element(text, "lservo_p").split()[1:3] == ["xmodulator.xintegrator.sum_p", "servo_p"]
+    assert element(text, "eservo_n") == ("eservo_n servo_n 0 vol='v(xmodulator.xintegrator.vb) - "
+                                         "0.5*(v(xmodulator.out_p) - v(xmodulator.out_n))'")
 
 
 def test_modulator_deck_negative_input(project):
