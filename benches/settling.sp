@@ -63,18 +63,18 @@ cbs bs 0 20f
 
 
 * Operating point of the summing nodes and the common-mode sense, bench only
-* Neither the summing nodes' common mode nor vcms has a DC path that the operating point can rely
-* on. For the operating point the servo holds the summing nodes at vb, with the output difference
-* near zero as in the loop bench, so that the first step starts from the integrator's working
-* point and not from a common mode that the DAC capacitors take 20 cycles to restore, and vcms at
-* the outputs' average, where power-up leaves its capacitors empty. In the transient the inductors
-* carry no current.
-lservo_p xint.sum_p servo_p 1e12
-lservo_n xint.sum_n servo_n 1e12
-eservo_p servo_p 0 vol='v(xint.vb) + 0.5*(v(out_p) - v(out_n))'
-eservo_n servo_n 0 vol='v(xint.vb) - 0.5*(v(out_p) - v(out_n))'
-lservo_cm xint.xcore.xopamp_vcms servo_cm 1e12
-eservo_cm servo_cm 0 vol='0.5*(v(out_p) + v(out_n))'
+* Neither the summing nodes' common mode nor vcms has a DC path that an operating point can rely
+* on. Switches hold the summing nodes at vb, so that the first step starts from the integrator's
+* working point and not from a common mode that the DAC capacitors take 20 cycles to restore, and
+* vcms at the outputs' average, where power-up leaves its capacitors empty. They open at 10 ns,
+* before the first clock edge, so that nothing of the bench's stays connected in the transient.
+bhold_sum hold_sum 0 v = v(xint.vb)
+bhold_cm hold_cm 0 v = 0.5*(v(out_p) + v(out_n))
+vrelease release 0 pwl(0 1 10n 1 10.1n 0)
+shold_p hold_sum xint.sum_p release 0 hold_switch
+shold_n hold_sum xint.sum_n release 0 hold_switch
+shold_cm hold_cm xint.xcore.xopamp_vcms release 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
 * Operating point by gmin stepping
 .options noopiter

@@ -51,12 +51,6 @@ shold_n hold xmod.xintegrator.sum_n release 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
 
-* Operating point of the common-mode sense, bench only
-* vcms has no DC path. The servo sets it at the outputs' average for the operating point at
-* t = 0, where every node is at 0 V; in the transient the inductor carries no current.
-lservo_cm xmod.xintegrator.xcore.xopamp_vcms servo_cm 1e12
-eservo_cm servo_cm 0 vol='0.5*(v(xmod.out_p) + v(xmod.out_n))'
-
 * Operating point by gmin stepping
 .options noopiter
 .tran 1n 41u 0 5n

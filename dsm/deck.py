@@ -29,6 +29,8 @@ BIAS_CAPACITANCE = "0.2p"
 EDGE_TOLERANCE = 10e-9
 # the op-amp's common-mode sense node, by its extracted core's flat name
 SENSE_NODE = "xopamp_vcms"
+# the bench's hold of the summing nodes and vcms opens here, before the first clock edge
+HOLD_RELEASE = 100e-9
 
 
 class BenchError(RuntimeError):
@@ -221,17 +223,17 @@ def control_lines(data_name, vectors, stop, max_step, options=(), core="xintegra
     node = f"{core}.{SENSE_NODE}"
     integrator = core.rsplit(".", 1)[0]
     return ["* Operating point of the summing nodes and the common-mode sense, bench only",
-            "* Neither the summing nodes' common mode nor vcms has a DC path that the operating point",
-            "* can rely on. For the operating point the servo holds the summing nodes at vb, with the",
-            "* output difference near zero as in the loop bench, and vcms at the outputs' average,",
-            "* where power-up leaves its capacitors empty; in the transient the inductors carry no",
-            "* current.",
-            f"lservo_p {integrator}.sum_p servo_p 1e12",
-            f"lservo_n {integrator}.sum_n servo_n 1e12",
-            f"eservo_p servo_p 0 vol='v({integrator}.vb) + 0.5*(v({outputs[0]}) - v({outputs[1]}))'",
-            f"eservo_n servo_n 0 vol='v({integrator}.vb) - 0.5*(v({outputs[0]}) - v({outputs[1]}))'",
-            f"lservo_cm {node} servo_cm 1e12",
-            f"eservo_cm servo_cm 0 vol='0.5*(v({outputs[0]}) + v({outputs[1]}))'",
+            "* Neither the summing nodes' common mode nor vcms has a DC path that an operating point",
+            "* can rely on. Switches hold the summing nodes at vb and vcms at the outputs' average,",
+            "* where power-up leaves its capacitors empty, and open before the first clock edge, so",
+            "* that nothing of the bench's stays connected in the transient.",
+            f"bhold_sum hold_sum 0 v = v({integrator}.vb)",
+            f"bhold_cm hold_cm 0 v = 0.5*(v({outputs[0]}) + v({outputs[1]}))",
+            f"vrelease release 0 pwl(0 1 {number(HOLD_RELEASE)} 1 {number(HOLD_RELEASE + EDGE_TIME)} 0)",
+            f"shold_p hold_sum {integrator}.sum_p release 0 hold_switch",
+            f"shold_n hold_sum {integrator}.sum_n release 0 hold_switch",
+            f"shold_cm hold_cm {node} release 0 hold_switch",
+            ".model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15",
             "",
             "* Operating point by gmin stepping",
             ".options noopiter"] + [

@@ -187,12 +187,15 @@ def test_modulator_deck(project):
     assert [line for line in statements(text) if line.startswith("wrdata ")] == [
         "wrdata modulator.dat " + vectors, "wrdata modulator_cm_node.dat cm_node"]
     assert element(text, "let") == f"let cm_node = {node} - v(vref)"
-    assert element(text, "eservo_cm") == \
-        "eservo_cm servo_cm 0 vol='0.5*(v(xmodulator.out_p) + v(xmodulator.out_n))'"
-    assert element(text, "lservo_cm").split()[1] == "xmodulator.xintegrator.xcore.xopamp_vcms"
-    assert element(text, "lservo_p").split()[1:3] == ["xmodulator.xintegrator.sum_p", "servo_p"]
-    assert element(text, "eservo_n") == ("eservo_n servo_n 0 vol='v(xmodulator.xintegrator.vb) - "
-                                         "0.5*(v(xmodulator.out_p) - v(xmodulator.out_n))'")
+    assert element(text, "bhold_cm") == \
+        "bhold_cm hold_cm 0 v = 0.5*(v(xmodulator.out_p) + v(xmodulator.out_n))"
+    assert element(text, "bhold_sum") == "bhold_sum hold_sum 0 v = v(xmodulator.xintegrator.vb)"
+    assert element(text, "shold_cm").split()[1:3] == ["hold_cm", "xmodulator.xintegrator.xcore.xopamp_vcms"]
+    assert element(text, "shold_n").split()[1:3] == ["hold_sum", "xmodulator.xintegrator.sum_n"]
+
+    # the hold opens before the first clock edge
+    assert element(text, "vrelease") == "vrelease release 0 pwl(0 1 1e-07 1 1.01e-07 0)"
+    assert deck.HOLD_RELEASE + deck.EDGE_TIME < deck.CLOCK_DELAY
 
 
 def test_modulator_deck_negative_input(project):
