@@ -365,3 +365,86 @@ core of the commit that made the fix; the final ``.ci/run`` (commit ebde14d) is 
      - ``tests/test_decks.py``: no deck names an absolute path, and every ``.lib`` line goes through
        ``$PDK_ROOT``.
      - covered
+
+Review of the repairs
+---------------------
+
+The project at commit 7c6f728 was read once more as a design review, starting from its README as a
+newcomer would, with loop-deck runs at ff, -40 C, 1.98 V over its mismatch samples, a ``.noise``
+run of the common-mode averaging network, the settling and loop decks at the hot crossings, and
+the README's two commands on a clean clone. E rows are its findings. Figures named "extracted"
+come from ``signoff sim`` on the drawn core of commit FINAL_COMMIT; the final ``.ci/run`` is in
+the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - E1
+     - The common-mode loop averaged the outputs through res_xhigh_po, whose ngspice body is a
+       behavioural element: no noise in ``.noise``, no temperature coefficient, and an averaging
+       node at 1.41e15 V in the loop deck's phase-1 operating point at ff, -40 C, 1.98 V (mismatch
+       sample 2). Each ``.ac`` solved its own operating point while the headroom guard read a
+       separate ``.op``, and the noise guard accepted any resistor body's noise.
+     - high
+     - A switched-capacitor common-mode sense: 1.2 pF from each output to vcms, and 0.47 pF a
+       side emptied at vref in phase 2 and placed between the outputs and vcms in phase 1. No
+       res_xhigh_po remains in any circuit. The loop and noise decks hold vcms at the outputs'
+       average through their DC servo, and bench switches hold it there for a transient's
+       operating point and open before the first clock edge. Every analysis that gives a row
+       prints the operating point it solved (reverse-biased sensor diodes keep it), and
+       ``dsm/guard.py`` fails a run whose vcms is more than 0.2 V from vref. The noise estimate
+       requires noise from each poly resistor instance that the netlist gives.
+     - ``tests/test_guard.py`` (a log with the node at 1.41e18 mV), ``tests/test_loop.py`` (one
+       analysis of eight with the node at 1.41e15 V), ``tests/test_noise_estimate.py`` (averaging
+       resistors that give only their contacts' noise, one silent divider unit);
+       ``make loop-samples`` (doc/crossings.rst); the output common mode in the
+       ``output_common_mode`` row and at every crossing.
+     - covered
+   * - E2
+     - The pair's tail was a fixed 2:1 mirror of the 10 uA bias. The loop crossed over at
+       5.7 MHz to 8.5 MHz against 10 MHz, and the settling row missed at hot cases on every
+       process (0.30% at ss, 125 C, 1.62 V).
+     - medium
+     - The tail carries 80 uA (eight times the master), the pair is 96 um in eight fingers, the
+       vb replica is two of its fingers at 10 uA (the pair's density, with the same 25 kOhm
+       head), three quarters of each load are fixed by a new mirror and a quarter is set by the
+       common-mode loop, the sense pairs are 6 um wide, and the Miller capacitors 1.6 pF.
+     - Crossover in phase 2, extracted: 12.9 MHz (tt), 15.3 MHz (slow_cold), 11.2 MHz (fast_hot),
+       11.0 MHz (ss, 125 C, 1.62 V); ``settling_ss_hot`` row; settling at 125 C on each process
+       and supply end in ``make crossings``; loop gain 66.15 dB worst (10.25% margin); noise
+       estimate 338, 268 and 433 uV at tt, slow_cold and fast_hot; power 0.412 mW at tt.
+     - covered
+   * - E3
+     - The comparator's mismatch samples were judged at a fixed ±1 mV, which their own offset
+       exceeds, so their delays went unread.
+     - medium
+     - The comparator bench bisects each run's offset in the same simulation and checks the
+       decisions and delay at offset ±1 mV and ±0.4 V (``dsm/comparator.py``).
+     - ``tests/test_comparator.py`` (known offsets of both signs); the comparator bench over
+       30 samples at tt (sigma 7.41 mV, all decisions right); datasheet, Comparator offset.
+     - covered
+   * - E4
+     - Five leaf schematics were written by Python programs, so an edit in xschem was lost at the
+       next ``make``.
+     - medium
+     - The schematics are the sources, with instance arrays for repeated units and the reason
+       for each size beside its device; the writers are gone.
+     - The netlists of commit 7c6f728 and the new ones compared device by device, equal
+       (doc/design_notes.rst, "Leaf schematics edited as schematics").
+     - covered
+   * - E5
+     - On a clean clone with an empty HOME, ``make test`` stopped without pytest and
+       ``make modulator`` without the drawn core.
+     - medium
+     - The Makefile makes its virtual environment under build/ (numpy and pytest, the system's
+       packages visible) and puts it first on PATH for every recipe; ``modulator`` depends on the
+       layout; ``.ci/run`` calls ``make all``, ``make test`` and ``make signoff``.
+     - Both commands on a clean clone with an empty HOME (README, Running).
+     - covered

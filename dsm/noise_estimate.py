@@ -176,8 +176,8 @@ def resistor_noise(totals, path):
 def check_sources(totals, path, resistors):
     """Fail on a negative or non-finite contribution, or on any named resistor without noise.
 
-    Each resistor instance must make noise of its own: a behavioural body (res_xhigh_po in
-    ngspice) makes none, and a sum over all bodies would hide it behind the others.
+    Each resistor instance must make noise of its own: a body that the kit models as a
+    behavioural element makes none, and a sum over all bodies would hide it behind the others.
     """
     bad = sorted(name for name, value in totals.items() if not math.isfinite(value) or value < 0)
     if bad:
