@@ -121,6 +121,19 @@ meas tran at_b_cm_node_mv find cm_node at=$&at_b
 meas tran before_c_cm_node_mv find cm_node at=$&before_c
 meas tran at_c_cm_node_mv find cm_node at=$&at_c
 meas tran final_c_cm_node_mv find cm_node at=$&final_c
-print step step_down error_up_pct error_down_pct error_pct reset_error_pct
+* outputs' common mode from vref at the settled instants, the one of largest magnitude, for the
+* crossings' record
+let out_cm = 1000*(0.5*(v(out_p) + v(out_n)) - v(vref))
+meas tran final_a_out_cm find out_cm at=$&final_a
+meas tran before_c_out_cm find out_cm at=$&before_c
+meas tran final_c_out_cm find out_cm at=$&final_c
+let out_cm_mv = final_a_out_cm
+if abs(before_c_out_cm) > abs(out_cm_mv)
+  let out_cm_mv = before_c_out_cm
+end
+if abs(final_c_out_cm) > abs(out_cm_mv)
+  let out_cm_mv = final_c_out_cm
+end
+print step step_down error_up_pct error_down_pct error_pct reset_error_pct out_cm_mv
 .endc
 .end

@@ -13,9 +13,14 @@ BLOCK_BENCHES = ["loop", "settling", "switch", "clockgen", "comparator", "startu
 # The switch, clock and comparator decks take no input common mode (the switch bench sweeps its
 # own 0.3 V to 1.5 V), so the common-mode cases run the benches that do.
 VCM_BENCHES = ["loop", "settling", "startup", "calibration"]
-# Figures that a bench prints besides its rows, with their units. values.csv holds only the rows
-# of the nominal run, so these are read from each run's post log, the mismatch samples included.
-PRINTED_FIGURES = {"comparator": {"offset_mv": "mV", "errors": "decisions", "delay_ns": "ns"}}
+# Figures that a bench prints besides its rows, with the log that holds them and their units.
+# values.csv holds only the rows of the nominal run, so these are read from each run's own log,
+# the mismatch samples included: the comparator's from its post's log, the outputs' common mode
+# of the settling transient from ngspice's.
+PRINTED_FIGURES = {
+    "comparator": ("post.log", {"offset_mv": "mV", "errors": "decisions", "delay_ns": "ns"}),
+    "settling": ("run.log", {"out_cm_mv": "mV"}),
+}
 # Four cases at a time, two cores each
 WORKERS = 4
 CORES = 2
@@ -77,10 +82,11 @@ def run_case(name, corner, settings, benches, samples):
 def printed_figures(name, rows):
     """Rows of the printed figures of one case's runs, each run under its own folder name."""
     figures = []
-    for bench, units in PRINTED_FIGURES.items():
-        netlists = {row["netlist"] for row in rows if row["row"].startswith(f"{bench}_")}
+    for bench, (log_name, units) in PRINTED_FIGURES.items():
+        netlists = {row["netlist"] for row in rows
+                    if row["row"] == bench or row["row"].startswith(f"{bench}_")}
         for run in sorted(path for path in (OUTPUT / name / "spec" / bench).glob("*") if path.is_dir()):
-            log = run / "post.log"
+            log = run / log_name
             printed = {}
             if log.is_file():
                 for line in log.read_text().splitlines():
