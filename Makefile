@@ -104,12 +104,13 @@ overload: venv netlists layout
 	signoff sim crossings/overload.toml overload --corner tt -j 1 --out build/overload
 
 # Model sensitivity to each fitted parameter, outside CI
+# One target a corner, so that make -j3 sensitivity runs the three model runs side by side.
 SENSITIVITY_CORNERS := tt slow_cold fast_hot
-sensitivity: venv netlists layout
-	for corner in $(SENSITIVITY_CORNERS); do \
-		signoff sim signoff/modulator.toml model --corner $$corner --out build/sensitivity/$$corner -j 1 || exit 1; \
-	done
+sensitivity: $(SENSITIVITY_CORNERS:%=sensitivity-model-%)
 	python3 scripts/sensitivity.py $(foreach corner,$(SENSITIVITY_CORNERS),build/sensitivity/$(corner)/spec/model/$(corner)) build/sensitivity/table.md
+
+sensitivity-model-%: venv netlists layout
+	signoff sim signoff/modulator.toml model --corner $* --out build/sensitivity/$* -j 1
 
 # Datasheet runs and curves, outside CI; the plots need matplotlib
 DATASHEET := build/datasheet
@@ -117,16 +118,26 @@ DATASHEET_CORNERS := tt slow_cold fast_hot
 DATASHEET_INPUTS := -0.5 -0.25 0 0.25 0.5
 DATASHEET_PYTHON ?= python3
 
-datasheet: venv netlists layout
-	for corner in $(DATASHEET_CORNERS); do \
-		signoff sim datasheet/runs.toml noise --corner $$corner --out $(DATASHEET)/noise_$$corner -j 1 || exit 1; \
-		signoff sim datasheet/runs.toml loop --corner $$corner --out $(DATASHEET)/loop_$$corner -j 1 || exit 1; \
-	done
-	signoff sim datasheet/runs.toml calibration --corner tt --samples 2 --out $(DATASHEET)/calibration_tt -j 1
-	signoff sim datasheet/runs.toml model --corner tt --out $(DATASHEET)/model_tt -j 1
-	for xin in $(DATASHEET_INPUTS); do \
-		signoff sim datasheet/runs.toml modulator --corner tt --at xin=$$xin --out $(DATASHEET)/modulator_tt_xin_$$xin -j 1 || exit 1; \
-	done
+# One target a run, so that make -j datasheet runs them side by side; the curves wait for all.
+DATASHEET_RUNS := $(DATASHEET_CORNERS:%=datasheet-noise-%) $(DATASHEET_CORNERS:%=datasheet-loop-%) \
+	datasheet-calibration datasheet-model $(DATASHEET_INPUTS:%=datasheet-modulator-%)
+
+datasheet: $(DATASHEET_RUNS)
 	$(DATASHEET_PYTHON) scripts/datasheet_plots.py --loop $(DATASHEET_CORNERS:%=$(DATASHEET)/loop_%) \
 		--calibration $(DATASHEET)/calibration_tt --model $(DATASHEET)/model_tt \
 		--modulator $(DATASHEET_INPUTS:%=$(DATASHEET)/modulator_tt_xin_%) --out doc
+
+datasheet-noise-%: venv netlists layout
+	signoff sim datasheet/runs.toml noise --corner $* --out $(DATASHEET)/noise_$* -j 1
+
+datasheet-loop-%: venv netlists layout
+	signoff sim datasheet/runs.toml loop --corner $* --out $(DATASHEET)/loop_$* -j 1
+
+datasheet-calibration: venv netlists layout
+	signoff sim datasheet/runs.toml calibration --corner tt --samples 2 --out $(DATASHEET)/calibration_tt -j 1
+
+datasheet-model: venv netlists layout
+	signoff sim datasheet/runs.toml model --corner tt --out $(DATASHEET)/model_tt -j 1
+
+datasheet-modulator-%: venv netlists layout
+	signoff sim datasheet/runs.toml modulator --corner tt --at xin=$* --out $(DATASHEET)/modulator_tt_xin_$* -j 1
