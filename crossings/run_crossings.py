@@ -15,11 +15,14 @@ BLOCK_BENCHES = ["loop", "settling", "switch", "clockgen", "comparator", "startu
 VCM_BENCHES = ["loop", "settling", "startup", "calibration"]
 # Figures that a bench prints besides its rows, with the log that holds them and their units.
 # values.csv holds only the rows of the nominal run, so these are read from each run's own log,
-# the mismatch samples included: the comparator's from its post's log, the outputs' common mode
-# of the settling transient from ngspice's.
+# the mismatch samples included: the loop's gains, margins, phase-2 crossover and common-mode node
+# (both phases) and the comparator's figures from their posts' logs, and the settling and reset
+# errors and the outputs' common mode of the settling transient from ngspice's.
 PRINTED_FIGURES = {
+    "loop": ("post.log", {"gain_db": "dB", "phase_margin_deg": "deg", "cmfb_phase_margin_deg": "deg",
+                          "crossover_ph2_mhz": "MHz", "cm_node_ph1_mv": "mV", "cm_node_ph2_mv": "mV"}),
     "comparator": ("post.log", {"offset_mv": "mV", "errors": "decisions", "delay_ns": "ns"}),
-    "settling": ("run.log", {"out_cm_mv": "mV"}),
+    "settling": ("run.log", {"error_pct": "%", "reset_error_pct": "%", "out_cm_mv": "mV"}),
 }
 # Four cases at a time, two cores each
 WORKERS = 4
@@ -110,7 +113,13 @@ def write_rows(path, rows):
 
 
 def main(names):
+    """Run the named cases (all when none is named) and gather every case's figures.
+
+    --gather runs no case and only gathers the figures that the case folders already hold.
+    """
     OUTPUT.mkdir(parents=True, exist_ok=True)
+    gather_only = "--gather" in names
+    names = [name for name in names if name != "--gather"]
     jobs = [(name, corner, settings,
              VCM_BENCHES if any(setting.startswith("vcm=") for setting in settings) else BLOCK_BENCHES, 2)
             for name, corner, settings in CASES]
@@ -123,6 +132,8 @@ def main(names):
         return 1
     if names:
         jobs = [job for job in jobs if job[0] in names]
+    if gather_only:
+        jobs = []
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda job: run_case(*job), jobs))
     failed = [job[0] for job, completed in zip(jobs, results) if not completed]

@@ -419,49 +419,49 @@ code 32, and n is seeded Gaussian noise. The benches fit the parameters at their
      - fast_hot
      - Source
    * - DAC gain k_dac (V/V)
-     - 0.49703
-     - 0.49750
-     - 0.49639
+     - 0.49706
+     - 0.49752
+     - 0.49637
      - fit transient, steps inside ±0.7 V
    * - Input gain k_in (V/V)
-     - 0.49705
-     - 0.49749
-     - 0.49639
+     - 0.49710
+     - 0.49752
+     - 0.49648
      - the same, two input levels
    * - Leak (1/cycle)
-     - 0.000228
-     - 0.000204
-     - 0.000208
+     - 0.000190
+     - 0.000177
+     - 0.000256
      - the same
    * - Square term q (1/V)
-     - -0.0000712
-     - -0.0000864
-     - 0.0001383
+     - 0.0000115
+     - -0.0000039
+     - 0.0000151
      - the same
    * - Settling error e
-     - -0.00265
-     - -0.00221
-     - -0.00321
+     - -0.00270
+     - -0.00224
+     - -0.00326
      - output at the strobe against late in phase 1
    * - Clip high, low (V)
-     - 1.791, -1.790
-     - 1.612, -1.611
-     - 1.818, -1.765
+     - 1.791, -1.791
+     - 1.612, -1.612
+     - 1.914, -1.850
      - transient driven past the swing both ways
    * - Reset residue
-     - 0.00021
-     - 0.00093
-     - 0.00025
+     - -0.00001
+     - 0.00129
+     - -0.00011
      - output after a one-cycle reset over the output before it
    * - Offset, input open (mV)
-     - 0.604
-     - 0.594
-     - 0.567
+     - 0.598
+     - 0.583
+     - 0.635
      - the two input levels
    * - Noise n (uV rms)
-     - 395
-     - 320
-     - 505
+     - 338
+     - 268
+     - 433
      - ``.noise`` estimate of the run's integrator in both switch states (see Noise)
 
 The model bench (``dsm/model_bench.py``) drives the integrator, the DAC and the clock generator in
@@ -469,9 +469,9 @@ one transistor transient of 29 cycles with its DAC bit forced: the input at +0.3
 with the output driven up into its clip, a one-cycle reset, then -0.3 V with the output driven
 down into the other clip.
 It fits leak, the square term q, gains, offset and settling on the cycles inside ±0.7 V (worst
-fit error 0.063 mV) and takes the clip levels from the extremes. The square term shows a loop gain
+fit error 0.009 mV) and takes the clip levels from the extremes. The square term shows a loop gain
 that falls toward one end of the swing, which the leak alone would average away. The op-amp clips
-near ±1.6 V (slow_cold) to ±1.8 V differential, well past the ±0.75 V that a ±0.6 V input reaches, so the clip sets no
+near ±1.6 V (slow_cold) to ±1.9 V differential, well past the ±0.75 V that a ±0.6 V input reaches, so the clip sets no
 INL. The comparator offset is not fitted and stays at 0 V, because it only moves the level about
 which the output swings (see Comparator offset).
 
@@ -483,8 +483,9 @@ output at the cycle's start, its DAC bit and its input, without noise, and the l
 from the settled output at the cycle's end is ``prediction_error_mv``. A gain error g moves each
 prediction by g k_in x, so 2% reads 2.8 mV at 0.3137 of full scale against the 0.5 mV bound of the
 ``model_prediction`` row. The planted fault ``tests/faults/model_input_gain_high.patch`` is such an
-error. The row read 0.039 mV at tt, 0.046 mV at slow_cold and 0.098 mV at fast_hot, and 2.851 mV
-at tt with the fault planted (one ``signoff sim`` run each, not a ``.ci/run``).
+error. The row read 0.0089 mV at tt, 0.0090 mV at slow_cold and 0.0088 mV at fast_hot (the model
+bench of ``make sensitivity`` on commit 835b54b, one run a corner), and 2.81 mV to 2.82 mV with the
+fault planted (``signoff run signoff/modulator.toml --only faults`` on commit 3c4ff39).
 
 The modulator bench runs the model bench's fit transient and noise deck first and freezes the model
 from them, then runs the macro and the frozen model over the same windows, so the model is never
@@ -508,13 +509,12 @@ Sensitivity
 
 ``make sensitivity`` runs the model bench at the three corners, takes the tt fit as the base, and
 moves each fitted parameter to the lowest and highest value that the corners fitted (the
-comparator offset to ±1 mV). For each case it reruns the INL conversions and the calibration on
-the model at nine offsets from -20 mV to +20 mV. The table comes from
-``scripts/sensitivity.py`` on the model bench's fits of the ``.ci/run`` of commit add262f, whose
-model bench figures equal those of commit 0ffc1f1 at every corner. These runs predate the
-op-amp's new common-mode loop and loads (commit 46867a9) and have not been repeated. No parameter moves the worst
-residual (0.56 mV), and the INL stays between 0.048 LSB and 0.062 LSB, so neither row hangs on
-a parameter within its corner spread.
+comparator offset to ±20 mV, about the extremes of its 30 tt samples). For each case it reruns the
+INL conversions and the calibration on the model at nine offsets from -20 mV to +20 mV. The table
+comes from ``make sensitivity`` on commit 835b54b (``scripts/sensitivity.py`` on the three model
+runs). No parameter moves the worst residual (0.555 mV), and the INL stays between 0.038 LSB and
+0.078 LSB (the comparator offset at -20 mV), so neither row hangs on a parameter within its
+corner spread.
 
 .. list-table:: Model sensitivity (make sensitivity)
    :header-rows: 1
@@ -524,68 +524,74 @@ a parameter within its corner spread.
      - INL (LSB)
      - Worst residual (mV)
    * - fitted at tt
-     - 0.062
-     - 0.560
-   * - DAC_GAIN at its lowest corner value 0.496453
-     - 0.048
-     - 0.560
-   * - DAC_GAIN at its highest corner value 0.497476
+     - 0.038
+     - 0.555
+   * - DAC_GAIN at its lowest corner value 0.496373
      - 0.059
-     - 0.560
-   * - INPUT_GAIN at its lowest corner value 0.496366
-     - 0.055
-     - 0.560
-   * - INPUT_GAIN at its highest corner value 0.497405
+     - 0.555
+   * - DAC_GAIN at its highest corner value 0.497521
+     - 0.047
+     - 0.555
+   * - INPUT_GAIN at its lowest corner value 0.49648
+     - 0.044
+     - 0.555
+   * - INPUT_GAIN at its highest corner value 0.497525
+     - 0.058
+     - 0.555
+   * - LEAK at its lowest corner value 0.000177034
+     - 0.038
+     - 0.555
+   * - LEAK at its highest corner value 0.000256058
+     - 0.062
+     - 0.555
+   * - SQUARE_PER_V at its lowest corner value -3.90242e-06
+     - 0.038
+     - 0.555
+   * - SQUARE_PER_V at its highest corner value 1.51443e-05
+     - 0.042
+     - 0.555
+   * - SETTLING_ERROR at its lowest corner value -0.00325922
+     - 0.038
+     - 0.555
+   * - SETTLING_ERROR at its highest corner value -0.00224003
+     - 0.038
+     - 0.555
+   * - CLIP_HIGH_V at its lowest corner value 1.61243
+     - 0.038
+     - 0.555
+   * - CLIP_HIGH_V at its highest corner value 1.91428
+     - 0.038
+     - 0.555
+   * - CLIP_LOW_V at its lowest corner value -1.85043
+     - 0.038
+     - 0.555
+   * - CLIP_LOW_V at its highest corner value -1.61187
+     - 0.038
+     - 0.555
+   * - RESET_RESIDUE at its lowest corner value -0.000109926
+     - 0.038
+     - 0.555
+   * - RESET_RESIDUE at its highest corner value 0.00128871
+     - 0.038
+     - 0.555
+   * - OFFSET_V at its lowest corner value 0.000582575
+     - 0.045
+     - 0.555
+   * - OFFSET_V at its highest corner value 0.00063449
      - 0.052
-     - 0.560
-   * - LEAK at its lowest corner value 0.000176147
-     - 0.050
-     - 0.560
-   * - LEAK at its highest corner value 0.000321444
-     - 0.059
-     - 0.560
-   * - SETTLING_ERROR at its lowest corner value -0.00324834
-     - 0.062
-     - 0.560
-   * - SETTLING_ERROR at its highest corner value -0.00222515
-     - 0.062
-     - 0.560
-   * - CLIP_HIGH_V at its lowest corner value 1.20418
-     - 0.062
-     - 0.560
-   * - CLIP_HIGH_V at its highest corner value 1.37626
-     - 0.062
-     - 0.560
-   * - CLIP_LOW_V at its lowest corner value -1.37343
-     - 0.062
-     - 0.560
-   * - CLIP_LOW_V at its highest corner value -1.20113
-     - 0.062
-     - 0.560
-   * - RESET_RESIDUE at its lowest corner value 0.000294588
-     - 0.062
-     - 0.560
-   * - RESET_RESIDUE at its highest corner value 0.00143059
-     - 0.062
-     - 0.560
-   * - OFFSET_V at its lowest corner value 0.000587722
-     - 0.062
-     - 0.560
-   * - OFFSET_V at its highest corner value 0.000633721
-     - 0.062
-     - 0.560
-   * - NOISE_RMS_V at its lowest corner value 0.000267412
-     - 0.062
-     - 0.560
-   * - NOISE_RMS_V at its highest corner value 0.000349452
-     - 0.062
-     - 0.560
-   * - COMPARATOR_OFFSET_V at -0.001
-     - 0.056
-     - 0.560
-   * - COMPARATOR_OFFSET_V at 0.001
-     - 0.062
-     - 0.560
+     - 0.555
+   * - NOISE_RMS_V at its lowest corner value 0.000268342
+     - 0.038
+     - 0.555
+   * - NOISE_RMS_V at its highest corner value 0.000433247
+     - 0.042
+     - 0.555
+   * - COMPARATOR_OFFSET_V at -0.02
+     - 0.078
+     - 0.555
+   * - COMPARATOR_OFFSET_V at 0.02
+     - 0.064
+     - 0.555
 
 Noise
 -----
@@ -607,40 +613,41 @@ gain of 0.5 and adds the two states in power.
      - 10 Hz to 1 kHz
      - kT/C part
    * - tt
-     - 175 uV
-     - 354 uV
-     - 395 uV
-     - 45 uV
+     - 176 uV
+     - 288 uV
+     - 338 uV
+     - 30 uV
      - 303 uV
    * - slow_cold
      - 143 uV
-     - 286 uV
-     - 320 uV
-     - 40 uV
+     - 227 uV
+     - 268 uV
+     - 26 uV
      - 267 uV
    * - fast_hot
      - 218 uV
-     - 455 uV
-     - 505 uV
-     - 65 uV
+     - 374 uV
+     - 433 uV
+     - 35 uV
      - 349 uV
 
 The kT/C part is 4kT (Cs + Cdac + Ctrim)/Cs^2 at the corner's temperature. The figures come from
-``signoff sim datasheet/runs.toml noise`` on commit ebde14d, one run a corner (the noise bench of
-``make datasheet``, about 5 s of ngspice CPU each).
+``make datasheet`` on commit 835b54b (``signoff sim datasheet/runs.toml noise``, one run a corner,
+about 5 s of ngspice CPU each).
 
-The estimate meets the architecture's budget of 450 uV at tt and slow_cold and misses it at
-fast_hot by 55 uV (``noise_budget`` in ``signoff/pending``). The first-stage loads are long
-(L = 4.29 um) so that their transconductance is low against the pair's, and the Miller
-capacitors of 1 pF narrow the noise band; at fast_hot the second-stage sinks and the pair now
-give most of phase 2's noise (``doc/design_notes.rst``, "Noise of the first-stage loads", with
-the three attempts). The phase-1 noise is nearly all switch noise, and reads 0.76 to 0.88 of
-kT/C because the kit's switch model gives less than 4kT gds in triode. The estimate leaves out
-the op-amp noise folded by sampling beyond a static ``.noise``, flicker noise below 1 kHz (listed
-apart, 40 uV to 65 uV), the noise of charge injection and clock jitter, the comparator, and the
-source, reference and bias, whose bench resistors are noiseless. The model, modulator and
-calibration benches run the same noise deck on their own run's netlist and give the model its
-total as NOISE_RMS_V, and print it with its source (``noise_uv``, ``model_noise_uv``).
+The estimate meets the architecture's budget of 450 uV at the three corners, with 17 uV to spare
+at fast_hot. The 80 uA tail raises the pair's transconductance against the long first-stage loads
+(L = 4.29 um), and the switched-capacitor common-mode sense and the 1.6 pF Miller capacitors
+load the outputs and narrow the noise band. The noise bench requires noise from each of the 39
+poly resistor instances of the extracted netlist (the op-amp's res_high_po resistors and the trim
+divider's units), so a resistor whose body is silent fails the run. Phase 2's largest sources are
+the second-stage sinks; phase 1's are the switches, and at fast_hot the pair. The phase-1 noise is
+0.54 to 0.63 of the kT/C part. The estimate
+leaves out the op-amp noise folded by sampling beyond a static ``.noise``, flicker noise below
+1 kHz (listed apart, 26 uV to 35 uV), the noise of charge injection and clock jitter, the
+comparator, and the source, reference and bias, whose bench resistors are noiseless. The model,
+modulator and calibration benches run the same noise deck on their own run's netlist and give the
+model its total as NOISE_RMS_V, and print it with its source (``noise_uv``, ``model_noise_uv``).
 
 Area and power
 --------------
@@ -653,8 +660,8 @@ Area and power
      - Area
      - Source
    * - Core (op-amp, capacitor array, trim array)
-     - 46,198 um2
-     - drawn, ``core.area_um2`` of ``signoff run signoff/core.toml``
+     - 56,677 um2
+     - drawn, ``core.area_um2`` of ``signoff run signoff/core.toml --only lvs`` on commit e879c02
    * - Sampler, DAC, comparator, clock generator
      - about 3,100 um2
      - estimate, ten times the 157 devices' gate and diffusion area; not drawn
@@ -663,7 +670,7 @@ Area and power
      - the flow's die for dsm_cal at 35% utilisation (a run of the flow bench outside CI on the
        same RTL), 3,900 um2 of cells
    * - Total
-     - about 60,000 um2
+     - about 70,200 um2
      - estimate
 
 Total power from vdd, vref and ibias is 0.287 mW at tt with a zero input (extracted).
@@ -695,6 +702,6 @@ Curves
    The drawn core.
 
 The curves are written by ``scripts/datasheet_plots.py`` from the runs of ``make datasheet``,
-whose commands were run on commit ebde14d (build/datasheet/). At -0.25 of full scale the frozen
-model gives 145 ones in 384 cycles against the transistors' 144; at -0.5, 0, 0.25 and 0.5 they
-agree to the count.
+whose commands were run by ``make -j8 datasheet`` on commit 835b54b (build/datasheet/). At -0.25 of
+full scale the frozen model gives 145 ones in 384 cycles against the transistors' 144; at -0.5, 0,
+0.25 and 0.5 they agree to the count.
