@@ -266,15 +266,24 @@ Two commands do all the set-up and then the work:
     make modulator    # netlists the leaves and runs the whole modulator at tt, all three inputs
     make test         # netlists the leaves and runs the measurement tests
 
+Each makes its own virtual environment under build/ (numpy and pytest, with the system's packages
+visible) and the netlists, and `make modulator` draws the core first. On a clean clone of commit
+835b54b with an empty HOME and the machine's own python3, outside `.ci/run`, `make test` passed
+its 359 tests (20 s) and `make modulator` then ended with every row of the modulator bench met
+(12 min 9 s, while `make crossings` shared the machine).
+
 `make layout` draws the core into `build/layout/core.gds`, `make picture` writes
 `doc/core_layout.png` from it, `make wiring` extracts the core and prints the wiring capacitance
-of its sensitive nets, and `make crossings` runs the crossings of the ranges (outside CI, about
-35 minutes on 8 cores; `CASES="name ..."` runs some of them) into `build/crossings/`.
+of its sensitive nets, and `make crossings` runs the crossings of the ranges (outside CI, 37
+minutes on 8 cores; `CASES="name ..."` runs some of them) into `build/crossings/`.
+`make loop-samples` runs the loop bench over 30 mismatch samples at ff, -40 C, 1.98 V and the
+loop rows over 30 samples at slow_cold and fast_hot (outside CI, about 4 minutes).
 `make logic` runs the calibration logic's testbench on the model in Icarus, `make flow` the stock
 OpenROAD flow on dsm_cal (into `build/flow/`), `make overload` the whole modulator's overload
 and recovery at tt (into `build/overload/`, recorded in `doc/crossings.rst`), `make sensitivity`
 the model's sensitivity run and `make datasheet` the datasheet's runs and curves (the last three
-outside CI). `make signoff` runs the whole
+outside CI; `make -j8 datasheet sensitivity` runs their simulations side by side, 13 minutes).
+`make signoff` runs the whole
 sign-off, and `.ci/run` is what CI runs: it installs make from
 Debian's packages when it is missing, checks the tools, installs numpy and pytest into a virtual
 environment under build/ when the Python on PATH lacks them, builds the netlists and the layout,
