@@ -14,7 +14,7 @@ Every figure here comes from one run of ``make crossings`` on commit 6ba246e, on
 minutes on 8 cores), with the drawn and extracted core and the other cells as schematics: the
 op-amp with its 80 uA tail and switched-capacitor common-mode sense. Its figures were gathered once
 more with the loop's and the settling transient's printed figures of every mismatch sample
-(``--gather``, the commit after). Calibration ran 2 mismatch samples a case, start-up ran from
+(``--gather`` on commit f816933, which added them). Calibration ran 2 mismatch samples a case, start-up ran from
 both rails, and the other block benches ran nominal and with the 2 samples; each cell is the worst
 of them. The settling bench of each case also ran the ``settling_ss_hot`` row's run, at 125 C with
 the case's other settings, and its cells include it. Every case completed.
@@ -406,8 +406,8 @@ window is within 3 counts of ideal, read over the windows that start in the firs
 loop that is still outside the bound at cycle 64 reads 65. The clear row compares the 128-cycle
 count after the clear with ideal.
 
-The figures below come from the run of ``make overload`` on commit ebde14d, with the drawn and
-extracted core and the other cells as schematics. The ngspice run took 830 s of CPU.
+The figures below come from the run of ``make overload`` on commit 835b54b, with the drawn and
+extracted core and the other cells as schematics. The ngspice run took 709 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -418,11 +418,11 @@ extracted core and the other cells as schematics. The ngspice run took 830 s of 
      - Negative
      - Unit
    * - overload_saturation, ones short of ideal in each overload (<= 3)
-     - 1 and 0
+     - 0 and 0
      - 0 and 0
      - counts
    * - Ones in each overload (ideal 64 and 0)
-     - 63 and 64
+     - 64 and 64
      - 0 and 0
      - ones
    * - overload_recovery (<= 64)
@@ -431,18 +431,18 @@ extracted core and the other cells as schematics. The ngspice run took 830 s of 
      - cycles
    * - Ones in the window that starts 64 cycles after the return (ideal 106.67 and 21.33)
      - 107
-     - 21
+     - 22
      - ones
    * - overload_clear, count after the clear against ideal (<= 3)
      - 0.67
      - 0.67
      - counts
    * - Largest differential output over the sequence
-     - 0.950
-     - 0.851
+     - 1.035
+     - 0.872
      - V
 
-The bitstream saturates in every overload (the first positive overload holds one low decision in
-its 64 cycles), and every 128-cycle window from the return on is within 0.67 counts
-of ideal (the quantisation of 2/3 in 128 cycles) in both directions, so the loop does not latch and
-needs no clear to recover. The run was made at tt only.
+The bitstream saturates in every overload, and every 128-cycle window from the return on is within
+0.67 counts of ideal (the quantisation of 2/3 in 128 cycles) in both directions, so the loop does
+not latch and needs no clear to recover. The op-amp's common-mode node was within 9.48 mV of vref
+at every instant that the bench reads (``cm_node_mv``). The run was made at tt only.
