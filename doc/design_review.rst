@@ -373,8 +373,10 @@ The project at commit 7c6f728 was read once more as a design review, starting fr
 newcomer would, with loop-deck runs at ff, -40 C, 1.98 V over its mismatch samples, a ``.noise``
 run of the common-mode averaging network, the settling and loop decks at the hot crossings, and
 the README's two commands on a clean clone. E rows are its findings. Figures named "extracted"
-come from ``signoff sim`` on the drawn core of commit FINAL_COMMIT; the final ``.ci/run`` is in
-the README.
+come from ``signoff sim`` on the drawn core as it stands since commit e879c02: the loop's crossover
+and the noise from ``make datasheet`` on commit 835b54b, the ss, 125 C, 1.62 V figures from ``make
+crossings`` on commit 6ba246e, and the loop gain and power from the same runs; the final
+``.ci/run`` is in the README.
 
 .. list-table::
    :header-rows: 1
@@ -404,8 +406,10 @@ the README.
      - ``tests/test_guard.py`` (a log with the node at 1.41e18 mV), ``tests/test_loop.py`` (one
        analysis of eight with the node at 1.41e15 V), ``tests/test_noise_estimate.py`` (averaging
        resistors that give only their contacts' noise, one silent divider unit);
-       ``make loop-samples`` (doc/crossings.rst); the output common mode in the
-       ``output_common_mode`` row and at every crossing.
+       ``make loop-samples`` (30 samples at ff, -40 C, 1.98 V and at slow_cold and fast_hot:
+       vcms within 33.3 mV of vref, every loop row met); the output common mode in the
+       ``output_common_mode`` row and in every crossing's transients (within 23.7 mV,
+       doc/crossings.rst).
      - covered
    * - E2
      - The pair's tail was a fixed 2:1 mirror of the 10 uA bias. The loop crossed over at
@@ -418,8 +422,9 @@ the README.
        common-mode loop, the sense pairs are 6 um wide, and the Miller capacitors 1.6 pF.
      - Crossover in phase 2, extracted: 12.9 MHz (tt), 15.3 MHz (slow_cold), 11.2 MHz (fast_hot),
        11.0 MHz (ss, 125 C, 1.62 V); ``settling_ss_hot`` row; settling at 125 C on each process
-       and supply end in ``make crossings``; loop gain 66.15 dB worst (10.25% margin); noise
-       estimate 338, 268 and 433 uV at tt, slow_cold and fast_hot; power 0.412 mW at tt.
+       and supply end in ``make crossings`` (0.0062% at worst, ss, 1.62 V, sample 1); loop gain
+       66.15 dB worst (10.25% margin); noise estimate 338, 268 and 433 uV at tt, slow_cold and
+       fast_hot; power 0.412 mW at tt.
      - covered
    * - E3
      - The comparator's mismatch samples were judged at a fixed ±1 mV, which their own offset
