@@ -310,7 +310,8 @@ cases, "fh 0.9" and "fh 1.2" the fast_hot ones. A limit in brackets is the row's
 An empty cell is a bench that the case does not run. The loop bench's common-mode node is the
 distance of vcms from vref at the operating point of each ``.ac`` that gives a row, in either
 switch state; the settling transient's common mode is the largest distance of the outputs' average
-from vref at the end of its three phases 2 (``out_cm_mv`` of ``benches/settling.sp``). The
+from vref at the three settled instants that the bench reads, after the up step, before the down
+step and after it (``out_cm_mv`` of ``benches/settling.sp``). The
 comparator's delays and decisions are read about each run's own measured offset, at that offset
 ±1 mV and ±0.4 V.
 
