@@ -7,7 +7,7 @@ up to ±0.6 V at 2 MHz and gives a bitstream whose ones density is (1 + vd/0.9 V
 digital block decimates it. The integrator's op-amp has a quasi-floating-gate PMOS input pair, so
 its operating point does not follow the reference or the input common mode. At start-up the
 calibration controller shorts the input and trims the input-referred offset with a 6-bit charge
-array to 0.63 mV or less (model, 90 mismatch samples).
+array to 0.66 mV or less (model, 90 mismatch samples).
 
 The IP has two parts. The analog macro (``modulator``, transistor level, ``spice/modulator.spice``)
 contains the sampler, the drawn core (op-amp, capacitor array and trim array), the DAC, the
@@ -19,7 +19,7 @@ Every figure below names its source: "model" is the real-number model ``model/ds
 with parameters fitted in the same bench, "extracted" is the macro with its core as drawn and
 extracted (capacitance only) and the other leaf cells as schematics, and "schematic" means that no
 drawn block takes part. Unless stated otherwise, figures come from one run of ``.ci/run`` on a
-clean clone of commit ebde14d (see Results).
+clean clone of commit cef6b4a (see Results).
 
 Ports
 -----
@@ -135,7 +135,7 @@ Results
 
 The table holds every row of the specification and of the project, with its worst figure over the
 corners, inputs and samples that the row lists and its margin against the limit. It comes from
-``.ci/run`` on a clean clone of commit ebde14d with an empty HOME: ``signoff run signoff/core.toml``
+``.ci/run`` on a clean clone of commit cef6b4a with an empty HOME: ``signoff run signoff/core.toml``
 and ``signoff run signoff/modulator.toml`` both ended ``SIGNOFF PASS``. Mismatch rows use 30 fixed
 seeds.
 
@@ -151,38 +151,44 @@ seeds.
      - Source
    * - DC loop gain, worse switch state
      - at least 60 dB
-     - 65.75 dB
-     - 9.6%
+     - 66.15 dB
+     - 10%
      - fast_hot
      - extracted
    * - Loop phase margin, worse switch state
      - at least 55 deg
-     - 85.22 deg
-     - 55%
+     - 63.27 deg
+     - 15%
      - fast_hot
      - extracted
    * - Common-mode loop phase margin, worse switch state
      - at least 45 deg
-     - 61.90 deg
-     - 38%
+     - 67.92 deg
+     - 51%
      - fast_hot
      - extracted
    * - Integrator error 200 ns after a full-scale step, up and down
      - at most 0.1 %
-     - 0.04396 %
-     - 56%
-     - tt
+     - 0.00047 %
+     - 99.5%
+     - slow_cold
+     - extracted
+   * - The same at ss, 125 C and 1.62 V (``settling_ss_hot``)
+     - at most 0.1 %
+     - 0.0024 %
+     - 98%
+     - slow_cold, temp = 125
      - extracted
    * - Cycles from the end of the supply ramp to the operating point, from either rail
      - at most 64 cycles
      - 15 cycles
      - 77%
-     - slow_cold, from vdd
+     - tt, from vss
      - extracted
    * - The same at ss, 125 C and 1.62 V (``startup_ss_hot``)
      - at most 64 cycles
-     - 16 cycles
-     - 75%
+     - 15 cycles
+     - 77%
      - slow_cold, temp = 125, from vss
      - extracted
    * - Ones in each 128-cycle window against ideal, tt, xin = -0.5, 0, 0.5
@@ -211,57 +217,57 @@ seeds.
      - model and extracted
    * - One-step prediction of the settled output by the frozen model (``model_prediction``)
      - at most 0.5 mV
-     - 0.0986 mV
-     - 80%
-     - fast_hot
+     - 0.0090 mV
+     - 98%
+     - slow_cold
      - model and extracted
    * - Outputs' common mode from vref at the end of phase 2 (``output_common_mode``)
      - at most 50 mV
-     - 12.46 mV
-     - 75%
-     - slow_cold, xin = -0.5
+     - 19.46 mV
+     - 61%
+     - fast_hot, xin = 0.5
      - extracted
    * - Total power, tt, 27 C
      - at most 0.8 mW
-     - 0.2869 mW
-     - 64%
+     - 0.4124 mW
+     - 48%
      - tt, xin = 0
      - extracted
    * - Offset at code 32, 30 samples
      - within ±20 mV
-     - 17.67 mV
-     - 12%
-     - fast_hot, sample 27
+     - -14.46 mV
+     - 28%
+     - fast_hot, sample 2
      - extracted
    * - Shift from code 32 to code 0, 30 samples
      - at most -25 mV
-     - -28.42 mV
+     - -28.47 mV
      - 14%
-     - fast_hot, sample 19
+     - fast_hot, sample 7
      - extracted
    * - Shift from code 32 to code 63, 30 samples
      - at least 25 mV
-     - 27.64 mV
+     - 27.67 mV
      - 11%
-     - slow_cold, sample 19
+     - fast_hot, sample 7
      - extracted
    * - Step from code 31 to code 32, 30 samples
      - 0.01 to 1 mV
-     - 0.8751 mV
+     - 0.8843 mV
      - 12%
-     - slow_cold, sample 6
+     - slow_cold, sample 13
      - extracted
    * - Residual offset after calibration, 30 samples
      - at most 1.5 mV
-     - 0.680 mV
-     - 55%
-     - fast_hot, sample 24
+     - 0.655 mV
+     - 56%
+     - fast_hot, sample 11
      - model
    * - INL of a 1024-cycle incremental conversion at 10 bits over ±0.6 V
      - at most 2 LSB
      - 0.0625 LSB
      - 97%
-     - tt
+     - fast_hot
      - model
    * - Failed checks of the logic bench and reset test
      - 0 failures
@@ -307,9 +313,9 @@ seeds.
      - schematic
    * - Error in the first phase 2 after a 2-cycle reset
      - at most 0.1 %
-     - 0.07822 %
-     - 22%
-     - fast_hot
+     - 0.00049 %
+     - 99.5%
+     - tt
      - extracted
    * - Clock non-overlap gap
      - at least 2 ns
@@ -323,11 +329,11 @@ seeds.
      - 4.5%
      - slow_cold
      - schematic
-   * - Comparator wrong decisions at ±1 mV and ±0.4 V
+   * - Comparator wrong decisions about its measured offset, at ±1 mV and ±0.4 V
      - 0 decisions
      - 0 decisions
      -
-     - tt
+     - every corner
      - schematic
    * - bs after the rising clock edge
      - 1 to 200 ns
@@ -336,7 +342,7 @@ seeds.
      - fast_hot
      - schematic
 
-The stretch rows are met as well: the residual offset of at most 1 mV (0.68 mV) and the INL of at
+The stretch rows are met as well: the residual offset of at most 1 mV (0.655 mV) and the INL of at
 most 1 LSB (0.0625 LSB). The five planted faults of the two configurations were caught in the same
 run (README, Results).
 
@@ -673,7 +679,7 @@ Area and power
      - about 70,200 um2
      - estimate
 
-Total power from vdd, vref and ibias is 0.287 mW at tt with a zero input (extracted).
+Total power from vdd, vref and ibias is 0.412 mW at tt with a zero input (extracted).
 
 Curves
 ------

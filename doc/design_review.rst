@@ -251,7 +251,7 @@ The project at commit 7a7e428 was read as a design review, with a clean-clone ``
 it, one loop run at ss, 125 C and 1.62 V, and two short start-up transients at tt. D rows are its
 findings; P2 and P3 come from the review of the plan beyond the specification, and bear on the
 model check and the cost of CI. Figures named "extracted" come from ``signoff sim`` on the drawn
-core of the commit that made the fix; the final ``.ci/run`` (commit ebde14d) is in the README.
+core of the commit that made the fix; the final ``.ci/run`` of that work was of commit ebde14d.
 
 .. list-table::
    :header-rows: 1
@@ -319,7 +319,7 @@ core of the commit that made the fix; the final ``.ci/run`` (commit ebde14d) is 
        pairs compare the average with vref on one tail each; the CMFB mirror is L = 1 um
        (``doc/design_notes.rst``, "Common-mode loop without gain at the hot crossings").
      - ``output_common_mode`` (at most 50 mV, end of phase 2, every corner and input): 12.5 mV at
-       worst in the final ``.ci/run``; ``startup_ss_hot`` (16 cycles); ``cmfb_phase_margin`` in
+       worst in the ``.ci/run`` of commit ebde14d; ``startup_ss_hot`` (16 cycles); ``cmfb_phase_margin`` in
        both switch states; the crossings in ``doc/crossings.rst``.
      - covered
    * - D6
@@ -375,8 +375,9 @@ run of the common-mode averaging network, the settling and loop decks at the hot
 the README's two commands on a clean clone. E rows are its findings. Figures named "extracted"
 come from ``signoff sim`` on the drawn core as it stands since commit e879c02: the loop's crossover
 and the noise from ``make datasheet`` on commit 835b54b, the ss, 125 C, 1.62 V figures from ``make
-crossings`` on commit 6ba246e, and the loop gain and power from the same runs; the final
-``.ci/run`` is in the README.
+crossings`` on commit 6ba246e, and the loop gain and power from the same runs. The final
+``.ci/run``, on a clean clone of commit cef6b4a, ended ``SIGNOFF PASS`` for both configurations
+with every row met, and its figures are in the README.
 
 .. list-table::
    :header-rows: 1

@@ -59,9 +59,9 @@ The digital top level (`rtl/dsm_top.sv`) has these ports.
 
 ## Results
 
-Every figure below was made by one run of `.ci/run` on a clean clone of commit ebde14d, on
+Every figure below was made by one run of `.ci/run` on a clean clone of commit cef6b4a, on
 2026-12-25, with an empty HOME. It ended `SIGNOFF PASS` for both `signoff/core.toml` and
-`signoff/modulator.toml`, and took 33 minutes 12 seconds and 193 CPU-minutes on 8 cores. Each
+`signoff/modulator.toml`, and took 41 minutes 19 seconds and 251 CPU-minutes on 8 cores. Each
 figure is the worst over the corners, inputs and samples that the row lists, and the margin is
 its distance from the limit as a share of the limit. "Extracted" means that the core is the drawn
 layout as extracted (C only) and the sampler, DAC, comparator and clock generator are schematics,
@@ -71,25 +71,26 @@ and the curves.
 
 | Row | Limit | Worst | Margin | Where | Source |
 |---|---|---|---|---|---|
-| DC loop gain, worse switch state | at least 60 dB | 65.75 dB | 9.6% | fast_hot | extracted |
-| Loop phase margin, worse switch state | at least 55 deg | 85.22 deg | 55% | fast_hot | extracted |
-| Common-mode loop phase margin, worse switch state | at least 45 deg | 61.90 deg | 38% | fast_hot | extracted |
-| Integrator error 200 ns after a full-scale step, up and down | at most 0.1 % | 0.04396 % | 56% | tt | extracted |
-| Cycles from the end of the supply ramp to the operating point, from either rail | at most 64 cycles | 15 cycles | 77% | slow_cold, from vdd | extracted |
-| The same at ss, 125 C and 1.62 V (`startup_ss_hot`) | at most 64 cycles | 16 cycles | 75% | slow_cold, temp = 125, from vss | extracted |
+| DC loop gain, worse switch state | at least 60 dB | 66.15 dB | 10% | fast_hot | extracted |
+| Loop phase margin, worse switch state | at least 55 deg | 63.27 deg | 15% | fast_hot | extracted |
+| Common-mode loop phase margin, worse switch state | at least 45 deg | 67.92 deg | 51% | fast_hot | extracted |
+| Integrator error 200 ns after a full-scale step, up and down | at most 0.1 % | 0.00047 % | 99.5% | slow_cold | extracted |
+| The same at ss, 125 C and 1.62 V (`settling_ss_hot`) | at most 0.1 % | 0.0024 % | 98% | slow_cold, temp = 125 | extracted |
+| Cycles from the end of the supply ramp to the operating point, from either rail | at most 64 cycles | 15 cycles | 77% | tt, from vss | extracted |
+| The same at ss, 125 C and 1.62 V (`startup_ss_hot`) | at most 64 cycles | 15 cycles | 77% | slow_cold, temp = 125, from vss | extracted |
 | Ones in each 128-cycle window against ideal, tt, xin = -0.5, 0, 0.5 | at most 3 counts | 0 counts | 100% | tt, every input | extracted |
 | The same at every corner | at most 3 counts | 0 counts | 100% | every corner and input | extracted |
 | Frozen model against transistors, ones in each 128-cycle window | at most 2 counts | 0 counts | 100% | every corner and input | model and extracted |
 | The same at 0.3137 of full scale (`model_agreement_irregular`) | at most 2 counts | 1 count | 50% | slow_cold | model and extracted |
-| One-step prediction of the settled output by the frozen model (`model_prediction`) | at most 0.5 mV | 0.0986 mV | 80% | fast_hot | model and extracted |
-| Outputs' common mode from vref at the end of phase 2 (`output_common_mode`) | at most 50 mV | 12.46 mV | 75% | slow_cold, xin = -0.5 | extracted |
-| Total power, tt, 27 C | at most 0.8 mW | 0.2869 mW | 64% | tt, xin = 0 | extracted |
-| Offset at code 32, 30 samples | within ±20 mV | 17.67 mV | 12% | fast_hot, sample 27 | extracted |
-| Shift from code 32 to code 0, 30 samples | at most -25 mV | -28.42 mV | 14% | fast_hot, sample 19 | extracted |
-| Shift from code 32 to code 63, 30 samples | at least 25 mV | 27.64 mV | 11% | slow_cold, sample 19 | extracted |
-| Step from code 31 to code 32, 30 samples | 0.01 to 1 mV | 0.8751 mV | 12% | slow_cold, sample 6 | extracted |
-| Residual offset after calibration, 30 samples | at most 1.5 mV | 0.680 mV | 55% | fast_hot, sample 24 | model |
-| INL of a 1024-cycle incremental conversion at 10 bits over ±0.6 V | at most 2 LSB | 0.0625 LSB | 97% | tt | model |
+| One-step prediction of the settled output by the frozen model (`model_prediction`) | at most 0.5 mV | 0.0090 mV | 98% | slow_cold | model and extracted |
+| Outputs' common mode from vref at the end of phase 2 (`output_common_mode`) | at most 50 mV | 19.46 mV | 61% | fast_hot, xin = 0.5 | extracted |
+| Total power, tt, 27 C | at most 0.8 mW | 0.4124 mW | 48% | tt, xin = 0 | extracted |
+| Offset at code 32, 30 samples | within ±20 mV | -14.46 mV | 28% | fast_hot, sample 2 | extracted |
+| Shift from code 32 to code 0, 30 samples | at most -25 mV | -28.47 mV | 14% | fast_hot, sample 7 | extracted |
+| Shift from code 32 to code 63, 30 samples | at least 25 mV | 27.67 mV | 11% | fast_hot, sample 7 | extracted |
+| Step from code 31 to code 32, 30 samples | 0.01 to 1 mV | 0.8843 mV | 12% | slow_cold, sample 13 | extracted |
+| Residual offset after calibration, 30 samples | at most 1.5 mV | 0.655 mV | 56% | fast_hot, sample 11 | model |
+| INL of a 1024-cycle incremental conversion at 10 bits over ±0.6 V | at most 2 LSB | 0.0625 LSB | 97% | fast_hot | model |
 | Failed checks of the logic bench and reset test | 0 failures | 0 failures | | no corner | Icarus, model |
 | Routing violations of dsm_cal | 0 violations | 0 violations | | the flow's own run | flow |
 | Setup slack, slow corner, 5% derate | at least 0 ns | 289.3 ns | | ss, 100 C, 1.60 V | flow |
@@ -97,46 +98,47 @@ and the curves.
 | Setup slack, fast corner, 5% derate | at least 0 ns | 296.7 ns | | ff, -40 C, 1.95 V | flow |
 | Hold slack, fast corner, 5% derate | at least 0 ns | 0.1323 ns | | ff, -40 C, 1.95 V | flow |
 | Mid-rail switch on-resistance over 0.3 V to 1.5 V | at most 5 kOhm | 3.886 kOhm | 22% | slow_cold | schematic |
-| Error in the first phase 2 after a 2-cycle reset | at most 0.1 % | 0.07822 % | 22% | fast_hot | extracted |
+| Error in the first phase 2 after a 2-cycle reset | at most 0.1 % | 0.00049 % | 99.5% | tt | extracted |
 | Clock non-overlap gap | at least 2 ns | 3.207 ns | 60% | fast_hot | schematic |
 | Phase 2 length | at least 230 ns | 240.4 ns | 4.5% | slow_cold | schematic |
-| Comparator wrong decisions at ±1 mV and ±0.4 V | 0 decisions | 0 decisions | | tt | schematic |
+| Comparator wrong decisions about its measured offset, at ±1 mV and ±0.4 V | 0 decisions | 0 decisions | | every corner | schematic |
 | bs after the rising clock edge | 1 to 200 ns | 6.128 ns | 513% over 1 ns | fast_hot | schematic |
 
-The stretch rows are met too: the residual offset after calibration reaches 0.68 mV against 1 mV
-and the INL 0.0625 LSB against 1 LSB. The thinnest margins are the phase-2 length (4.5%), the
-loop gain (9.6%) and the trim rows (11% to 14%). The calibration bench reads the integrator gain
-from the voltage across Cint late in phase 1: over the 30 samples its median is 0.49717,
-0.49764 and 0.49651 at tt, slow_cold and fast_hot, within 0.03% of the model bench's DAC gain
-(0.49703, 0.49750 and 0.49639) at each corner.
+The stretch rows are met too: the residual offset after calibration reaches 0.655 mV against
+1 mV and the INL 0.0625 LSB against 1 LSB. The thinnest margins are the phase-2 length (4.5%), the
+loop gain (10%), the trim rows (11% to 14%) and the phase margin (15%). The calibration bench
+reads the integrator gain from the voltage across Cint late in phase 1: over the 30 samples its
+median is 0.49712, 0.49761 and 0.49647 at tt, slow_cold and fast_hot, within 0.02% of the model
+bench's DAC gain (0.49706, 0.49752 and 0.49637) at each corner.
 
 The planted faults were caught in the same run: a Cint column of the p side typed as an n column
 (`tests/faults/cint_column_swapped.patch`, LVS), the Miller capacitor of one op-amp branch left out
-of schematic and layout (`tests/faults/miller_cap_left_out.patch`, extracted phase margin -14.9 deg
-to -1.9 deg), the final comparison of codes k and k + 1 dropped from dsm_cal
+of schematic and layout (`tests/faults/miller_cap_left_out.patch`, extracted phase margin 8.2 deg
+to 20.9 deg), the final comparison of codes k and k + 1 dropped from dsm_cal
 (`tests/faults/final_neighbour_dropped.patch`, 8 failures of the logic bench), the output reset
-switch left out of the core (`tests/faults/output_reset_left_out.patch`, reset error 16% to 47%),
-and the model's input gain 2% high (`tests/faults/model_input_gain_high.patch`, one-step
-prediction error 2.82 mV to 2.91 mV against 0.5 mV).
+switch left out of the core (`tests/faults/output_reset_left_out.patch`, reset error 38.7% to
+56.5%), and the model's input gain 2% high (`tests/faults/model_input_gain_high.patch`, one-step
+prediction error 2.81 mV to 2.82 mV against 0.5 mV).
 
 The crossings of the ranges (each block at the other ends of supply, temperature, passives and
-common mode, the whole modulator at ±0.6 V, and the overload run) are in `doc/crossings.rst`. The
-outputs hold within 33 mV of vref and start-up holds at every crossing, but at ss, 125 C, 1.62 V
-and at ff, 125 C with high passives the settling error reads 0.30% and 0.18% against 0.1%, a cost
-of the larger Miller capacitors; these and two mismatch-sample findings stand in
-`signoff/pending`.
+common mode, the whole modulator at ±2/3 of full scale, and the overload run) are in
+`doc/crossings.rst` (`make crossings` on commit 6ba246e, `make overload` on commit 835b54b). Every
+row is met at every crossing, mismatch samples included: the worst settling error is 0.0062% at
+ss, 125 C, 1.62 V, the outputs hold within 27 mV of vref, and start-up holds from both rails. The
+loop crosses over in phase 2 at 9.75 MHz for one mismatch sample at ff, 125 C, 1.98 V with high
+passives, under the architecture's 10 MHz aim, with a settling error of 0.0004% there.
 
 The input-referred noise is an estimate from `.noise`, because ngspice has no periodic noise
-analysis and its devices are silent in a transient: 395 uV, 320 uV and 505 uV rms a sample at tt,
-slow_cold and fast_hot (`signoff sim datasheet/runs.toml noise` on commit ebde14d), against the
-architecture's 450 uV. The miss at fast_hot is listed as `noise_budget` in `signoff/pending`. The
-model, modulator and calibration benches give the model the same estimate of their own run.
+analysis and its devices are silent in a transient: 337.6 uV, 268.3 uV and 433.2 uV rms a sample
+at tt, slow_cold and fast_hot (the modulator bench's noise deck at xin = 0 in the same run), against
+the architecture's 450 uV; kT/C alone is 303.4 uV at tt. The model, modulator and calibration
+benches give the model the same estimate of their own run.
 
 ## Design
 
 The integrator is a bottom-plate switched-capacitor integrator. Cs and Cdac are 60 units of
 2 x 2 um a side and Cint is 120, all of the trim array's unit, so the integrator gain is 0.5 at
-every capacitor corner (0.4962 to 0.4979 read by the calibration bench on the extracted core over
+every capacitor corner (0.4961 to 0.4979 read by the calibration bench on the extracted core over
 30 samples at each corner, see Results). In phase 1 the top plates of Cs, Cdac and the trim array are reset to `vb`
 while the input is sampled. In phase 2 they join the summing nodes, the Cs bottom plates are
 shorted, and the DAC drives vref or vss by the last decision. Full scale is 0.9 V differential,
@@ -247,7 +249,8 @@ Magic's full rules), LVS with netgen, extraction, and the loop gain and phase ma
 extracted core at the three corners. It also plants two faults in copies of the project: a Cint
 column of the p side typed as an n column (`tests/faults/cint_column_swapped.patch`, caught by
 LVS) and the Miller capacitor of one op-amp branch left out of both the schematic and the layout
-(`tests/faults/miller_cap_left_out.patch`, caught by the phase margin, -23 deg to -33 deg).
+(`tests/faults/miller_cap_left_out.patch`, caught by the phase margin, 8.2 deg to 20.9 deg against
+55 deg in the `.ci/run` of commit cef6b4a).
 
 ## Tools
 
@@ -291,32 +294,35 @@ runs the tests, runs `signoff run` on `signoff/core.toml` and then `signoff/modu
 prints `signoff/pending`. While designing, run one bench at one corner, for example
 `signoff sim signoff/modulator.toml settling --corner slow_cold`.
 
-Cost of each bench and check, from the same run of `.ci/run` (commit ebde14d) on 8 cores, one
+Cost of each bench and check, from the same run of `.ci/run` (commit cef6b4a) on 8 cores, one
 thread a ngspice run:
 
 | Bench or check | Runs in a sign-off | Time a run | Plan | How it was read |
 |---|---|---|---|---|
 | core.toml: DRC, LVS, extraction and the loop rows | 1 each, loop 3 | 12 s for the loop rows | | signoff's report |
-| core.toml: two planted faults | 2 | 47 s together | | signoff's report |
-| loop | 3 | 6 s to 9 s | 30 s | deck and log file times |
-| settling | 3 | 56 s to 58 s | 60 s | deck and log file times |
-| startup (with startup_ss_hot) | 8 | 113 s to 184 s | 150 s | deck and log file times |
-| modulator, with its frozen-model transient and noise deck | 12 | 367 s to 471 s CPU, median 428 s | 7 min | the bench's own CPU lines |
-| calibration, with its noise deck and dsm_top on the model | 90 | 34 s to 51 s CPU, median 41 s | 60 s | the bench's own CPU lines |
-| model (fit and prediction transients, noise deck, 656 conversions) | 3 | 128 s to 129 s CPU | 3 min | the bench's own CPU lines |
-| logic | 1 | 14 s CPU | 30 s | the bench's own CPU line |
-| flow | 1 | 158 s CPU | 6 min | the bench's own CPU line |
+| core.toml: two planted faults | 2 | 45 s together | | signoff's report |
+| loop | 3 | 8 s to 10 s | 30 s | deck and log file times |
+| settling (with settling_ss_hot) | 4 | 48 s to 55 s | 60 s | deck and log file times |
+| startup (with startup_ss_hot) | 8 | 145 s to 180 s | 150 s | deck and log file times |
+| modulator, with its frozen-model transient and noise deck | 12 | 477 s to 634 s CPU, median 548 s | 7 min | the bench's own CPU lines |
+| calibration, with its noise deck and dsm_top on the model | 90 | 47 s to 74 s CPU, median 57 s | 60 s | the bench's own CPU lines |
+| model (fit and prediction transients, noise deck, 656 conversions) | 3 | 143 s to 184 s CPU | 3 min | the bench's own CPU lines |
+| logic | 1 | 12 s CPU | 30 s | the bench's own CPU line |
+| flow | 1 | 161 s CPU | 6 min | the bench's own CPU line |
 | switch | 1 | 7 s | | deck and log file times |
-| clockgen | 3 | 7 s to 8 s | | deck and log file times |
-| comparator | 3 | 26 s to 29 s | | deck and log file times |
-| modulator.toml: three planted faults | 3 | 213 s together | | signoff's report |
+| clockgen | 3 | 7 s | | deck and log file times |
+| comparator | 3 | 27 s to 28 s | | deck and log file times |
+| modulator.toml: three planted faults | 3 | 345 s together | | signoff's report |
 
-The modulator, calibration, model, logic and flow benches print their CPU time. The other benches
+The modulator, calibration and model benches print the CPU time of each ngspice run, and a run's
+figure above is their sum; the logic and flow benches print their own. The other benches
 print none, so their figure is the time from the run folder's first file to the end of its log;
 with eight runs at once on eight cores it is close to the CPU time, and it includes the few seconds
-that loading the kit's models takes. The modulator configuration's spec check took 1670 s, and
-the whole `.ci/run` 33 minutes 12 seconds and 193 CPU-minutes (user and system time of the run,
+that loading the kit's models takes. The modulator configuration's spec check took 2029 s, and
+the whole `.ci/run` 41 minutes 19 seconds and 251 CPU-minutes (user and system time of the run,
 from `/usr/bin/time`), within the 60 minutes allowed but past the 30 minutes aimed at, so
-`signoff/pending` keeps `cpu_budget`. The modulator runs are 85 of those CPU-minutes and the
-calibration runs 62. Every drawn leaf that joins the extracted runs will add to both: the extracted
+`signoff/pending` keeps `cpu_budget`. The modulator runs are 109 of those CPU-minutes and the
+calibration runs 86, against 85 and 62 in the `.ci/run` of commit ebde14d, before the op-amp
+took 80 uA and its switched-capacitor common-mode sense; which of its parts costs the time was not
+measured. The modulator runs and the slowest model run are past their plan. Every drawn leaf that joins the extracted runs will add to both: the extracted
 core writes each transistor finger as its own device (`doc/design_notes.rst`).
