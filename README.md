@@ -315,14 +315,15 @@ thread a ngspice run:
 | modulator.toml: three planted faults | 3 | 345 s together | | signoff's report |
 
 The modulator, calibration and model benches print the CPU time of each ngspice run, and a run's
-figure above is their sum; the logic and flow benches print their own. The other benches
-print none, so their figure is the time from the run folder's first file to the end of its log;
-with eight runs at once on eight cores it is close to the CPU time, and it includes the few seconds
-that loading the kit's models takes. The modulator configuration's spec check took 2029 s, and
-the whole `.ci/run` 41 minutes 19 seconds and 251 CPU-minutes (user and system time of the run,
-from `/usr/bin/time`), within the 60 minutes allowed but past the 30 minutes aimed at, so
+figure above is their sum; the logic and flow benches print their own. The other benches print
+none, so their figure is the time from the run folder's first file to the end of its log; with
+eight runs at once on eight cores it is close to the CPU time, and it includes the few seconds that
+loading the kit's models takes. The modulator configuration's spec check took 2029 s, and the whole
+`.ci/run` 41 minutes 19 seconds and 251 CPU-minutes (user and system time of the run, from
+`/usr/bin/time`), within the 60 minutes allowed but past the 30 minutes aimed at, so
 `signoff/pending` keeps `cpu_budget`. The modulator runs are 109 of those CPU-minutes and the
-calibration runs 86, against 85 and 62 in the `.ci/run` of commit ebde14d, before the op-amp
-took 80 uA and its switched-capacitor common-mode sense; which of its parts costs the time was not
-measured. The modulator runs and the slowest model run are past their plan. Every drawn leaf that joins the extracted runs will add to both: the extracted
-core writes each transistor finger as its own device (`doc/design_notes.rst`).
+calibration runs 86, against 85 and 62 in the `.ci/run` of commit ebde14d, before the op-amp took
+80 uA and its switched-capacitor common-mode sense; which of its parts costs the time was not
+measured. The modulator runs and the slowest model run are past their plan. Every drawn leaf that
+joins the extracted runs will add to both: the extracted core writes each transistor finger as its
+own device (`doc/design_notes.rst`).
