@@ -83,26 +83,29 @@ def run_case(name, corner, settings, benches, samples):
 
 
 def printed_figures(name, rows):
-    """Rows of the printed figures of one case's runs, each run under its own folder name."""
-    figures = []
+    """Rows of the printed figures of one case's runs, each run under its own folder name, and
+    a line for each run whose log is missing or printed none of a figure."""
+    figures, missing = [], []
     for bench, (log_name, units) in PRINTED_FIGURES.items():
         netlists = {row["netlist"] for row in rows
                     if row["row"] == bench or row["row"].startswith(f"{bench}_")}
         for run in sorted(path for path in (OUTPUT / name / "spec" / bench).glob("*") if path.is_dir()):
             log = run / log_name
+            if not log.is_file():
+                missing.append(f"{name}: {bench}/{run.name} has no {log_name}")
+                continue
             printed = {}
-            if log.is_file():
-                for line in log.read_text().splitlines():
-                    fields = line.split()
-                    if len(fields) == 3 and fields[0] in units and fields[1] == "=":
-                        printed[fields[0]] = fields[2]
-            missing = [figure for figure in units if figure not in printed]
-            if missing:
-                print(f"crossings: {name}: {run.name} printed no {', '.join(missing)}", flush=True)
+            for line in log.read_text().splitlines():
+                fields = line.split()
+                if len(fields) == 3 and fields[0] in units and fields[1] == "=":
+                    printed[fields[0]] = fields[2]
+            absent = [figure for figure in units if figure not in printed]
+            if absent:
+                missing.append(f"{name}: {bench}/{run.name} printed no {', '.join(absent)}")
             figures += [{"case": name, "row": f"{bench}.{figure}", "where": run.name, "value": value,
                          "unit": units[figure], "netlist": " ".join(sorted(netlists))}
                         for figure, value in printed.items()]
-    return figures
+    return figures, missing
 
 
 def write_rows(path, rows):
@@ -138,21 +141,30 @@ def main(names):
         results = list(pool.map(lambda job: run_case(*job), jobs))
     failed = [job[0] for job, completed in zip(jobs, results) if not completed]
 
-    # Gather every case's figures, of this run or an earlier one, in one file
-    figures = []
+    # Gather every case's figures, of this run or an earlier one, in one file. A case that was
+    # asked for (every case when none is named) and has no figures, a run's missing log or a
+    # figure that a run did not print fails the gather.
+    wanted = names or known
+    figures, missing = [], []
     for name in known:
         path = OUTPUT / name / "spec" / "values.csv"
-        if path.is_file():
-            with open(path) as handle:
-                rows = [dict(row, case=name) for row in csv.DictReader(handle)]
-            figures += rows + printed_figures(name, rows)
+        if not path.is_file():
+            if name in wanted:
+                missing.append(f"{name}: no {path}")
+            continue
+        with open(path) as handle:
+            rows = [dict(row, case=name) for row in csv.DictReader(handle)]
+        printed, absent = printed_figures(name, rows)
+        figures += rows + printed
+        missing += absent
     write_rows(OUTPUT / "figures.csv", figures)
     path = OUTPUT / "figures.csv"
     print(f"crossings: {len(figures)} figures in {path}", flush=True)
+    for line in missing:
+        print(f"crossings: {line}", flush=True)
     if failed:
         print(f"crossings: signoff sim did not complete for {', '.join(failed)}", flush=True)
-        return 1
-    return 0
+    return 1 if failed or missing else 0
 
 
 if __name__ == "__main__":

@@ -8,7 +8,8 @@ input range. They run once, outside CI, by ``make crossings`` (``crossings/run_c
 ``crossings/crossings.toml``, which includes ``signoff/modulator.toml`` and adds the two corners
 with the other passives), and write their figures to ``build/crossings/figures.csv`` and a folder a
 case; ``python3 crossings/run_crossings.py --gather`` gathers the figures again from the folders
-without running a case.
+without running a case. Either exits 1 when a case that it was asked for has no figures, or a run's
+log is missing or lacks one of the figures that its bench prints (``tests/test_crossings.py``).
 
 Every figure here comes from one run of ``make crossings`` on commit 6ba246e, on 2026-12-25 (37
 minutes on 8 cores), with the drawn and extracted core and the other cells as schematics: the
