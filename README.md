@@ -61,13 +61,16 @@ The digital top level (`rtl/dsm_top.sv`) has these ports.
 
 Every figure below was made by one run of `.ci/run` on a clean clone of commit cef6b4a, on
 2026-12-25, with an empty HOME. It ended `SIGNOFF PASS` for both `signoff/core.toml` and
-`signoff/modulator.toml`, and took 41 minutes 19 seconds and 251 CPU-minutes on 8 cores. Each
-figure is the worst over the corners, inputs and samples that the row lists, and the margin is
+`signoff/modulator.toml`, and took 41 minutes 19 seconds and 251 CPU-minutes on 8 cores. A second
+run of `.ci/run` on a clean clone of commit 22a21af, whose changes after cef6b4a are the crossings'
+gather, its tests and these records, also ended `SIGNOFF PASS` for both (32 of 32 rows, 3 of 3
+faults) in 41 minutes 50 seconds and 255 CPU-minutes; the figures below are from the first run.
+Each figure is the worst over the corners, inputs and samples that the row lists, and the margin is
 its distance from the limit as a share of the limit. "Extracted" means that the core is the drawn
 layout as extracted (C only) and the sampler, DAC, comparator and clock generator are schematics,
-"schematic" that no drawn block takes part, and "model" that the figure comes from the
-real-number model. `doc/datasheet.rst` holds the model's parameters, the noise estimate, the area
-and the curves.
+"schematic" that no drawn block takes part, and "model" that the figure comes from the real-number
+model. `doc/datasheet.rst` holds the model's parameters, the noise estimate, the area and the
+curves.
 
 | Row | Limit | Worst | Margin | Where | Source |
 |---|---|---|---|---|---|
