@@ -119,12 +119,14 @@ DATASHEET_INPUTS := -0.5 -0.25 0 0.25 0.5
 DATASHEET_PYTHON ?= python3
 
 # One target a run, so that make -j datasheet runs them side by side; the curves wait for all.
+# The model's curves read the tt run of the sensitivity (the same bench at the same corner), so
+# that make datasheet sensitivity fits the model at tt once.
 DATASHEET_RUNS := $(DATASHEET_CORNERS:%=datasheet-noise-%) $(DATASHEET_CORNERS:%=datasheet-loop-%) \
-	datasheet-calibration datasheet-model $(DATASHEET_INPUTS:%=datasheet-modulator-%)
+	datasheet-calibration sensitivity-model-tt $(DATASHEET_INPUTS:%=datasheet-modulator-%)
 
 datasheet: $(DATASHEET_RUNS)
 	$(DATASHEET_PYTHON) scripts/datasheet_plots.py --loop $(DATASHEET_CORNERS:%=$(DATASHEET)/loop_%) \
-		--calibration $(DATASHEET)/calibration_tt --model $(DATASHEET)/model_tt \
+		--calibration $(DATASHEET)/calibration_tt --model build/sensitivity/tt \
 		--modulator $(DATASHEET_INPUTS:%=$(DATASHEET)/modulator_tt_xin_%) --out doc
 
 datasheet-noise-%: venv netlists layout
@@ -135,9 +137,6 @@ datasheet-loop-%: venv netlists layout
 
 datasheet-calibration: venv netlists layout
 	signoff sim datasheet/runs.toml calibration --corner tt --samples 2 --out $(DATASHEET)/calibration_tt -j 1
-
-datasheet-model: venv netlists layout
-	signoff sim datasheet/runs.toml model --corner tt --out $(DATASHEET)/model_tt -j 1
 
 datasheet-modulator-%: venv netlists layout
 	signoff sim datasheet/runs.toml modulator --corner tt --at xin=$* --out $(DATASHEET)/modulator_tt_xin_$* -j 1

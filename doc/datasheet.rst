@@ -710,4 +710,7 @@ Curves
 The curves are written by ``scripts/datasheet_plots.py`` from the runs of ``make datasheet``,
 whose commands were run by ``make -j8 datasheet`` on commit 835b54b (build/datasheet/). At -0.25 of
 full scale the frozen model gives 145 ones in 384 cycles against the transistors' 144; at -0.5, 0,
-0.25 and 0.5 they agree to the count.
+0.25 and 0.5 they agree to the count. Since then ``make datasheet`` takes the model's curves (INL
+and the model's ones density) from the tt model run of ``make sensitivity``
+(build/sensitivity/tt), the same bench at the same corner, instead of a model run of its own; the
+curves above were not redrawn after that change.

@@ -285,17 +285,18 @@ minutes on 8 cores; `CASES="name ..."` runs some of them) into `build/crossings/
 `make loop-samples` runs the loop bench over 30 mismatch samples at ff, -40 C, 1.98 V and the
 loop rows over 30 samples at slow_cold and fast_hot (outside CI, about 4 minutes).
 `make logic` runs the calibration logic's testbench on the model in Icarus, `make flow` the stock
-OpenROAD flow on dsm_cal (into `build/flow/`), `make overload` the whole modulator's overload
-and recovery at tt (into `build/overload/`, recorded in `doc/crossings.rst`), `make sensitivity`
-the model's sensitivity run and `make datasheet` the datasheet's runs and curves (the last three
-outside CI; `make -j8 datasheet sensitivity` runs their simulations side by side, 13 minutes).
-`make signoff` runs the whole
-sign-off, and `.ci/run` is what CI runs: it installs make from
-Debian's packages when it is missing, checks the tools, installs numpy and pytest into a virtual
-environment under build/ when the Python on PATH lacks them, builds the netlists and the layout,
-runs the tests, runs `signoff run` on `signoff/core.toml` and then `signoff/modulator.toml`, and
-prints `signoff/pending`. While designing, run one bench at one corner, for example
-`signoff sim signoff/modulator.toml settling --corner slow_cold`.
+OpenROAD flow on dsm_cal (into `build/flow/`), `make overload` the whole modulator's overload and
+recovery at tt (into `build/overload/`, recorded in `doc/crossings.rst`), `make sensitivity` the
+model's sensitivity run and `make datasheet` the datasheet's runs and curves (the last three
+outside CI; `make -j8 datasheet sensitivity` runs their simulations side by side, and the
+datasheet's model curves read the tt run of the sensitivity; on commit 835b54b, when the datasheet
+still made a model run of its own, the two took 13 minutes). `make signoff` runs the whole
+sign-off, and `.ci/run` is what CI runs: it installs make from Debian's packages when it is
+missing, checks the tools, installs numpy and pytest into a virtual environment under build/ when
+the Python on PATH lacks them, builds the netlists and the layout, runs the tests, runs `signoff
+run` on `signoff/core.toml` and then `signoff/modulator.toml`, and prints `signoff/pending`. While
+designing, run one bench at one corner, for example `signoff sim signoff/modulator.toml settling
+--corner slow_cold`.
 
 Cost of each bench and check, from the same run of `.ci/run` (commit cef6b4a) on 8 cores, one
 thread a ngspice run:
