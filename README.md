@@ -274,9 +274,9 @@ Two commands do all the set-up and then the work:
 
 Each makes its own virtual environment under build/ (numpy and pytest, with the system's packages
 visible) and the netlists, and `make modulator` draws the core first. On a clean clone of commit
-835b54b with an empty HOME and the machine's own python3, outside `.ci/run`, `make test` passed
-its 359 tests (20 s) and `make modulator` then ended with every row of the modulator bench met
-(12 min 9 s, while `make crossings` shared the machine).
+55f772f with an empty HOME and the python3 on PATH (Python 3.11.7), outside `.ci/run`, `make test`
+passed its 363 tests (20 s) and `make modulator` then ended with every row of the modulator bench
+met (9 min 29 s). On commit 835b54b the same two commands passed 359 tests and met every row.
 
 `make layout` draws the core into `build/layout/core.gds`, `make picture` writes
 `doc/core_layout.png` from it, `make wiring` extracts the core and prints the wiring capacitance
