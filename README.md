@@ -64,7 +64,9 @@ Every figure below was made by one run of `.ci/run` on a clean clone of commit c
 `signoff/modulator.toml`, and took 41 minutes 19 seconds and 251 CPU-minutes on 8 cores. A second
 run of `.ci/run` on a clean clone of commit 22a21af, whose changes after cef6b4a are the crossings'
 gather, its tests and these records, also ended `SIGNOFF PASS` for both (32 of 32 rows, 3 of 3
-faults) in 41 minutes 50 seconds and 255 CPU-minutes; the figures below are from the first run.
+faults) in 41 minutes 50 seconds and 255 CPU-minutes, and a third on a clean clone of commit
+adc0ee7, whose changes after 22a21af are the datasheet's Makefile targets and these records, ended
+the same in 36 minutes 50 seconds and 228 CPU-minutes; the figures below are from the first run.
 Each figure is the worst over the corners, inputs and samples that the row lists, and the margin is
 its distance from the limit as a share of the limit. "Extracted" means that the core is the drawn
 layout as extracted (C only) and the sampler, DAC, comparator and clock generator are schematics,
