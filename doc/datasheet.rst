@@ -57,8 +57,8 @@ Ports
      - high clears the integrator's differential charge and keeps its common mode
    * - bs
      - out
-     - 1 while the integrator output is positive; changes 6 ns to 12 ns after clk rises and is
-       sampled on the next rising edge
+     - 1 while the integrator output is positive; changes after clk rises and is sampled on the
+       next rising edge (the comparator_delay row bounds the delay to 1 ns to 200 ns)
 
 .. list-table:: Digital top level ``dsm_top``
    :header-rows: 1
@@ -108,6 +108,13 @@ Operating conditions
    * - Clock
      - 2 MHz
      - 2 MHz through 1 kOhm, 1 ns edges
+   * - Input source
+     - 100 Ohm a side
+     - 100 Ohm a side, in every testbench of the macro
+
+The sampler takes the charge of Cs from each input every cycle (Cs is 60 units of 2 x 2 um a side,
+0.56 pF at the kit's typical MIM capacitance), so drive the inputs from a buffer or from a source
+that settles that charge within phase 1.
 
 The corners are tt (tt, 1.8 V, 27 C, typical passives), slow_cold (ss, 1.62 V, -40 C, resistors
 and capacitors high) and fast_hot (ff, 1.98 V, 125 C, resistors and capacitors low). The crossings

@@ -454,3 +454,27 @@ with every row met, and its figures are in the README.
        layout; ``.ci/run`` calls ``make all``, ``make test`` and ``make signoff``.
      - Both commands on a clean clone with an empty HOME (README, Running).
      - covered
+
+Review of the documents
+-----------------------
+
+The README and datasheet of commit 8c43e8d were read against ``doc/crossings.rst`` and the
+benches' input drive; the F row is the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - F1
+     - bs window 6 ns to 12 ns contradicted by the crossings (5.0 to 12.2 ns); input source unstated.
+     - low
+     - Port tables cite the comparator_delay bound; Operating conditions give the 100 Ohm source
+       and the charge of Cs.
+     - ``make crossings`` on commit 6ba246e
+     - covered

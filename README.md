@@ -37,14 +37,14 @@ The macro (`spice/modulator.spice`) has these ports.
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V |
-| vin_p, vin_n | analog in | ±0.6 V differential, common mode 0.6 V to 1.2 V |
+| vin_p, vin_n | analog in | ±0.6 V differential, common mode 0.6 V to 1.2 V; the sampler takes the charge of Cs (about 0.56 pF a side) every cycle, so drive them from a buffer (input source in doc/datasheet.rst, Operating conditions) |
 | vref | analog in | 0.9 V reference, full scale is vref differential |
 | ibias | analog in | 10 uA into the macro |
 | clk | in | 2 MHz, 50% duty |
 | trim5 to trim0 | in | offset binary trim code, 32 is mid-scale, a higher code moves the offset positive |
 | short | in | high shorts the input (calibration) |
 | rst | in | high clears the integrator's differential charge and keeps its common mode |
-| bs | out | 1 while the integrator output is positive, changes 6 ns to 12 ns after clk rises |
+| bs | out | 1 while the integrator output is positive; changes after clk rises and is sampled on the next rising edge (the comparator_delay row bounds the delay to 1 ns to 200 ns) |
 
 The digital top level (`rtl/dsm_top.sv`) has these ports.
 
