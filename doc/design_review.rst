@@ -472,9 +472,8 @@ benches' input drive; the F row is the finding.
      - Test or run
      - Status
    * - F1
-     - bs window 6 ns to 12 ns contradicted by the crossings (5.0 to 12.2 ns); input source unstated.
+     - bs stated 6 to 12 ns after clk; the crossings read 5.0 to 12.2 ns. Input source unstated.
      - low
-     - Port tables cite the comparator_delay bound; Operating conditions give the 100 Ohm source
-       and the charge of Cs.
-     - ``make crossings`` on commit 6ba246e
+     - bs cites the comparator_delay bound; the datasheet gives the 100 Ohm source and Cs's charge.
+     - ``comparator_delay`` row; ``make crossings`` on commit 6ba246e
      - covered

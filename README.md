@@ -37,7 +37,7 @@ The macro (`spice/modulator.spice`) has these ports.
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V |
-| vin_p, vin_n | analog in | ±0.6 V differential, common mode 0.6 V to 1.2 V; the sampler takes the charge of Cs (about 0.56 pF a side) every cycle, so drive them from a buffer (input source in doc/datasheet.rst, Operating conditions) |
+| vin_p, vin_n | analog in | ±0.6 V differential, common mode 0.6 V to 1.2 V; the sampler takes the charge of Cs every cycle, so drive them from a buffer (input source in doc/datasheet.rst, Operating conditions) |
 | vref | analog in | 0.9 V reference, full scale is vref differential |
 | ibias | analog in | 10 uA into the macro |
 | clk | in | 2 MHz, 50% duty |
